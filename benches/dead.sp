@@ -3,6 +3,7 @@ pigvolt restart from a dead core with out1 at vdd
 .include spice/pigvolt_core.spice
 .include spice/pigvolt_amp.spice
 .include spice/pigvolt_startup.spice
+.include spice/pigvolt_trim.spice
 .param release_first=300u dip_start=800u dip_end=901u release_second=1200u stop=1700u
 
 * supply with a dip to 0.3 V
@@ -15,9 +16,10 @@ rtrim2 trimhigh trim2 10k
 rtrim3 trimhigh trim3 10k
 rtrim4 0 trim4 10k
 
-xcore vdd 0 vref vbase casc out1 pgate trim0 trim1 trim2 trim3 trim4 pigvolt_core
+xcore vdd 0 vref vbase casc out1 pgate emitter t3 t2 t1 t0 r2top pigvolt_core
+xtrim 0 low mirror emitter t3 t2 t1 t0 r2top trim0 trim1 trim2 trim3 trim4 pigvolt_trim
 xamp vdd 0 out1 vref vbase pgate casc pigvolt_amp
-xstartup vdd 0 pgate vref casc pigvolt_startup
+xstartup vdd 0 pgate vref casc low mirror pigvolt_startup
 cload vref 0 2p
 
 * out1 and vref holds

@@ -4,20 +4,22 @@ pigvolt amplifier loop gain
 .include spice/pigvolt_core.spice
 .include spice/pigvolt_amp.spice
 .include spice/pigvolt_startup.spice
+.include spice/pigvolt_trim.spice
 vsupply vdd 0 dc {vdd}
 rtrim0 vdd trim0 10k
 rtrim1 vdd trim1 10k
 rtrim2 vdd trim2 10k
 rtrim3 vdd trim3 10k
 rtrim4 0 trim4 10k
-xcore vdd 0 vref vbase casc x pgate trim0 trim1 trim2 trim3 trim4 pigvolt_core
+xcore vdd 0 vref vbase casc x pgate emitter t3 t2 t1 t0 r2top pigvolt_core
+xtrim 0 low mirror emitter t3 t2 t1 t0 r2top trim0 trim1 trim2 trim3 trim4 pigvolt_trim
 vprobe x y dc 0 ac 1
 iprobe 0 x dc 0 ac 0
 xamp vdd 0 y vref vbase pgate casc pigvolt_amp
-xstartup vdd 0 pgate vref casc pigvolt_startup
+xstartup vdd 0 pgate vref casc low mirror pigvolt_startup
 cload vref 0 {cload}
 .nodeset v(vref)=1.2 v(vbase)=1.02 v(x)={vdd-0.77} v(pgate)={vdd-0.77} v(casc)=1.95
-+ v(xstartup.sense)={vdd} v(xstartup.second)={vdd} v(xstartup.first)=0.6 v(xstartup.low)=0.6 v(xstartup.held)={vdd}
++ v(xstartup.sense)={vdd} v(xstartup.second)={vdd} v(xstartup.first)=0.6 v(low)=0.6 v(xstartup.held)={vdd}
 .control
 op
 let vref_op = v(vref)

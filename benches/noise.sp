@@ -12,7 +12,7 @@ cload vref 0 2p
 * The reference has a second, dead operating point, so the solver is steered to the
 * running one and the post script refuses a point away from 1.2 V.
 .nodeset v(vref)=1.2 v(xdut.vbase)=1.02 v(xdut.out1)={vdd-0.77} v(xdut.pgate)={vdd-0.77} v(xdut.casc)=1.95
-+ v(xdut.xstartup.sense)={vdd} v(xdut.xstartup.second)={vdd} v(xdut.xstartup.first)=0.6 v(xdut.xstartup.low)=0.6 v(xdut.xstartup.held)={vdd}
++ v(xdut.xstartup.sense)={vdd} v(xdut.xstartup.second)={vdd} v(xdut.xstartup.first)=0.6 v(xdut.low)=0.6 v(xdut.xstartup.held)={vdd}
 .control
 op
 let vref_op = v(vref)

@@ -32,32 +32,26 @@ vcode codevalue 0 {code}
 .tran 1u {ramp+600u} 0 {min(1u, ramp/20)}
 .control
 * every gate, source and drain net, and the collectors and emitters of Q1 and Q2
-save v(vdd) v(vref) v(trim0) v(trim1) v(trim2) v(trim3) v(trim4)
-+ v(xdut.pgate) v(xdut.out1) v(xdut.casc) v(xdut.vbase)
-+ v(xdut.xcore.c1) v(xdut.xcore.c2) v(xdut.xcore.emitter) v(xdut.xcore.emitter2)
-+ v(xdut.xcore.t0) v(xdut.xcore.t1) v(xdut.xcore.t2) v(xdut.xcore.t3) v(xdut.xcore.r2top)
-+ v(xdut.xcore.trimgate0) v(xdut.xcore.trimgate1) v(xdut.xcore.trimgate2)
-+ v(xdut.xcore.trimgate3) v(xdut.xcore.trimgate4)
-+ v(xdut.xamp.clamp)
-+ v(xdut.xstartup.sense) v(xdut.xstartup.bias) v(xdut.xstartup.mirror)
-+ v(xdut.xstartup.degenerate) v(xdut.xstartup.low) v(xdut.xstartup.held) v(xdut.xstartup.heldsource)
-+ v(xdut.xstartup.kick) v(xdut.xstartup.second) v(xdut.xstartup.first)
-+ v(xdut.xstartup.starve) v(xdut.xstartup.jv) v(xdut.xstartup.jc)
-+ v(rampvalue) v(codevalue)
+save v(xdut.pgate) v(vdd) v(xdut.out1) v(xdut.casc) v(xdut.xcore.c1) v(xdut.xcore.c2)
++ v(xdut.vbase) v(xdut.emitter) v(xdut.xcore.emitter2) v(xdut.xtrim.trimgate4) v(xdut.t3)
++ v(xdut.xtrim.trimgate3) v(xdut.t2) v(xdut.xtrim.trimgate2) v(xdut.t1) v(xdut.xtrim.trimgate1)
++ v(xdut.t0) v(xdut.xtrim.trimgate0) v(xdut.r2top) v(trim0) v(trim1) v(trim2) v(trim3) v(trim4)
++ v(xdut.mirror) v(xdut.low) v(vref) v(xdut.xamp.clamp) v(xdut.xstartup.sense)
++ v(xdut.xstartup.bias) v(xdut.xstartup.degenerate) v(xdut.xstartup.held)
++ v(xdut.xstartup.heldsource) v(xdut.xstartup.kick) v(xdut.xstartup.second)
++ v(xdut.xstartup.first) v(xdut.xstartup.starve) v(xdut.xstartup.jv) v(xdut.xstartup.jc) v(rampvalue) v(codevalue)
 run
 set wr_singlescale
 set wr_vecnames
-wrdata stress.txt v(vdd) v(vref) v(trim0) v(trim1) v(trim2) v(trim3) v(trim4)
-+ v(xdut.pgate) v(xdut.out1) v(xdut.casc) v(xdut.vbase)
-+ v(xdut.xcore.c1) v(xdut.xcore.c2) v(xdut.xcore.emitter) v(xdut.xcore.emitter2)
-+ v(xdut.xcore.t0) v(xdut.xcore.t1) v(xdut.xcore.t2) v(xdut.xcore.t3) v(xdut.xcore.r2top)
-+ v(xdut.xcore.trimgate0) v(xdut.xcore.trimgate1) v(xdut.xcore.trimgate2)
-+ v(xdut.xcore.trimgate3) v(xdut.xcore.trimgate4)
-+ v(xdut.xamp.clamp)
-+ v(xdut.xstartup.sense) v(xdut.xstartup.bias) v(xdut.xstartup.mirror)
-+ v(xdut.xstartup.degenerate) v(xdut.xstartup.low) v(xdut.xstartup.held) v(xdut.xstartup.heldsource)
-+ v(xdut.xstartup.kick) v(xdut.xstartup.second) v(xdut.xstartup.first)
-+ v(xdut.xstartup.starve) v(xdut.xstartup.jv) v(xdut.xstartup.jc)
+wrdata stress.txt v(xdut.pgate) v(vdd) v(xdut.out1) v(xdut.casc) v(xdut.xcore.c1)
++ v(xdut.xcore.c2) v(xdut.vbase) v(xdut.emitter) v(xdut.xcore.emitter2) v(xdut.xtrim.trimgate4)
++ v(xdut.t3) v(xdut.xtrim.trimgate3) v(xdut.t2) v(xdut.xtrim.trimgate2) v(xdut.t1)
++ v(xdut.xtrim.trimgate1) v(xdut.t0) v(xdut.xtrim.trimgate0) v(xdut.r2top) v(trim0) v(trim1)
++ v(trim2) v(trim3) v(trim4) v(xdut.mirror) v(xdut.low) v(vref) v(xdut.xamp.clamp)
++ v(xdut.xstartup.sense) v(xdut.xstartup.bias) v(xdut.xstartup.degenerate)
++ v(xdut.xstartup.held) v(xdut.xstartup.heldsource) v(xdut.xstartup.kick)
++ v(xdut.xstartup.second) v(xdut.xstartup.first) v(xdut.xstartup.starve) v(xdut.xstartup.jv)
++ v(xdut.xstartup.jc)
 let ramp_value = v(rampvalue)[0]
 let code_value = v(codevalue)[0]
 echo "ramp = $&ramp_value" > stress_params.txt

@@ -1,11 +1,16 @@
 * pigvolt_core
 
-.subckt pigvolt_core vdd vss vref vbase casc out1 pgate trim0 trim1 trim2 trim3 trim4
+.subckt pigvolt_core vdd vss vref vbase casc out1 pgate emitter t3 t2 t1 t0 r2top
 
 * pmos mirror
-* 240 um2 a device holds the threshold offset near 2 mV at the bases
-xmp1 pgate pgate vdd vdd sg13_hv_pmos w=20u l=12u ng=2
-xmp2 out1 pgate vdd vdd sg13_hv_pmos w=20u l=12u ng=2
+* 240 um2 a device holds the threshold offset near 2 mV at the bases. Each device is two
+* fingers drawn in the order dummy, 1, 2, 2, 1, dummy.
+xmp1a pgate pgate vdd vdd sg13_hv_pmos w=10u l=12u
+xmp1b pgate pgate vdd vdd sg13_hv_pmos w=10u l=12u
+xmp2a out1 pgate vdd vdd sg13_hv_pmos w=10u l=12u
+xmp2b out1 pgate vdd vdd sg13_hv_pmos w=10u l=12u
+xmpd1 vdd vdd vdd vdd sg13_hv_pmos w=10u l=12u
+xmpd2 vdd vdd vdd vdd sg13_hv_pmos w=10u l=12u
 
 * nmos cascodes
 * long enough that out1 sees tens of megohms
@@ -129,30 +134,6 @@ xr2m r2n12 r2n13 vss rhigh w=1u l=17.5u
 xr2n r2n13 r2n14 vss rhigh w=1u l=17.5u
 xr2o r2n14 vss vss rhigh w=1u l=17.5u
 
-* trim switches
-* 60 um keeps each on-resistance under 2% of the quarter-unit step at slow, 2.2 V and -40 C.
-xms4 emitter trimgate4 t3 vss sg13_hv_nmos w=60u l=0.6u ng=6
-xms3 t3 trimgate3 t2 vss sg13_hv_nmos w=60u l=0.6u ng=6
-xms2 t2 trimgate2 t1 vss sg13_hv_nmos w=60u l=0.6u ng=6
-xms1 t1 trimgate1 t0 vss sg13_hv_nmos w=60u l=0.6u ng=6
-xms0 t0 trimgate0 r2top vss sg13_hv_nmos w=60u l=0.6u ng=6
-
-* trim level limiter
-* The pin reaches the switch gate through a diode-connected pmos, so the gate stays a
-* threshold below a 3.6 V pin and no switch sees more than 3.3 V to its channel. The
-* long pull-down discharges the gate when the pin is low. Its gate is on vbase rather
-* than vref, because vref overshoots to about 3.4 V during a fast power-up at 3.6 V.
-xml0 trimgate0 trimgate0 trim0 trim0 sg13_hv_pmos w=2u l=1u
-xml1 trimgate1 trimgate1 trim1 trim1 sg13_hv_pmos w=2u l=1u
-xml2 trimgate2 trimgate2 trim2 trim2 sg13_hv_pmos w=2u l=1u
-xml3 trimgate3 trimgate3 trim3 trim3 sg13_hv_pmos w=2u l=1u
-xml4 trimgate4 trimgate4 trim4 trim4 sg13_hv_pmos w=2u l=1u
-xmd0 trimgate0 vbase vss vss sg13_hv_nmos w=0.5u l=40u
-xmd1 trimgate1 vbase vss vss sg13_hv_nmos w=0.5u l=40u
-xmd2 trimgate2 vbase vss vss sg13_hv_nmos w=0.5u l=40u
-xmd3 trimgate3 vbase vss vss sg13_hv_nmos w=0.5u l=40u
-xmd4 trimgate4 vbase vss vss sg13_hv_nmos w=0.5u l=40u
-
 * divider
 * vref = k vbase with k = 1 + 16.5/96, fixed by the temperature sweep at typical
 * divider units, typed out by spice/divider.py
@@ -272,12 +253,11 @@ xrb95 rbn94 rbn95 vss rhigh w=1u l=17.5u
 xrb96 rbn95 vss vss rhigh w=1u l=17.5u
 * end of divider units
 
-* estimated wire loads
-* plain capacitors, because the kit's cparasitic needs cap_cpara, which no corner file sets
-cwout1 out1 vss 8f
-cwpgate pgate vss 8f
-cwvbase vbase vss 15f
-cwcasc casc vss 5f
-cwemitter emitter vss 10f
+* dummy strips
+* one at each end of the R1 and R2 group and of the divider group
+xrd1 vss vss vss rhigh w=1u l=17.5u
+xrd2 vss vss vss rhigh w=1u l=17.5u
+xrd3 vss vss vss rhigh w=1u l=17.5u
+xrd4 vss vss vss rhigh w=1u l=17.5u
 
 .ends pigvolt_core
