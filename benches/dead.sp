@@ -5,6 +5,7 @@ pigvolt restart from a dead core with out1 at vdd
 .include spice/pigvolt_startup.spice
 .include spice/pigvolt_trim.spice
 .param release_first=300u dip_start=800u dip_end=901u release_second=1200u stop=1700u
+.param first_crossing='1u*2.2/vdd'
 
 * supply with a dip to 0.3 V
 vsupply source 0 pwl(0 0 1u {vdd} {dip_start} {vdd} {dip_start+1u} 0.3 {dip_end} 0.3 {dip_end+1u} {vdd})
@@ -19,7 +20,7 @@ rtrim4 0 trim4 10k
 xcore vdd 0 vref vbase casc out1 pgate emitter t3 t2 t1 t0 r2top pigvolt_core
 xtrim 0 low mirror emitter t3 t2 t1 t0 r2top trim0 trim1 trim2 trim3 trim4 pigvolt_trim
 xamp vdd 0 out1 vref vbase pgate casc pigvolt_amp
-xstartup vdd 0 pgate vref casc low mirror pigvolt_startup
+xstartup vdd 0 pgate vref casc low mirror out1 pigvolt_startup
 cload vref 0 2p
 
 * out1 and vref holds
@@ -33,9 +34,10 @@ vholdref holdref 0 pwl(0 1 {release_first} 1 {release_first+10n} 0 {dip_end} 0 {
 + {release_second} 1 {release_second+10n} 0)
 sholdout out1 vdd holdout 0 hold
 sholdref vref 0 holdref 0 hold
-.model hold sw vt=0.5 vh=0.1 ron=5 roff=1e15
+.model hold sw vt=0.5 vh=0.1 ron=1k roff=1e12
 
 * parameters for the post script
+vfirstcrossing firstcrossingnode 0 {first_crossing}
 vreleasefirst releasefirstnode 0 {release_first}
 vdipstart dipstartnode 0 {dip_start}
 vdipend dipendnode 0 {dip_end}
@@ -45,7 +47,7 @@ vreleasesecond releasesecondnode 0 {release_second}
 .tran 1u {stop} 0 1u
 .control
 save v(vref) v(vdd) v(out1) v(pgate) v(casc) v(xstartup.second) v(xstartup.sense) v(xstartup.bias)
-+ v(releasefirstnode) v(dipstartnode) v(dipendnode) v(releasesecondnode)
++ v(firstcrossingnode) v(releasefirstnode) v(dipstartnode) v(dipendnode) v(releasesecondnode)
 + @q.xcore.xq1a.qnpn13g2[ic] @n.xstartup.xmsv.nsg13_hv_pmos[ids] @n.xstartup.xmsc.nsg13_hv_pmos[ids]
 run
 let i_core = 8*@q.xcore.xq1a.qnpn13g2[ic]
@@ -57,11 +59,13 @@ set wr_singlescale
 set wr_vecnames
 wrdata settle.txt v(vref) i_core i_inject switch_vref switch_casc supply
 wrdata nodes.txt v(vref) v(out1) v(pgate) v(casc) v(xstartup.second) v(xstartup.sense) v(xstartup.bias)
+let firstcrossing = v(firstcrossingnode)[0]
 let releasefirst = v(releasefirstnode)[0]
 let dipstart = v(dipstartnode)[0]
 let dipend = v(dipendnode)[0]
 let releasesecond = v(releasesecondnode)[0]
-echo "release_first = $&releasefirst" > settle_params.txt
+echo "first_crossing = $&firstcrossing" > settle_params.txt
+echo "release_first = $&releasefirst" >> settle_params.txt
 echo "dip_start = $&dipstart" >> settle_params.txt
 echo "dip_end = $&dipend" >> settle_params.txt
 echo "release_second = $&releasesecond" >> settle_params.txt

@@ -16,7 +16,7 @@ xtrim 0 low mirror emitter t3 t2 t1 t0 r2top trim0 trim1 trim2 trim3 trim4 pigvo
 vprobe x y dc 0 ac 1
 iprobe 0 x dc 0 ac 0
 xamp vdd 0 y vref vbase pgate casc pigvolt_amp
-xstartup vdd 0 pgate vref casc low mirror pigvolt_startup
+xstartup vdd 0 pgate vref casc low mirror y pigvolt_startup
 cload vref 0 {cload}
 .nodeset v(vref)=1.2 v(vbase)=1.02 v(x)={vdd-0.77} v(pgate)={vdd-0.77} v(casc)=1.95
 + v(xstartup.sense)={vdd} v(xstartup.second)={vdd} v(xstartup.first)=0.6 v(low)=0.6 v(xstartup.held)={vdd}

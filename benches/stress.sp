@@ -27,6 +27,7 @@ cload vref 0 2p
 
 vramp rampvalue 0 {ramp}
 vcode codevalue 0 {code}
+vsupplyvalue supplyvalue 0 {vdd}
 
 * The step is held to a twentieth of a short ramp, so that the fast edges just after it are resolved.
 .tran 1u {ramp+600u} 0 {min(1u, ramp/20)}
@@ -36,10 +37,12 @@ save v(xdut.pgate) v(vdd) v(xdut.out1) v(xdut.casc) v(xdut.xcore.c1) v(xdut.xcor
 + v(xdut.vbase) v(xdut.emitter) v(xdut.xcore.emitter2) v(xdut.xtrim.trimgate4) v(xdut.t3)
 + v(xdut.xtrim.trimgate3) v(xdut.t2) v(xdut.xtrim.trimgate2) v(xdut.t1) v(xdut.xtrim.trimgate1)
 + v(xdut.t0) v(xdut.xtrim.trimgate0) v(xdut.r2top) v(trim0) v(trim1) v(trim2) v(trim3) v(trim4)
-+ v(xdut.mirror) v(xdut.low) v(vref) v(xdut.xamp.clamp) v(xdut.xstartup.sense)
-+ v(xdut.xstartup.bias) v(xdut.xstartup.degenerate) v(xdut.xstartup.held)
-+ v(xdut.xstartup.heldsource) v(xdut.xstartup.kick) v(xdut.xstartup.second)
-+ v(xdut.xstartup.first) v(xdut.xstartup.starve) v(xdut.xstartup.jv) v(xdut.xstartup.jc) v(rampvalue) v(codevalue)
++ v(xdut.mirror) v(xdut.low) v(vref) v(xdut.xstartup.sense) v(xdut.xstartup.bias)
++ v(xdut.xstartup.degenerate) v(xdut.xstartup.held) v(xdut.xstartup.heldfeed)
++ v(xdut.xstartup.heldgate) v(xdut.xstartup.heldsource) v(xdut.xstartup.kick)
++ v(xdut.xstartup.second) v(xdut.xstartup.first) v(xdut.xstartup.starve) v(xdut.xstartup.jv)
++ v(xdut.xstartup.jc) v(xdut.xstartup.holdfeed) v(xdut.xstartup.holdgate)
++ v(xdut.xstartup.holdsource) v(rampvalue) v(codevalue) v(supplyvalue)
 run
 set wr_singlescale
 set wr_vecnames
@@ -47,14 +50,17 @@ wrdata stress.txt v(xdut.pgate) v(vdd) v(xdut.out1) v(xdut.casc) v(xdut.xcore.c1
 + v(xdut.xcore.c2) v(xdut.vbase) v(xdut.emitter) v(xdut.xcore.emitter2) v(xdut.xtrim.trimgate4)
 + v(xdut.t3) v(xdut.xtrim.trimgate3) v(xdut.t2) v(xdut.xtrim.trimgate2) v(xdut.t1)
 + v(xdut.xtrim.trimgate1) v(xdut.t0) v(xdut.xtrim.trimgate0) v(xdut.r2top) v(trim0) v(trim1)
-+ v(trim2) v(trim3) v(trim4) v(xdut.mirror) v(xdut.low) v(vref) v(xdut.xamp.clamp)
-+ v(xdut.xstartup.sense) v(xdut.xstartup.bias) v(xdut.xstartup.degenerate)
-+ v(xdut.xstartup.held) v(xdut.xstartup.heldsource) v(xdut.xstartup.kick)
-+ v(xdut.xstartup.second) v(xdut.xstartup.first) v(xdut.xstartup.starve) v(xdut.xstartup.jv)
-+ v(xdut.xstartup.jc)
++ v(trim2) v(trim3) v(trim4) v(xdut.mirror) v(xdut.low) v(vref) v(xdut.xstartup.sense)
++ v(xdut.xstartup.bias) v(xdut.xstartup.degenerate) v(xdut.xstartup.held)
++ v(xdut.xstartup.heldfeed) v(xdut.xstartup.heldgate) v(xdut.xstartup.heldsource)
++ v(xdut.xstartup.kick) v(xdut.xstartup.second) v(xdut.xstartup.first) v(xdut.xstartup.starve)
++ v(xdut.xstartup.jv) v(xdut.xstartup.jc) v(xdut.xstartup.holdfeed) v(xdut.xstartup.holdgate)
++ v(xdut.xstartup.holdsource)
 let ramp_value = v(rampvalue)[0]
 let code_value = v(codevalue)[0]
+let supply_value = v(supplyvalue)[0]
 echo "ramp = $&ramp_value" > stress_params.txt
 echo "code = $&code_value" >> stress_params.txt
+echo "supply = $&supply_value" >> stress_params.txt
 .endc
 .end

@@ -17,6 +17,10 @@ VREF_LIMIT = 0.07
 VREF_DRIFT = 0.001
 SETTLE_BAND = 0.01
 DEAD_VREF = 0.1
+SWITCH_CLOSED_V = 0.8
+SUPPLY_FLOOR = 1.5
+SUPPLY_UP = 2.2
+OVERSHOOT_FAILED_PCT = 1e3
 
 
 def format_figure(value):
@@ -148,9 +152,43 @@ def _end_state(data, label, start):
     return final, failures
 
 
+def overshoot_pct(time, vref, begin, final):
+    """Largest VREF from `begin` on, in percent above `final`, and 0 if it never exceeds it."""
+    if not time[0] <= begin <= time[-1]:
+        raise ValueError(f"overshoot start {begin:g} s is outside the record")
+    if not final > 0:
+        raise ValueError(f"settled VREF {final:g} V is not positive")
+    _, values = _window(time, vref, begin, time[-1])
+    return max(float(np.max(values)) / final - 1, 0.0) * 100
+
+
+def closures(time, supply, gate, begin, end, first_anywhere=False):
+    """Times the switches go from open to closed between `begin` and `end`.
+
+    A switch is closed when its gate is more than 0.8 V below the supply and open when it
+    is within 0.3 V of it; between the two it keeps its last state. Samples below a 1.5 V
+    supply are not classified. A closure counts only while the supply is at or above 2.2 V,
+    except the first one after `begin` when `first_anywhere` is set, so that a re-arm which
+    fires while the supply is still rising counts once.
+    """
+    if not time[0] <= begin < end <= time[-1]:
+        raise ValueError(f"closure window {begin:g} to {end:g} s is outside the record")
+    inside = (time >= begin) & (time <= end) & (supply >= SUPPLY_FLOOR)
+    state = None
+    count = 0
+    for level, drive in zip(supply[inside], gate[inside]):
+        below = level - drive
+        new = True if below > SWITCH_CLOSED_V else False if below < SWITCH_OPEN_V else state
+        if state is False and new and (level >= SUPPLY_UP or (first_anywhere and count == 0)):
+            count += 1
+        if new is not None:
+            state = new
+    return count
+
+
 def _settle(folder, rearm):
-    data, params = _read_settle(folder,
-                                ("crossing", "dip_start", "dip_end") if rearm else ("crossing",))
+    data, params = _read_settle(folder, ("crossing", "dip_start", "dip_end", "first_crossing")
+                                if rearm else ("crossing",))
     time = data["time"]
     final, failures = _end_state(data, "crossing", params["crossing"])
     end_state_ok = not failures
@@ -173,10 +211,18 @@ def _settle(folder, rearm):
     for failure in failures:
         print(f"post: {failure}", file=sys.stderr)
 
-    figures = {"settle_us": settle, "end_state_ok": int(end_state_ok)}
+    first = params["first_crossing"] if rearm else params["crossing"]
+    overshoot = overshoot_pct(time, data["v(vref)"], first, final) if end_state_ok \
+        else OVERSHOOT_FAILED_PCT
+    figures = {"settle_us": settle, "end_state_ok": int(end_state_ok), "overshoot_pct": overshoot}
+    gate = data["switch_vref"]
     if rearm:
         figures["collapse_seen"] = int(collapse)
         figures["core_min_na"] = core_min * 1e9
+        figures["firings"] = closures(time, data["supply"], gate, params["dip_start"], time[-1],
+                                      first_anywhere=True)
+    else:
+        figures["reclosures"] = closures(time, data["supply"], gate, time[0], time[-1])
     return figures
 
 
@@ -190,11 +236,12 @@ def rearm(folder):
 
 def dead(folder):
     names = ("release_first", "dip_start", "dip_end", "release_second")
-    data, params = _read_settle(folder, names)
+    data, params = _read_settle(folder, names + ("first_crossing",))
     time = data["time"]
     release_first, dip_start, dip_end, release_second = (params[name] for name in names)
-    if not time[0] <= release_first < dip_start < dip_end <= release_second <= time[-1]:
-        raise ValueError(f"{', '.join(names)} must lie in the record, in that order")
+    if not time[0] <= params["first_crossing"] < release_first < dip_start < dip_end \
+            <= release_second <= time[-1]:
+        raise ValueError(f"first_crossing, {', '.join(names)} must lie in the record, in that order")
 
     # dead state at each release
     for name, release in (("release_first", release_first), ("release_second", release_second)):
@@ -207,7 +254,10 @@ def dead(folder):
 
     # the first restart is judged before the dip, the second at the end of the record
     figures = {}
-    for figure, name, begin, end in (("start_settle_us", "release_first", time[0], dip_start),
+    overshoots = []
+    reclosures = 0
+    first_crossing = params["first_crossing"]
+    for figure, name, begin, end in (("start_settle_us", "release_first", first_crossing, dip_start),
                                      ("rearm_settle_us", "release_second", dip_start, time[-1])):
         episode = _clip(data, begin, end)
         final, failures = _end_state(episode, name, params[name])
@@ -215,9 +265,14 @@ def dead(folder):
             print(f"post: after {name}, {failure}", file=sys.stderr)
         if failures:
             figures[figure] = SETTLE_FAILED_US
+            overshoots.append(OVERSHOOT_FAILED_PCT)
         else:
             figures[figure] = settle_time(episode["time"], episode["v(vref)"], params[name],
                                           final, SETTLE_BAND) * 1e6
+            overshoots.append(overshoot_pct(episode["time"], episode["v(vref)"], begin, final))
+        reclosures += closures(time, data["supply"], data["switch_vref"], params[name], end)
+    figures["overshoot_pct"] = max(overshoots)
+    figures["reclosures"] = reclosures
     return figures
 
 

@@ -6,7 +6,7 @@ from pathlib import Path
 import numpy as np
 
 from pigvolt.ngspice_data import read_params, read_wrdata
-from pigvolt.post import format_figure, signoff_dir
+from pigvolt.post import END_WINDOW, SUPPLY_UP, format_figure, overshoot_pct, signoff_dir
 
 ROOT = Path(__file__).resolve().parent.parent
 DECK = ROOT / "benches" / "stress.sp"
@@ -264,7 +264,7 @@ def measure(folder, deck=DECK, netlists=NETLISTS):
     if not bipolar:
         raise StressError(f"{deck}: no current-carrying npn13G2 device under xdut")
 
-    params = read_params(folder / PARAMS, ("ramp", "code"))
+    params = read_params(folder / PARAMS, ("ramp", "code", "supply"))
     time, voltage = waveforms(folder, devices)
     stop = params["ramp"] + SETTLE
     if time[-1] < stop * (1 - 1e-6):
@@ -277,6 +277,23 @@ def measure(folder, deck=DECK, netlists=NETLISTS):
         worst("vce_max", bipolar, time, voltage, "collector", "emitter", magnitude=False),
     ]
     return results, params, devices
+
+
+def power_up_overshoot(folder, params):
+    """VREF overshoot in percent from the 2.2 V crossing of the ramp, over its last 100 us."""
+    data = read_wrdata(Path(folder) / WAVEFORMS, ("time", "v(vref)"))
+    time, vref = data["time"], data["v(vref)"]
+    supply = params["supply"]
+    if not supply >= SUPPLY_UP:
+        raise StressError(f"supply {supply:g} V never reaches {SUPPLY_UP} V")
+    crossing = params["ramp"] * SUPPLY_UP / supply
+    begin = time[-1] - END_WINDOW
+    if begin < crossing:
+        raise StressError(f"{data.path}: no settled {END_WINDOW * 1e6:g} us after the crossing")
+    inside = time > begin
+    window = np.concatenate(([begin], time[inside]))
+    final = np.trapezoid(np.interp(window, time, vref), window) / END_WINDOW
+    return overshoot_pct(time, vref, crossing, final)
 
 
 # report
@@ -315,6 +332,7 @@ def main(argv=None):
             return 0
         folder = signoff_dir()
         results, params, devices = measure(folder, arguments.deck, arguments.netlists)
+        overshoot = power_up_overshoot(folder, params)
         lines = [describe(result, params, devices) for result in results] + [summary(devices)]
         (folder / WORST).write_text("\n".join(lines) + "\n")
     except (OSError, ValueError) as error:
@@ -324,6 +342,7 @@ def main(argv=None):
         print(f"stress: {line}", file=sys.stderr)
     for result in results:
         print(f"{result.figure} = {format_figure(result.value)}")
+    print(f"overshoot_pct = {format_figure(overshoot)}")
     return 0
 
 

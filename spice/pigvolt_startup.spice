@@ -1,6 +1,6 @@
 * pigvolt_startup
 
-.subckt pigvolt_startup vdd vss pgate vref casc low mirror
+.subckt pigvolt_startup vdd vss pgate vref casc low mirror out1
 
 * current sensor
 * full-branch copy of the mirror device, so the copy over the sink is 6 or more at slow and -40 C
@@ -23,8 +23,16 @@ xmpkk held bias vdd vdd sg13_hv_pmos w=1u l=8u
 * held pull-down
 * Four times the w/l of xmnb over a resistor equal to rb, it sinks four bias currents while
 * the bias is far below its level and about 0.8 of one at its level. The held node is thus
-* low, and the start device on, until the bias is near its running value.
-xmnh held mirror heldsource vss sg13_hv_nmos w=4u l=4u
+* low, and the start device on, until the bias is near its running value. Its gate comes
+* from a pmos copy of the bias rather than from the mirror node, because the start current
+* lifts the mirror node far above its level and would keep the start device on until the
+* bias overshoots several times.
+xmphb heldfeed bias vdd vdd sg13_hv_pmos w=1u l=8u
+* A pmos diode in series keeps the copy's gate-drain voltage under 3.3 V while the bias
+* gate still sits near a 3.6 V supply.
+xmphc heldgate heldgate heldfeed vdd sg13_hv_pmos w=1u l=2u
+xmnhb heldgate heldgate low vss sg13_hv_nmos w=1u l=4u
+xmnh held heldgate heldsource vss sg13_hv_nmos w=4u l=4u
 xrh heldsource low vss rhigh w=0.5u l=196u b=9
 * leaker
 * twenty times the w/l of xmna, so it wins over the copy of that device's leakage when dead
@@ -64,15 +72,29 @@ xmnl second low low vss sg13_hv_nmos w=40u l=1u ng=4
 xmi2n second first low vss sg13_hv_nmos w=0.5u l=4u
 
 * injector legs
-* Thirty bias currents into vref, which keeps a stuck vref leg below the divider current
-* at the high-resistance corner. Four into casc, below the 0.09 to 0.17 uA that the
-* follower carries in operation at the slow and typical corners, so the follower holds
-* casc near its running level and VCE of Q1 and Q2 stays under 1.0 V while casc is
-* injected. Each leg sits behind its own switch.
-xmjv jv bias vdd vdd sg13_hv_pmos w=30u l=8u ng=3
+* Twenty-four bias currents into vref and four into casc, each behind its own switch. With
+* the held output stage they lift the bases far enough for the core to pass the sink at
+* -40 C. The four into casc stay below the 0.09 to 0.17 uA that the follower carries in
+* operation at the slow and typical corners, so the follower holds casc near its running
+* level and VCE of Q1 and Q2 stays under 1.0 V while casc is injected.
+xmjv jv bias vdd vdd sg13_hv_pmos w=24u l=8u ng=2
 xmsv vref second jv vdd sg13_hv_pmos w=1u l=1u
 xmjc jc bias vdd vdd sg13_hv_pmos w=4u l=8u
 xmsc casc second jc vdd sg13_hv_pmos w=1u l=1u
+
+* output stage hold
+* While the switches are closed, a diode copy of the common-source stage with four times its
+* w/l sits on out1 and carries sixteen bias currents, so the stage sources four bias
+* currents and a quarter of what the core pulls from out1 instead of following the supply,
+* and it is ready to conduct when the hold lets go. The diode is switched at its source,
+* because a series switch at out1 cannot turn on at 2.2 V. Its current comes from a pmos
+* copy, because the nmos bias gate runs far above its level while the bias starts.
+xmhp holdfeed bias vdd vdd sg13_hv_pmos w=16u l=8u ng=2
+xmhps holdgate second holdfeed vdd sg13_hv_pmos w=1u l=1u
+xmhm holdgate holdgate low vss sg13_hv_nmos w=2u l=4u
+xmhi out1 holdgate low vss sg13_hv_nmos w=2u l=4u
+xmhs holdsource second vdd vdd sg13_hv_pmos w=4u l=1u
+xmhd out1 out1 holdsource vdd sg13_hv_pmos w=4u l=6u
 
 * estimated wire loads
 * plain capacitors, because the kit's cparasitic needs cap_cpara, which no corner file sets
@@ -82,5 +104,9 @@ cwmirror mirror vss 3f
 cwlow low vss 5f
 cwsecond second vss 5f
 cwheld held vss 3f
+cwheldgate heldgate vss 3f
+cwheldfeed heldfeed vss 3f
+cwhold holdsource vss 3f
+cwholdgate holdgate vss 3f
 
 .ends pigvolt_startup

@@ -58,7 +58,8 @@ def test_startup_ok(monkeypatch, capsys):
     assert status == 0
     # core starts 13.33 us after the 2.2 V crossing, then settles with a 20 us time constant
     assert figures == {"settle_us": pytest.approx(80 - 200 / 3 + SETTLE_US, abs=0.1),
-                       "end_state_ok": 1}
+                       "end_state_ok": 1, "overshoot_pct": pytest.approx(0, abs=1e-4),
+                       "reclosures": 0}
 
 
 @pytest.mark.parametrize("case, reason", [
@@ -71,7 +72,8 @@ def test_startup_ok(monkeypatch, capsys):
 def test_startup_bad_end_state(monkeypatch, capsys, case, reason):
     status, figures, error = run_post(monkeypatch, capsys, "startup", POST_CASES / case)
     assert status == 0
-    assert figures == {"settle_us": 1e6, "end_state_ok": 0}
+    assert figures == {"settle_us": 1e6, "end_state_ok": 0, "overshoot_pct": 1e3,
+                       "reclosures": 0}
     assert reason in error
 
 
@@ -82,14 +84,16 @@ def test_rearm_ok(monkeypatch, capsys):
     crossing = 150 + 10 * 1.7 / 2.8
     assert figures == {"settle_us": pytest.approx(166 - crossing + SETTLE_US, abs=0.1),
                        "end_state_ok": 1, "collapse_seen": 1,
-                       "core_min_na": pytest.approx(0.2, rel=1e-6)}
+                       "core_min_na": pytest.approx(0.2, rel=1e-6),
+                       "overshoot_pct": pytest.approx(0, abs=1e-4), "firings": 1}
 
 
 def test_rearm_without_collapse(monkeypatch, capsys):
     status, figures, error = run_post(monkeypatch, capsys, "rearm", POST_CASES / "rearm_no_collapse")
     assert status == 0
     assert figures == {"settle_us": 1e6, "end_state_ok": 1, "collapse_seen": 0,
-                       "core_min_na": pytest.approx(5000, rel=1e-6)}
+                       "core_min_na": pytest.approx(5000, rel=1e-6),
+                       "overshoot_pct": pytest.approx(0, abs=1e-4), "firings": 0}
     assert "core current" in error
 
 
@@ -103,14 +107,15 @@ def test_dead_ok(monkeypatch, capsys):
     assert status == 0
     # the core restarts 10 us after the first release and 30 us after the second
     assert figures == {"start_settle_us": pytest.approx(10 + SETTLE_US, abs=0.1),
-                       "rearm_settle_us": pytest.approx(30 + SETTLE_US, abs=0.1)}
+                       "rearm_settle_us": pytest.approx(30 + SETTLE_US, abs=0.1),
+                       "overshoot_pct": pytest.approx(0, abs=1e-2), "reclosures": 0}
 
 
 def test_dead_without_rearm(monkeypatch, capsys):
     status, figures, error = run_post(monkeypatch, capsys, "dead", POST_CASES / "dead_no_rearm")
     assert status == 0
     assert figures == {"start_settle_us": pytest.approx(10 + SETTLE_US, abs=0.1),
-                       "rearm_settle_us": 1e6}
+                       "rearm_settle_us": 1e6, "overshoot_pct": 1e3, "reclosures": 0}
     assert "after release_second, switch_vref" in error
     assert "after release_first" not in error
 
@@ -163,3 +168,63 @@ def test_command_line():
     result = subprocess.run([sys.executable, "-m", "pigvolt.post", "startup"], cwd=ROOT,
                             env=environment, capture_output=True, text=True, timeout=60)
     assert result.returncode != 0 and result.stdout == "" and "post:" in result.stderr
+
+
+# overshoot and switch closures
+
+def test_overshoot_known_answer():
+    time = np.linspace(0, 100e-6, 1001)
+    vref = np.where(time < 20e-6, 0.0, 1.2 + 0.18 * np.exp(-(time - 20e-6) / 5e-6))
+    vref[time < 20e-6] = 0.0
+    assert post.overshoot_pct(time, vref, 10e-6, 1.2) == pytest.approx(15.0, abs=1e-9)
+    assert post.overshoot_pct(time, vref, 60e-6, 1.2) == pytest.approx(
+        100 * 0.18 * np.exp(-8) / 1.2, rel=1e-2)
+
+
+def test_overshoot_is_zero_for_a_rise_from_below():
+    time = np.linspace(0, 100e-6, 101)
+    assert post.overshoot_pct(time, 1.2 * (1 - np.exp(-time / 10e-6)), 0.0, 1.2) == 0.0
+
+
+@pytest.mark.parametrize("begin, final", [(-1e-6, 1.2), (200e-6, 1.2), (0.0, 0.0), (0.0, -1.2)])
+def test_overshoot_bad_inputs_fail(begin, final):
+    time = np.linspace(0, 100e-6, 101)
+    with pytest.raises(ValueError):
+        post.overshoot_pct(time, np.full_like(time, 1.2), begin, final)
+
+
+def gate_record(events, supply_level=3.3):
+    """Time, supply and switch gate with the gate low (closed) inside each (begin, end)."""
+    time = np.arange(0, 1000e-6, 1e-6)
+    supply = np.full_like(time, supply_level)
+    gate = supply.copy()
+    for begin, end in events:
+        gate[(time >= begin) & (time < end)] = 0.6
+    return time, supply, gate
+
+
+def test_closures_count_each_closing_after_the_first_opening():
+    time, supply, gate = gate_record([(0, 50e-6), (200e-6, 250e-6), (400e-6, 420e-6)])
+    assert post.closures(time, supply, gate, 0.0, time[-1]) == 2
+    assert post.closures(time, supply, gate, 300e-6, time[-1]) == 1
+
+
+def test_closures_ignore_a_gate_between_thresholds():
+    time, supply, gate = gate_record([(0, 50e-6)])
+    gate[(time > 300e-6) & (time < 350e-6)] = 3.3 - 0.5
+    assert post.closures(time, supply, gate, 0.0, time[-1]) == 0
+
+
+def test_closures_below_the_range_count_once_for_a_rearm():
+    time, supply, gate = gate_record([(100e-6, 110e-6), (120e-6, 130e-6), (140e-6, 150e-6)])
+    supply[(time >= 90e-6) & (time < 160e-6)] = 1.8
+    gate[(time >= 90e-6) & (time < 160e-6)] = np.where(
+        gate[(time >= 90e-6) & (time < 160e-6)] < 1, 0.6, 1.8)
+    assert post.closures(time, supply, gate, 0.0, time[-1]) == 0
+    assert post.closures(time, supply, gate, 0.0, time[-1], first_anywhere=True) == 1
+
+
+def test_closures_window_outside_the_record_fails():
+    time, supply, gate = gate_record([])
+    with pytest.raises(ValueError):
+        post.closures(time, supply, gate, 0.0, 2e-3)

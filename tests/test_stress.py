@@ -47,6 +47,7 @@ def test_known_answer(monkeypatch, capsys, tmp_path):
         "vgs_max": pytest.approx(2.9, abs=1e-9),
         "vgd_max": pytest.approx(2.7, abs=1e-9),
         "vce_max": pytest.approx(1.0, abs=1e-9),
+        "overshoot_pct": pytest.approx(9.6178, abs=1e-3),
     }
 
 

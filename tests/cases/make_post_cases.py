@@ -129,6 +129,7 @@ def rearm_case(name, dip_low, core_floor):
                   ("switch_vref", gate), ("switch_casc", gate), ("supply", supply)])
     write_params(folder / "settle_params.txt", {
         "crossing": f"{crossing(supply_points, 2.2, after=150e-6):.9e}",
+        "first_crossing": "0.0",
         "dip_start": "1.0e-4",
         "dip_end": "1.6e-4",
     })
@@ -136,14 +137,14 @@ def rearm_case(name, dip_low, core_floor):
 
 # dead-start cases
 
-DEAD_PARAMS = {"release_first": 100e-6, "dip_start": 400e-6, "dip_end": 501e-6,
+DEAD_PARAMS = {"first_crossing": 2.2 / 3.3 * 1e-6, "release_first": 100e-6, "dip_start": 400e-6, "dip_end": 501e-6,
                "release_second": 600e-6}
 DEAD_DELAYS = (10e-6, 30e-6)
 
 
 def dead_case(name, first_vref=0.0, second_core=0.2e-9, rearm=True, drop=None, params_text=None):
     time = np.arange(0, 900e-6 + STEP / 2, STEP)
-    release_first, dip_start, dip_end, release_second = DEAD_PARAMS.values()
+    _, release_first, dip_start, dip_end, release_second = DEAD_PARAMS.values()
     supply = pwl(time, [(0.0, 0.0), (1e-6, 3.3), (dip_start, 3.3), (dip_start + 1e-6, 0.3),
                         (dip_end, 0.3), (dip_end + 1e-6, 3.3), (900e-6, 3.3)])
     first = release_first + DEAD_DELAYS[0]

@@ -5,7 +5,8 @@ HERE = Path(__file__).resolve().parent
 # known answers of the ok case
 # vgs_max 2.9 V in xdut.xsecond.xmp at 2 us (gate below source),
 # vgd_max 2.7 V in xdut.xfirst.xmn at 1 us,
-# vce_max 1.0 V in xdut.xq1 at 3 us (xdut.xq2 swings to -2.5 V).
+# vce_max 1.0 V in xdut.xq1 at 3 us (xdut.xq2 swings to -2.5 V),
+# overshoot_pct 9.6178, a 1.32 V peak over the 1.204181 V mean of the last 100 us.
 
 TIME = [0.0, 1e-6, 2e-6, 3e-6, 601e-6]
 VOLTAGES = {
@@ -16,8 +17,9 @@ VOLTAGES = {
     "v(xdut.xfirst.inner)": [0.0, 1.2, 1.5, 0.9, 1.0],
     "v(xdut.xsecond.inner)": [0.0, 0.4, 1.6, 1.4, 0.6],
     "v(xdut.tail)": [0.0, 0.9, 2.7, 0.9, 0.8],
+    "v(vref)": [0.0, 0.5, 1.32, 1.25, 1.2],
 }
-PARAMS = "ramp = 1e-06\ncode = 31\n"
+PARAMS = "ramp = 1e-06\ncode = 31\nsupply = 3.3\n"
 
 
 def write_case(name, columns=None, time=TIME, params=PARAMS, waveforms=True, replace=None):
@@ -48,7 +50,7 @@ def main():
     write_case("truncated", time=TIME[:4])
     write_case("backwards", time=[0.0, 1e-6, 3e-6, 2e-6, 601e-6])
     write_case("no_params", params=None)
-    write_case("garbled_params", params="ramp 1e-06\ncode = 31\n")
+    write_case("garbled_params", params="ramp 1e-06\ncode = 31\nsupply = 3.3\n")
     write_case("no_waveforms", waveforms=False)
 
 
