@@ -27,8 +27,10 @@ cload vref 0 2p
 * With out1 held alone, the start-up fires every 60 to 120 us at typical and vref is dead
 * for only a sixth of the time, at instants that move with temperature. The bench therefore
 * grounds vref as well, so that at each release the core is dead, the start-up is armed and
-* out1 is at vdd. The vref hold starts at the end of the dip, after the dip has collapsed the core.
-vholdout holdout 0 pwl(0 1 {release_first} 1 {release_first+10n} 0 {dip_start} 0 {dip_start+10n} 1
+* out1 is at vdd. Both holds start again once the dip has taken the supply down, because
+* closing the out1 hold on a running core stalls the solver at -40 C, and the vref hold waits
+* for the end of the dip, after the dip has collapsed the core.
+vholdout holdout 0 pwl(0 1 {release_first} 1 {release_first+10n} 0 {dip_start+2u} 0 {dip_start+2u+10n} 1
 + {release_second} 1 {release_second+10n} 0)
 vholdref holdref 0 pwl(0 1 {release_first} 1 {release_first+10n} 0 {dip_end} 0 {dip_end+10n} 1
 + {release_second} 1 {release_second+10n} 0)

@@ -18,7 +18,7 @@ VREF_DRIFT = 0.001
 SETTLE_BAND = 0.01
 DEAD_VREF = 0.1
 SWITCH_CLOSED_V = 0.8
-SUPPLY_FLOOR = 1.5
+INJECTING_A = 20e-9
 SUPPLY_UP = 2.2
 OVERSHOOT_FAILED_PCT = 1e3
 
@@ -162,24 +162,24 @@ def overshoot_pct(time, vref, begin, final):
     return max(float(np.max(values)) / final - 1, 0.0) * 100
 
 
-def closures(time, supply, gate, begin, end, first_anywhere=False):
-    """Times the switches go from open to closed between `begin` and `end`.
+def closures(time, supply, gate, begin, end):
+    """Times the switches go from open to closed between `begin` and `end`, supply at or above 2.2 V.
 
     A switch is closed when its gate is more than 0.8 V below the supply and open when it
-    is within 0.3 V of it; between the two it keeps its last state. Samples below a 1.5 V
-    supply are not classified. A closure counts only while the supply is at or above 2.2 V,
-    except the first one after `begin` when `first_anywhere` is set, so that a re-arm which
-    fires while the supply is still rising counts once.
+    is within 0.3 V of it, and between the two it keeps its last state. Below 2.2 V the
+    inverters cannot pull the gates far enough for either, and the start-up may fire
+    more than once while the supply rises through the core's own minimum, so those
+    samples are not classified.
     """
     if not time[0] <= begin < end <= time[-1]:
         raise ValueError(f"closure window {begin:g} to {end:g} s is outside the record")
-    inside = (time >= begin) & (time <= end) & (supply >= SUPPLY_FLOOR)
+    inside = (time >= begin) & (time <= end) & (supply >= SUPPLY_UP)
     state = None
     count = 0
     for level, drive in zip(supply[inside], gate[inside]):
         below = level - drive
         new = True if below > SWITCH_CLOSED_V else False if below < SWITCH_OPEN_V else state
-        if state is False and new and (level >= SUPPLY_UP or (first_anywhere and count == 0)):
+        if state is False and new:
             count += 1
         if new is not None:
             state = new
@@ -219,8 +219,10 @@ def _settle(folder, rearm):
     if rearm:
         figures["collapse_seen"] = int(collapse)
         figures["core_min_na"] = core_min * 1e9
-        figures["firings"] = closures(time, data["supply"], gate, params["dip_start"], time[-1],
-                                      first_anywhere=True)
+        # the re-arm counts once whatever the supply at which it fired
+        _, inject = _window(time, data["i_inject"], params["dip_start"], time[-1])
+        fired = int(np.max(np.abs(inject)) > INJECTING_A)
+        figures["firings"] = fired + closures(time, data["supply"], gate, params["dip_end"], time[-1])
     else:
         figures["reclosures"] = closures(time, data["supply"], gate, time[0], time[-1])
     return figures

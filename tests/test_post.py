@@ -172,6 +172,12 @@ def test_command_line():
 
 # overshoot and switch closures
 
+def test_rearm_firing_again_is_counted(monkeypatch, capsys):
+    status, figures, _ = run_post(monkeypatch, capsys, "rearm", POST_CASES / "rearm_refires")
+    assert status == 0
+    assert figures["firings"] == 2
+
+
 def test_overshoot_known_answer():
     time = np.linspace(0, 100e-6, 1001)
     vref = np.where(time < 20e-6, 0.0, 1.2 + 0.18 * np.exp(-(time - 20e-6) / 5e-6))
@@ -215,13 +221,14 @@ def test_closures_ignore_a_gate_between_thresholds():
     assert post.closures(time, supply, gate, 0.0, time[-1]) == 0
 
 
-def test_closures_below_the_range_count_once_for_a_rearm():
-    time, supply, gate = gate_record([(100e-6, 110e-6), (120e-6, 130e-6), (140e-6, 150e-6)])
+def test_closures_below_the_range_are_ignored():
+    time, supply, gate = gate_record([(0, 50e-6), (100e-6, 110e-6), (120e-6, 130e-6)])
     supply[(time >= 90e-6) & (time < 160e-6)] = 1.8
     gate[(time >= 90e-6) & (time < 160e-6)] = np.where(
         gate[(time >= 90e-6) & (time < 160e-6)] < 1, 0.6, 1.8)
     assert post.closures(time, supply, gate, 0.0, time[-1]) == 0
-    assert post.closures(time, supply, gate, 0.0, time[-1], first_anywhere=True) == 1
+    gate[(time >= 300e-6) & (time < 310e-6)] = 0.6
+    assert post.closures(time, supply, gate, 0.0, time[-1]) == 1
 
 
 def test_closures_window_outside_the_record_fails():

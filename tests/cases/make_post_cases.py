@@ -98,7 +98,7 @@ def startup_case(name, closed_switch=None, inject_end=0.5e-9, vref_final=VREF_FI
 
 # re-arm cases
 
-def rearm_case(name, dip_low, core_floor):
+def rearm_case(name, dip_low, core_floor, refire=False):
     time = np.arange(0, 600e-6 + STEP / 2, STEP)
     supply_points = [(0.0, 3.3), (100e-6, 3.3), (110e-6, dip_low), (150e-6, dip_low),
                      (160e-6, 3.3), (600e-6, 3.3)]
@@ -122,6 +122,8 @@ def rearm_case(name, dip_low, core_floor):
     if collapsed:
         inject = np.where((time > 156e-6) & (time < restart + 40e-6), 8e-6, inject)
         gate = np.where((time > 156e-6) & (time < restart + 60e-6), 0.0, gate)
+    if refire:
+        gate = np.where((time > 300e-6) & (time < 320e-6), 0.0, gate)
 
     folder = POST / name
     write_wrdata(folder / "settle.txt",
@@ -195,6 +197,7 @@ def main():
     startup_case("startup_garbled_params", params_text="crossing = 6.67e-5s\n")
     rearm_case("rearm_ok", dip_low=0.5, core_floor=0.2e-9)
     rearm_case("rearm_no_collapse", dip_low=2.0, core_floor=5e-6)
+    rearm_case("rearm_refires", dip_low=0.5, core_floor=0.2e-9, refire=True)
     dead_case("dead_ok")
     dead_case("dead_vref_not_dead", first_vref=0.6)
     dead_case("dead_core_not_dead", second_core=50e-9)
