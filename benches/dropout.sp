@@ -1,10 +1,10 @@
 pigvolt lowest supply holding VREF on a falling supply
 .include spice/pigvolt.spice
 * The sweep starts from 3.3 V whatever the corner supply, because the band is taken around
-* VREF at 3.3 V. The fall of 0.5 mV/us is slow against the loop, so VREF follows the supply
-* as a string of settled points.
-.param start=3.3 floor=1.5 settle=400u fall=3.6m stop='settle+fall'
-vsupply source 0 pwl(0 0 10u {start} {settle} {start} {stop} {floor})
+* VREF at 3.3 V. The supply falls at 0.1 mV/us, because a faster fall leaves VREF a few
+* millivolts low (2.3 mV at 0.5 mV/us, slow corner) and moves the exit by several millivolts.
+.param supply_high=3.3 supply_low=1.0 settle=400u fall=23m stop='settle+fall'
+vsupply source 0 pwl(0 0 10u {supply_high} {settle} {supply_high} {stop} {supply_low})
 rsupply source vdd 10
 rtrim0 source trim0 10k
 rtrim1 source trim1 10k
