@@ -107,12 +107,15 @@ def band_exit(time, vref, supply, begin, reference, band=BAND):
     return float(supplies[index - 1] + fraction * (supplies[index] - supplies[index - 1]))
 
 
-def return_time(time, vref, final, band=BAND, floor=SECOND_VREF):
-    """Time from the first sample, which must lie above `floor`, until VREF is within the band for good."""
+def return_time(time, vref, final, start, band=BAND, floor=SECOND_VREF):
+    """Time from `start`, where VREF must lie above `floor`, until VREF is within the band for good."""
     time, (vref,) = _columns(time, ("vref", vref))
-    if not vref[0] > floor:
-        raise ValueError(f"VREF starts at {vref[0]:.4g} V, not above {floor:g} V")
-    return settle_time(time, vref, time[0], final, band)
+    if not time[0] <= start < time[-1]:
+        raise ValueError(f"release {start:g} s is outside the record")
+    level = np.interp(start, time, vref)
+    if not level > floor:
+        raise ValueError(f"VREF is {level:.4g} V at the release, not above {floor:g} V")
+    return settle_time(time, vref, start, final, band)
 
 
 # benches
@@ -169,13 +172,13 @@ def second(folder):
     point = read_params(folder / "operating_point.txt", ("vref_op", "idd_op"))
     if not point["vref_op"] > SECOND_VREF:
         raise ValueError(f"operating point has VREF {point['vref_op']:.4g} V, "
-                         f"not the second point above {SECOND_VREF:g} V")
-    params = read_params(folder / "second_params.txt", ("stop",))
+                         f"not a held point above {SECOND_VREF:g} V")
+    params = read_params(folder / "second_params.txt", ("release", "stop"))
     data = _record(folder, "second.txt", ("v(vref)",), params["stop"])
     time = data["time"]
     final = settled_level(time, data["v(vref)"], time[-1])
-    settle = return_time(time, data["v(vref)"], final)
-    return {"second_vref": point["vref_op"], "second_ua": abs(point["idd_op"]) * 1e6,
+    settle = return_time(time, data["v(vref)"], final, params["release"])
+    return {"held_vref": point["vref_op"], "held_ua": abs(point["idd_op"]) * 1e6,
             "vref_final": final, "return_us": settle * 1e6}
 
 

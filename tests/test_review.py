@@ -9,6 +9,7 @@ from conftest import parse_figures
 
 CASES = Path(__file__).parent / "cases" / "review"
 RETURN_US = 50 + 20 * math.log(100)
+RELEASED_US = RETURN_US - 10
 
 
 def run_review(monkeypatch, capsys, bench, name):
@@ -112,15 +113,18 @@ def test_band_exit_needs_a_start_in_the_band():
 def test_return_time():
     time = np.linspace(0, 500e-6, 2501)
     vref = np.where(time > 50e-6, 1.2 + 1.2 * np.exp(-(time - 50e-6) / 20e-6), 2.4)
-    assert review.return_time(time, vref, 1.2) * 1e6 == pytest.approx(RETURN_US, abs=0.05)
+    assert review.return_time(time, vref, 1.2, 0.0) * 1e6 == pytest.approx(RETURN_US, abs=0.05)
+    assert review.return_time(time, vref, 1.2, 10e-6) * 1e6 == pytest.approx(RELEASED_US, abs=0.05)
 
 
-def test_return_time_needs_the_second_point():
+def test_return_time_needs_a_high_start():
     time = np.linspace(0, 500e-6, 2501)
     with pytest.raises(ValueError, match="not above"):
-        review.return_time(time, np.full_like(time, 1.2), 1.2)
+        review.return_time(time, np.full_like(time, 1.2), 1.2, 0.0)
     with pytest.raises(ValueError, match="outside"):
-        review.return_time(time, np.full_like(time, 2.4), 1.2)
+        review.return_time(time, np.full_like(time, 2.4), 1.2, 0.0)
+    with pytest.raises(ValueError, match="outside the record"):
+        review.return_time(time, np.full_like(time, 2.4), 1.2, 600e-6)
 
 
 # benches
@@ -178,12 +182,12 @@ def test_dropout_refuses(monkeypatch, capsys, case, message):
 def test_second(monkeypatch, capsys):
     status, figures, _ = run_review(monkeypatch, capsys, "second", "second_ok")
     assert status == 0
-    assert figures == {"second_vref": pytest.approx(2.4), "second_ua": pytest.approx(12),
+    assert figures == {"held_vref": pytest.approx(2.4), "held_ua": pytest.approx(12),
                        "vref_final": pytest.approx(1.2, abs=1e-6),
-                       "return_us": pytest.approx(RETURN_US, abs=0.05)}
+                       "return_us": pytest.approx(RELEASED_US, abs=0.05)}
 
 
-@pytest.mark.parametrize("case, message", [("second_running_op", "not the second point"),
+@pytest.mark.parametrize("case, message", [("second_running_op", "not a held point"),
                                            ("second_started_low", "not above"),
                                            ("second_stuck", "not a running")])
 def test_second_refuses(monkeypatch, capsys, case, message):

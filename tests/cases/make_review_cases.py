@@ -84,8 +84,9 @@ def dropout_case(name, knee=2.0, rising=False, settled=True, recorded=None, para
         params.write_text(params_text)
 
 
-# second operating point cases
+# held start cases
 
+SECOND_RELEASE = 10e-6
 SECOND_DELAY = 50e-6
 
 
@@ -96,7 +97,7 @@ def second_case(name, op_vref=2.4, start_vref=2.4, returns=True, stop=STOP):
         excess = (start_vref - VREF_FINAL) * np.exp(-(time - SECOND_DELAY) / TAU)
         vref = np.where(time > SECOND_DELAY, VREF_FINAL + excess, start_vref)
     write_wrdata(REVIEW / name / "second.txt", [("time", time), ("v(vref)", vref)])
-    write_params(REVIEW / name / "second_params.txt", {"stop": stop})
+    write_params(REVIEW / name / "second_params.txt", {"release": SECOND_RELEASE, "stop": stop})
     write_params(REVIEW / name / "operating_point.txt", {"vref_op": op_vref, "idd_op": -12e-6})
 
 
