@@ -59,3 +59,53 @@ Output stage
 The common-source stage draws straight from vdd. Its out1 node is clamped within about two PMOS thresholds of vdd by two diodes, so that out1 does not start a power-up far below its running level. A 600 kohm nulling resistor (24 unit strips) in series with the 2 pF Miller capacitor puts the zero in the left half plane, which lifts the phase margin at 5 pF and the fast corner from 39 to about 61 degrees.
 
 A fast power-up still overshoots. At 3.6 V with a 1 us ramp, vref reaches about 3.4 V for a few microseconds before the loop takes over, because the clamp leaves the stage nearly fully on at the first instant. The trim pull-downs therefore take their gates from vbase, and the stress rows hold every gate and VCE over that transient.
+
+Second DC solution
+------------------
+
+From some nodesets the DC solver reports a second state of the reference, with VREF well above its running value (2.11 V and 8.9 uA at the typical corner and 27 C, 2.54 V and 9.6 uA at -40 C). In this netlist that state is not a DC solution. It appears only after gmin and source stepping have failed, as the last point of the solver's transient operating-point search, and it carries DC current where none can flow (0.26 V across the nulling resistor in series with the Miller capacitor at -40 C, so 0.43 uA into the capacitor). A Newton solve started from its main node voltages lands on the running point. With the transient search alone, stopped after 1, 10, 20 and 100 us, the reported VREF at -40 C is 3.03, 1.92, 0.76 and 1.2004 V, which is a power-up snapshot and not a fixed point. The state moves with every change of the netlist or deck, so a nodeset cannot reach it reliably.
+
+The ``second`` bench therefore starts from the level of that state rather than from the state itself. A switch holds vref at 2.4 V (0.1 V below the supply where the supply is lower, so 2.1 V at the slow corner) while the operating point is solved, nodesets taking the other nodes to the running point. The post script refuses an operating point with VREF at or below 2 V, releases the hold at 1 us and prints the time until VREF is within 1% of the running point for good. Row second_return holds it to 400 us at every corner and both temperature ends.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Temperature (C)
+     - Held VREF (V)
+     - Supply current while held (uA)
+     - Return (us)
+   * - typical
+     - -40
+     - 2.4
+     - 2.79
+     - 32.0
+   * - typical
+     - 85
+     - 2.4
+     - 3.99
+     - 15.3
+   * - slow
+     - -40
+     - 2.1
+     - 0.88
+     - 50.9
+   * - slow
+     - 85
+     - 2.1
+     - 2.05
+     - 19.1
+   * - fast
+     - -40
+     - 2.4
+     - 4.03
+     - 23.5
+   * - fast
+     - 85
+     - 2.4
+     - 5.72
+     - 10.3
+
+The figures come from ``signoff sim signoff/pigvolt.toml second --corner NAME -j 2`` for each corner. The supply current while held is the current drawn from vdd, without what the hold source delivers into vref.
+
+Every bench that solves an operating point (psrr, loop, noise) steers it with nodesets and refuses a VREF away from 1.2 V, which also catches the transient search ending elsewhere.
