@@ -1,7 +1,7 @@
 Design review
 =============
 
-The table holds the faults found in the plan before design and the cases of a second reading of the plan. Each row names the fix as built and the bench or run that covers it. Rows whose run does not exist yet are listed in ``signoff/pending``.
+The table holds the faults found in the plan before design and the cases of a second reading of the plan. Each row names the fix as built and the bench or run that covers it. Rows whose run does not exist yet are listed in ``signoff/pending``. The figures of rows R4, R6 and R12 come from ``signoff sim signoff/pigvolt.toml BENCH --corner NAME -j 2`` at each corner, and those of R9 from ``signoff sim signoff/pigvolt.toml trim --samples 20 -j 2``, all on the schematic.
 
 .. list-table::
    :header-rows: 1
@@ -31,7 +31,7 @@ The table holds the faults found in the plan before design and the cases of a se
      - The cascode bias has no reference, so Q2 either saturates when hot or leaves too little headroom at 2.2 V.
      - high
      - Port vbase, sensed only by the gate of a PMOS follower fed from a copy of pgate, so casc tracks the bases.
-     - A run printing VCE of Q1 and Q2 at -40 and 85 C at every corner, and the lowest supply holding VREF within 1% at slow and -40 C. Still to come. The stress bench prints the largest VCE over power-up at 3.6 V (row vce_stress).
+     - The headroom bench prints VCE of Q1 and Q2 settled after power-up at -40 and 85 C (rows vce_low, at least 0.4 V, and vce_high, at most 1.0 V). The smallest is 0.560, 0.534 and 0.599 V and the largest 0.728, 0.714 and 0.750 V at the typical, slow and fast corners, both from Q2 at 85 C and Q1 at -40 C. The dropout bench lets the supply fall from 3.3 V at 0.1 mV/us and prints the supply at which VREF leaves 1% of its 3.3 V value (row lowest_supply, at most 2.2 V at the slow corner). It is 1.658 V at the slow corner and -40 C, a margin of 0.542 V, and 1.546 and 1.375 V at the typical and fast corners. The stress bench prints the largest VCE over power-up at 3.6 V (row vce_stress).
    * - R5
      - A stuck injector or switch leaves VREF high and settled, so the start-up rows pass on a broken part. A measured 2.2 V crossing can be missed at the slow corner.
      - high
@@ -41,7 +41,7 @@ The table holds the faults found in the plan before design and the cases of a se
      - A small copy against a large sink gives too little comparator margin at slow and -40 C.
      - medium
      - A full-branch copy of the mirror device, a sink of one start-up bias current, hysteresis from a kick of two bias currents while the switches are closed, and two injector legs with their own switches.
-     - A run printing copy over sink at every corner and both temperature ends. Still to come.
+     - The comparator bench prints the Q1 branch current, which the copy can carry, the sink current and their ratio, settled at -40 and 85 C (row comparator_margin, at least 6). The smallest ratio is 38.6 (typical), 42.6 (slow) and 36.6 (fast), all at -40 C, with 223 nA against 5.2 nA at slow and -40 C.
    * - R7
      - A shallow dip keeps the core running when hot, so the rearm row never tests re-arm.
      - medium
@@ -56,7 +56,12 @@ The table holds the faults found in the plan before design and the cases of a se
      - A mirror threshold offset turns into slope after the 27 C trim.
      - high
      - Mirror devices of w=20u, l=12u (240 um2).
-     - A project row holding the box TC of the twenty samples to 60 ppm/C. Still to come.
+     - Row tc_box_mismatch holds the box TC of the twenty mismatch samples of the trim bench to 60 ppm/C at the typical corner. The samples give 1.3 to 23.3 ppm/C, sigma 6.0 ppm/C.
+   * - R12
+     - The DC solver reports a second state with VREF of 2.24 to 2.57 V and 10.6 to 14.2 uA at the typical corner (-40 and 27 C), so a bench that trusts its operating point could measure it.
+     - medium
+     - The psrr, loop and noise benches steer the operating point to the running one and refuse a VREF away from 1.2 V. The reported state is the end of the solver's transient operating-point search and not a DC solution of this netlist (design notes, section Second DC solution).
+     - The second bench holds VREF at 2.4 V (2.1 V at the slow corner), solves the operating point, releases the hold and prints the time until VREF is within 1% of the running point, at -40 and 85 C (row second_return, at most 400 us). The longest is 32.0 us (typical), 50.9 us (slow) and 23.5 us (fast).
    * - C1
      - Every start-up begins with out1 near 0 V, so the common-source stage lifts vref without the vref leg, and no run shows a restart from out1 at vdd and vref at 0 V.
      - high
