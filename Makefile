@@ -2,7 +2,7 @@ PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 TYPICAL := --corner typical --samples 0 -j 8
 
-.PHONY: sim check test signoff ksweep
+.PHONY: sim check test signoff ksweep crossings
 
 sim:
 	signoff sim signoff/pigvolt.toml trim $(TYPICAL)
@@ -22,3 +22,8 @@ signoff:
 ksweep:
 	signoff sim signoff/pigvolt.toml trim $(TYPICAL)
 	$(PYTHON) -m pigvolt.ksweep build/signoff/pigvolt.sim.trim build/ksweep
+
+crossings:
+	signoff run crossings/crossings.toml -j 2; status=$$?; \
+	$(PYTHON) crossings/table.py build/signoff/crossings doc/crossings_results.rst || exit 1; \
+	exit $$status
