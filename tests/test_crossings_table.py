@@ -42,6 +42,15 @@ def test_rows_and_missing_values(tmp_path):
            "     - no value\n     - no value\n     - us\n     - missed on the schematic\n" in text
     assert "   * - psrr_100hz\n     - at least 45\n     - no value\n" in text
     assert "   * - vref_trimmed\n     - 1.194 to 1.206\n" in text
+    assert "Rows not met:\n\n- startup_time is 1 us at slow_cold against at most 200 (missed on the schematic)\n" in text
+    assert text.count("\n- ") == 1
+
+
+def test_all_met(tmp_path):
+    write_run(tmp_path, verdict="PASS")
+    result, output = run_table(tmp_path)
+    assert result.returncode == 0, result.stderr
+    assert output.read_text().endswith("\nEvery row is met at every crossing corner.\n")
 
 
 def test_garbled_table_fails(tmp_path):

@@ -79,4 +79,5 @@ This command sets up what it needs and passes the tests, the pytest cases follow
 | pigvolt | measurement and trim code run by the benches, and the sweep that fixed k |
 | tests | pytest cases on known curves and broken inputs |
 | signoff | the configuration, the locked limits and the pending list |
+| crossings | the configuration of the crossing corners, run by `make crossings` outside CI (doc/crossings.rst) |
 | doc | the design review table, design notes and one note per design failure |
