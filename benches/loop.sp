@@ -18,9 +18,11 @@ iprobe 0 x dc 0 ac 0
 xamp vdd 0 y vref vbase pgate casc pigvolt_amp
 xstartup vdd 0 pgate vref casc low mirror y pigvolt_startup
 cload vref 0 {cload}
-.nodeset v(vref)=1.2 v(vbase)=1.02 v(x)={vdd-0.77} v(pgate)={vdd-0.77} v(casc)=1.95
-+ v(xstartup.sense)={vdd} v(xstartup.second)={vdd} v(xstartup.first)=0.6 v(low)=0.6 v(xstartup.held)={vdd}
+* The start-up bias and the armed start-up give the DC solver other solutions, so the
+* operating point is taken from a 1 ms transient from rest with the supply at its level,
+* and the post script refuses a point away from 1.2 V.
 .control
+optran 0 0 0 1u 1m 0
 op
 let vref_op = v(vref)
 echo "vref_op = $&vref_op" > operating_point.txt

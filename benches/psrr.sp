@@ -9,11 +9,11 @@ rtrim3 vdd trim3 10k
 rtrim4 0 trim4 10k
 xdut vdd 0 vref trim0 trim1 trim2 trim3 trim4 pigvolt
 cload vref 0 2p
-* The reference has a second, dead operating point, so the solver is steered to the
-* running one and the post script refuses a point away from 1.2 V.
-.nodeset v(vref)=1.2 v(xdut.vbase)=1.02 v(xdut.out1)={vdd-0.77} v(xdut.pgate)={vdd-0.77} v(xdut.casc)=1.95
-+ v(xdut.xstartup.sense)={vdd} v(xdut.xstartup.second)={vdd} v(xdut.xstartup.first)=0.6 v(xdut.low)=0.6 v(xdut.xstartup.held)={vdd}
+* The start-up bias and the armed start-up give the DC solver other solutions, so the
+* operating point is taken from a 1 ms transient from rest with the supply at its level,
+* and the post script refuses a point away from 1.2 V.
 .control
+optran 0 0 0 1u 1m 0
 op
 let vref_op = v(vref)
 echo "vref_op = $&vref_op" > operating_point.txt

@@ -62,10 +62,10 @@ xclow low vss cap_cmim w=10u l=10u
 * inverters on vdd and the low rail
 xmi1p first sense vdd vdd sg13_hv_pmos w=0.5u l=4u
 xmi1n first sense low vss sg13_hv_nmos w=0.5u l=4u
-* The second inverter pulls up through a bias copy, so the switches cannot open before
-* the bias runs. Without this a slow ramp leaves the copy's leakage holding the
+* The second inverter pulls up through a short bias copy, so the switches cannot open
+* before the bias runs, and open within a few microseconds once it does. Without this a slow ramp leaves the copy's leakage holding the
 * comparator node high while nothing runs.
-xmi2b starve bias vdd vdd sg13_hv_pmos w=1u l=8u
+xmi2b starve bias vdd vdd sg13_hv_pmos w=1u l=1u
 xmi2p second first starve vdd sg13_hv_pmos w=0.5u l=4u
 * leaker, so that second stays low while nothing is biased
 xmnl second low low vss sg13_hv_nmos w=40u l=1u ng=4
@@ -94,7 +94,13 @@ xmhps holdgate second holdfeed vdd sg13_hv_pmos w=1u l=1u
 xmhm holdgate holdgate low vss sg13_hv_nmos w=2u l=4u
 xmhi out1 holdgate low vss sg13_hv_nmos w=2u l=4u
 xmhs holdsource second vdd vdd sg13_hv_pmos w=4u l=1u
-xmhd out1 out1 holdsource vdd sg13_hv_pmos w=4u l=6u
+xmhd out1 out1 holdsource vdd sg13_hv_pmos w=20u l=3u ng=2
+* Once the hold lets go, the sink's gate is pulled to the low rail, because the leakage of
+* the open feed switch would otherwise leave the sink loading out1.
+xmhr holdgate second low vss sg13_hv_nmos w=1u l=1u
+* Once the hold lets go, a long pmos ties the diode's source to out1, so that the diode sits
+* at zero bias instead of floating on leakage, which cost 12 dB of supply rejection.
+xmhl holdsource first out1 vdd sg13_hv_pmos w=0.5u l=100u
 
 * estimated wire loads
 * plain capacitors, because the kit's cparasitic needs cap_cpara, which no corner file sets
