@@ -63,8 +63,8 @@ xclow low vss cap_cmim w=10u l=10u
 xmi1p first sense vdd vdd sg13_hv_pmos w=0.5u l=4u
 xmi1n first sense low vss sg13_hv_nmos w=0.5u l=4u
 * The second inverter pulls up through a short bias copy, so the switches cannot open
-* before the bias runs, and open within a few microseconds once it does. Without this a slow ramp leaves the copy's leakage holding the
-* comparator node high while nothing runs.
+* before the bias runs, and open within a few microseconds once it does. Without the copy
+* a slow ramp leaves the sensor's leakage holding the comparator node high while nothing runs.
 xmi2b starve bias vdd vdd sg13_hv_pmos w=1u l=1u
 xmi2p second first starve vdd sg13_hv_pmos w=0.5u l=4u
 * leaker, so that second stays low while nothing is biased
