@@ -11,7 +11,10 @@ xdut vdd 0 vref trim0 trim1 trim2 trim3 trim4 pigvolt
 cload vref 0 2p
 * The start-up bias and the armed start-up give the DC solver other solutions, so the
 * operating point is taken from a 1 ms transient from rest with the supply at its level,
-* and the post script refuses a point away from 1.2 V.
+* and the post script refuses a point away from 1.2 V. The current tolerance is tightened,
+* because a few start-up nodes rest on picoampere leakage once the switches are open, and
+* at the default tolerance their operating point is too loose for the small-signal model.
+.option abstol=1e-15
 .control
 optran 0 0 0 1u 1m 0
 op

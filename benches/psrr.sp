@@ -1,25 +1,33 @@
 pigvolt supply rejection
 .include spice/pigvolt.spice
-vsupply source 0 dc {vdd} ac 1
+* The rejection is taken from a transient with a 100 Hz tone on the supply source, because
+* a few start-up nodes rest on picoampere leakage once the switches are open, and the ac
+* analysis around them differed from the transient by up to 25 dB.
+.param tone_start=4m tone_frequency=100 tone_periods=2
+vsupply source 0 dc {vdd} sin({vdd} 0.05 {tone_frequency} {tone_start})
 rsupply source vdd 10
-rtrim0 vdd trim0 10k
-rtrim1 vdd trim1 10k
-rtrim2 vdd trim2 10k
-rtrim3 vdd trim3 10k
+rtrim0 source trim0 10k
+rtrim1 source trim1 10k
+rtrim2 source trim2 10k
+rtrim3 source trim3 10k
 rtrim4 0 trim4 10k
 xdut vdd 0 vref trim0 trim1 trim2 trim3 trim4 pigvolt
 cload vref 0 2p
-* The start-up bias and the armed start-up give the DC solver other solutions, so the
-* operating point is taken from a 1 ms transient from rest with the supply at its level,
-* and the post script refuses a point away from 1.2 V.
+vtonestart tonestartnode 0 {tone_start}
+vtonefrequency tonefrequencynode 0 {tone_frequency}
+vtoneperiods toneperiodsnode 0 {tone_periods}
+.tran 5u {tone_start+tone_periods/tone_frequency} 0 5u
 .control
-optran 0 0 0 1u 1m 0
-op
-let vref_op = v(vref)
-echo "vref_op = $&vref_op" > operating_point.txt
-ac dec 20 1 1e6
+save v(vref) v(vdd) v(tonestartnode) v(tonefrequencynode) v(toneperiodsnode)
+run
 set wr_singlescale
 set wr_vecnames
 wrdata psrr.txt v(vref) v(vdd)
+let tonestart = v(tonestartnode)[0]
+let tonefrequency = v(tonefrequencynode)[0]
+let toneperiods = v(toneperiodsnode)[0]
+echo "tone_start = $&tonestart" > psrr_params.txt
+echo "tone_frequency = $&tonefrequency" >> psrr_params.txt
+echo "tone_periods = $&toneperiods" >> psrr_params.txt
 .endc
 .end

@@ -42,7 +42,7 @@ save v(xdut.pgate) v(vdd) v(xdut.out1) v(xdut.casc) v(xdut.xcore.c1) v(xdut.xcor
 + v(xdut.xstartup.heldgate) v(xdut.xstartup.heldsource) v(xdut.xstartup.kick)
 + v(xdut.xstartup.second) v(xdut.xstartup.first) v(xdut.xstartup.starve) v(xdut.xstartup.jv)
 + v(xdut.xstartup.jc) v(xdut.xstartup.holdfeed) v(xdut.xstartup.holdgate)
-+ v(xdut.xstartup.holdsource) v(rampvalue) v(codevalue)
++ v(xdut.xstartup.holdsource) v(rampvalue) v(codevalue) v(supplyvalue)
 run
 set wr_singlescale
 set wr_vecnames

@@ -91,19 +91,34 @@ def settle_time(time, signal, start, final, tolerance=0.01):
 
 # supply rejection
 
-def psrr_db(frequency, output, supply, at=100.0):
-    """Supply rejection -20*log10(|output/supply|) in dB at `at` Hz."""
-    frequency = _frequency(frequency, minimum=1)
-    output = _array("output", output, dtype=complex, minimum=1)
-    supply = _array("supply", supply, dtype=complex, minimum=1)
-    _same_length(frequency, output, supply)
-    at = _finite_scalar("at", at)
-    if not frequency[0] <= at <= frequency[-1]:
-        raise ValueError(f"{at:g} Hz is outside the sweep {frequency[0]:g} to {frequency[-1]:g} Hz")
-    if np.any(output == 0) or np.any(supply == 0):
-        raise ValueError("output or supply response is zero")
-    rejection = -20 * np.log10(np.abs(output / supply))
-    return float(np.interp(np.log10(at), np.log10(frequency), rejection))
+def tone_amplitude(time, signal, frequency, begin, periods):
+    """Complex amplitude of the `frequency` component of `signal` over whole periods from `begin`."""
+    time = _array("time", time, minimum=2)
+    signal = _array("signal", signal, minimum=2)
+    _same_length(time, signal)
+    if np.any(np.diff(time) <= 0):
+        raise ValueError("time must be strictly increasing")
+    frequency = _finite_scalar("frequency", frequency)
+    begin = _finite_scalar("begin", begin)
+    if frequency <= 0 or not isinstance(periods, (int, np.integer)) or periods < 1:
+        raise ValueError("frequency must be positive and periods a positive whole number")
+    end = begin + periods / frequency
+    if not (time[0] <= begin and end <= time[-1] * (1 + 1e-9)):
+        raise ValueError(f"window {begin:g} to {end:g} s is outside the record {time[0]:g} to {time[-1]:g} s")
+
+    # a uniform grid of 400 points a period, so that uneven time steps weigh nothing
+    grid = begin + np.arange(400 * periods) / (400 * frequency)
+    values = np.interp(grid, time, signal)
+    return complex(2 * np.mean((values - values.mean()) * np.exp(-2j * np.pi * frequency * grid)))
+
+
+def tone_rejection_db(time, output, supply, frequency, begin, periods):
+    """Rejection 20*log10(|supply|/|output|) in dB of one supply tone, from a transient."""
+    out = abs(tone_amplitude(time, output, frequency, begin, periods))
+    ripple = abs(tone_amplitude(time, supply, frequency, begin, periods))
+    if not (out > 1e-12 and ripple > 1e-12):
+        raise ValueError("output or supply carries none of the tone")
+    return float(20 * np.log10(ripple / out))
 
 
 # loop gain

@@ -4,8 +4,8 @@ from pathlib import Path
 
 import numpy as np
 
-from pigvolt.measure import (noise_uvrms, phase_margin_deg, psrr_db, settle_time,
-                             tian_loop_gain, unity_gain_frequency)
+from pigvolt.measure import (noise_uvrms, phase_margin_deg, settle_time, tian_loop_gain,
+                             tone_rejection_db, unity_gain_frequency)
 from pigvolt.ngspice_data import read_params, read_wrdata
 
 VREF_NOMINAL = 1.2
@@ -58,10 +58,19 @@ def _running_point(folder):
 
 
 def psrr(folder):
-    _running_point(folder)
-    data = read_wrdata(folder / "psrr.txt", ("frequency", "v(vref)", "v(vdd)"))
-    _check_kind(data, ("v(vref)", "v(vdd)"), ("frequency",))
-    return {"psrr_db": psrr_db(data["frequency"], data["v(vref)"], data["v(vdd)"], at=100.0)}
+    data = read_wrdata(folder / "psrr.txt", ("time", "v(vref)", "v(vdd)"))
+    params = read_params(folder / "psrr_params.txt", ("tone_start", "tone_frequency", "tone_periods"))
+    _check_kind(data, real_names=("time", "v(vref)", "v(vdd)"))
+    periods = params["tone_periods"]
+    if periods != int(periods):
+        raise ValueError(f"tone_periods {periods:g} is not a whole number")
+    begin, frequency = params["tone_start"], params["tone_frequency"]
+    window = (data["time"] >= begin) & (data["time"] <= begin + periods / frequency)
+    vref = float(np.mean(data["v(vref)"][window])) if np.any(window) else np.nan
+    if not abs(vref - VREF_NOMINAL) <= VREF_LIMIT * VREF_NOMINAL:
+        raise ValueError(f"VREF averages {vref} V under the tone, not a running reference")
+    return {"psrr_db": tone_rejection_db(data["time"], data["v(vref)"], data["v(vdd)"], frequency,
+                                         begin, int(periods))}
 
 
 def loop(folder):

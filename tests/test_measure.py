@@ -1,7 +1,8 @@
 import numpy as np
 import pytest
 
-from pigvolt.measure import (box_tc_ppm, noise_uvrms, phase_margin_deg, psrr_db, settle_time,
+from pigvolt.measure import (box_tc_ppm, noise_uvrms, phase_margin_deg, settle_time, tone_amplitude,
+                             tone_rejection_db,
                              unity_gain_frequency)
 
 
@@ -106,44 +107,55 @@ def test_settle_rejects_bad_input(time, signal, start, final):
 
 # supply rejection
 
-def _psrr_curve():
-    frequency = np.array([20.0, 70.0, 300.0, 1000.0])
-    supply = 2 * np.exp(0.3j) * np.ones(4)
-    output = supply * 1e-3 * (frequency / 10) * np.exp(-0.7j)
-    return frequency, output, supply
+def _tone_record(step=2e-6, jitter=False):
+    time = np.arange(0, 25e-3 + step / 2, step)
+    if jitter:
+        time = np.sort(np.concatenate((time, time[1:-1:7] + 0.3 * step)))
+    supply = 3.3 + 0.05 * np.sin(2 * np.pi * 100 * (time - 4e-3)) * (time > 4e-3)
+    output = 1.2 + 0.05e-3 * np.sin(2 * np.pi * 100 * (time - 4e-3) + 0.8) * (time > 4e-3) \
+        + 2e-3 * np.exp(-time / 0.5e-3)
+    return time, output, supply
 
 
-def test_psrr_interpolates_in_log_frequency():
-    frequency, output, supply = _psrr_curve()
-    assert psrr_db(frequency, output, supply) == pytest.approx(40.0, abs=1e-9)
+@pytest.mark.parametrize("jitter", [False, True])
+def test_tone_rejection_known_answer(jitter):
+    time, output, supply = _tone_record(jitter=jitter)
+    assert tone_rejection_db(time, output, supply, 100.0, 5e-3, 2) == pytest.approx(60.0, abs=0.01)
 
 
-def test_psrr_sign_follows_argument_order():
-    frequency, output, supply = _psrr_curve()
-    assert psrr_db(frequency, supply, output) == pytest.approx(-40.0, abs=1e-9)
+def test_tone_rejection_sign_follows_argument_order():
+    time, output, supply = _tone_record()
+    assert tone_rejection_db(time, supply, output, 100.0, 5e-3, 2) == pytest.approx(-60.0, abs=0.01)
 
 
-def test_psrr_at_sweep_end():
-    frequency, output, supply = _psrr_curve()
-    assert psrr_db(frequency, output, supply, at=20.0) == pytest.approx(60 - 20 * np.log10(2), abs=1e-9)
+def test_tone_amplitude_and_phase():
+    time, output, _ = _tone_record()
+    amplitude = tone_amplitude(time, output, 100.0, 5e-3, 2)
+    expected = 0.05e-3 * np.exp(1j * (0.8 - 2 * np.pi * 100 * 4e-3))
+    assert abs(amplitude * 1j - expected) < 1e-3 * 0.05e-3
 
 
-@pytest.mark.parametrize("at", [10.0, 2000.0])
-def test_psrr_outside_sweep_raises(at):
-    frequency, output, supply = _psrr_curve()
-    with pytest.raises(ValueError, match="outside"):
-        psrr_db(frequency, output, supply, at=at)
+def test_tone_at_another_frequency_is_rejected():
+    time, output, supply = _tone_record()
+    assert abs(tone_amplitude(time, supply, 200.0, 5e-3, 4)) < 1e-6
 
 
-def test_psrr_rejects_garbled_input():
-    frequency, output, supply = _psrr_curve()
-    output[1] = np.nan
+@pytest.mark.parametrize("begin, periods", [(-1e-3, 2), (20e-3, 2), (5e-3, 0), (5e-3, 1.5)])
+def test_tone_window_outside_or_garbled_raises(begin, periods):
+    time, output, supply = _tone_record()
     with pytest.raises(ValueError):
-        psrr_db(frequency, output, supply)
+        tone_rejection_db(time, output, supply, 100.0, begin, periods)
+
+
+def test_tone_rejects_garbled_input():
+    time, output, supply = _tone_record()
+    output[100] = np.nan
     with pytest.raises(ValueError):
-        psrr_db(frequency, supply, np.zeros(4))
+        tone_rejection_db(time, output, supply, 100.0, 5e-3, 2)
     with pytest.raises(ValueError):
-        psrr_db(frequency[::-1], supply, supply)
+        tone_rejection_db(time, np.full_like(time, 1.2), supply, 100.0, 5e-3, 2)
+    with pytest.raises(ValueError):
+        tone_rejection_db(time[::-1], supply, supply, 100.0, 5e-3, 2)
 
 
 # phase margin

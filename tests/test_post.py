@@ -27,7 +27,7 @@ def run_post(monkeypatch, capsys, bench, folder):
 def test_psrr(monkeypatch, capsys):
     status, figures, _ = run_post(monkeypatch, capsys, "psrr", POST_CASES / "psrr")
     assert status == 0
-    expected = 80 - 10 * np.log10(1.01) + 10 * np.log10(1 + 1e-6)
+    expected = 20 * np.log10(0.05 / 1e-4)
     assert figures == {"psrr_db": pytest.approx(expected, abs=1e-3)}
 
 
@@ -128,8 +128,8 @@ def test_dead_without_rearm(monkeypatch, capsys):
     ("startup_ok", "dead", "release_first"),
     ("startup_no_inject_column", "startup", "i_inject"),
     ("startup_garbled_params", "startup", "not a number"),
-    ("psrr_real", "psrr", "column v(vref) is real"),
-    ("psrr", "noise", "noise.txt: no such file"),
+    ("psrr_complex", "psrr", "column v(vref) is complex"),
+    ("psrr", "noise", "operating_point.txt: no such file"),
     ("noise", "psrr", "psrr.txt: no such file"),
     ("psrr_dead", "psrr", "not a running reference"),
     ("startup_ok", "noise", "operating_point.txt: no such file"),

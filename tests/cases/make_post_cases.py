@@ -47,12 +47,15 @@ def crossing(points, level, after=0.0):
 
 # ac cases
 
-def psrr_case():
-    frequency = 10 ** (np.arange(61) / 10)
-    supply = np.ones_like(frequency) + 0j
-    vref = 1e-4 * (1 + 1j * frequency / 1e3) / (1 + 1j * frequency / 1e5)
-    write_wrdata(POST / "psrr" / "psrr.txt",
-                 [("frequency", frequency), ("v(vref)", vref), ("v(vdd)", supply)])
+def psrr_case(name, vref_level=1.2, complex_vref=False):
+    time = np.arange(0, 25e-3 + 5e-6, 10e-6)
+    supply = 3.3 + 0.05 * np.sin(2 * np.pi * 100 * time)
+    vref = vref_level + 1e-4 * np.sin(2 * np.pi * 100 * time + 0.5)
+    if complex_vref:
+        vref = vref + 0j
+    write_wrdata(POST / name / "psrr.txt", [("time", time), ("v(vref)", vref), ("v(vdd)", supply)])
+    write_params(POST / name / "psrr_params.txt",
+                 {"tone_start": "4e-3", "tone_frequency": "100", "tone_periods": "2"})
 
 
 def noise_case():
@@ -181,12 +184,15 @@ def dead_case(name, first_vref=0.0, second_core=0.2e-9, rearm=True, drop=None, p
 
 
 def main():
-    psrr_case()
-    noise_case()
-    for case, vref in (("psrr", 1.2009), ("noise", 1.2009), ("psrr_real", 1.2009), ("psrr_dead", 0.0)):
+    for case in ("psrr", "psrr_complex", "psrr_dead"):
         (POST / case).mkdir(parents=True, exist_ok=True)
-        (POST / case / "operating_point.txt").write_text(f"vref_op = {vref}\n")
-    shutil.copy(POST / "psrr" / "psrr.txt", POST / "psrr_dead" / "psrr.txt")
+        (POST / case / "operating_point.txt").unlink(missing_ok=True)
+    psrr_case("psrr")
+    psrr_case("psrr_complex", complex_vref=True)
+    psrr_case("psrr_dead", vref_level=0.0)
+    noise_case()
+    (POST / "noise").mkdir(parents=True, exist_ok=True)
+    (POST / "noise" / "operating_point.txt").write_text("vref_op = 1.2009\n")
     startup_case("startup_ok")
     startup_case("startup_vref_switch_closed", closed_switch="switch_vref")
     startup_case("startup_casc_switch_closed", closed_switch="switch_casc")
