@@ -20,9 +20,8 @@ vlevel level 0 {level}
 vhold holdcontrol 0 pwl(0 1 {release} 1 {release+10n} 0)
 shold vref level holdcontrol 0 hold
 .model hold sw vt=0.5 vh=0.1 ron=5 roff=1e15
-* the held solution is found from the running point, with the divider raised to the hold
-.nodeset v(xdut.vbase)={level*96/112.5} v(xdut.out1)={vdd-0.77} v(xdut.pgate)={vdd-0.77} v(xdut.casc)=1.95
-+ v(xdut.xstartup.sense)={vdd} v(xdut.xstartup.second)={vdd} v(xdut.xstartup.first)=0.6 v(xdut.low)=0.6 v(xdut.xstartup.held)={vdd}
+* The held solution is taken from a 1 ms transient from rest with the supply at its level and
+* vref held, because the start-up bias gives the DC solver other solutions.
 
 * parameters for the post script
 vrelease releasenode 0 {release}
@@ -31,6 +30,7 @@ vstop stopnode 0 {stop}
 .tran 1u {stop} 0 1u
 .control
 save v(vref) i(vsupply) v(releasenode) v(stopnode)
+optran 0 0 0 1u 1m 0
 op
 let vref_op = v(vref)
 let idd_op = i(vsupply)
