@@ -1,3 +1,4 @@
+import argparse
 import os
 import re
 import subprocess
@@ -9,7 +10,8 @@ import numpy
 from pigvolt.design import TRIM_LAW
 from pigvolt.measure import box_tc_ppm, trim_code
 
-TOP = Path(__file__).resolve().parent.parent / "spice" / "pigvolt.spice"
+SPICE = Path(__file__).resolve().parent.parent / "spice"
+TOP = SPICE / "pigvolt.spice"
 TEMPERATURES = sorted(set(range(-40, 90, 5)) | {27})
 VALUE = re.compile(r"^vref_(\w+) = (\S+)$")
 RUNNING = (0.96, 1.44)
@@ -20,12 +22,13 @@ SWING = re.compile(r"^swing_(\w+) = (\S+)$")
 FAILURE = re.compile(r"error|timestep too small|aborted|interrupted", re.IGNORECASE)
 
 
-def deck(code, temperatures):
+def deck(code, temperatures, leaves=()):
     bits = [(code >> index) & 1 for index in range(5)]
     lines = [
         f"pigvolt trim code {code}",
         f".include {os.environ['SIGNOFF_HEADER']}",
         f".include {os.environ['SIGNOFF_NETLIST']}",
+        *(f".include {SPICE / (leaf + '.spice')}" for leaf in leaves),
         f".include {TOP}",
         "vsupply source 0 pwl(0 0 1u {vdd})",
         "rsupply source vdd 10",
@@ -63,10 +66,10 @@ def read_figures(pattern, text):
     return figures
 
 
-def simulate(code, temperatures):
+def simulate(code, temperatures, leaves=()):
     folder = Path(os.environ["SIGNOFF_DIR"])
     path = folder / f"trim_code{code}.sp"
-    path.write_text(deck(code, temperatures))
+    path.write_text(deck(code, temperatures, leaves))
     result = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True, timeout=900)
     (folder / f"trim_code{code}.log").write_text(result.stdout + result.stderr)
     failures = [line for line in result.stdout.splitlines() if FAILURE.search(line) and "OSDI(debug)" not in line]
@@ -87,12 +90,24 @@ def simulate(code, temperatures):
     return values
 
 
-def main():
-    centre = simulate(TRIM_LAW.centre, [27])[27]
+def leaf_names(text):
+    names = [name for name in text.split(",") if name]
+    for name in names:
+        if not (SPICE / f"{name}.spice").is_file():
+            raise argparse.ArgumentTypeError(f"no schematic spice/{name}.spice")
+    return names
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m pigvolt.trim")
+    parser.add_argument("--leaves", type=leaf_names, default=[],
+                        help="comma-separated leaf cells to include as schematic, for a configuration that lists fewer")
+    leaves = parser.parse_args(argv).leaves
+    centre = simulate(TRIM_LAW.centre, [27], leaves)[27]
     code = trim_code(centre, TRIM_LAW)
-    sweep = simulate(code, TEMPERATURES)
-    lowest = simulate(0, [27])[27]
-    highest = simulate(31, [27])[27]
+    sweep = simulate(code, TEMPERATURES, leaves)
+    lowest = simulate(0, [27], leaves)[27]
+    highest = simulate(31, [27], leaves)[27]
     span = min(abs(lowest - centre), abs(highest - centre)) / centre * 100
     curve = numpy.array([sweep[temperature] for temperature in TEMPERATURES])
     print(f"vref_untrimmed = {centre:.6f}")

@@ -254,10 +254,12 @@ xrb96 rbn95 vss vss rhigh w=1u l=17.5u
 * end of divider units
 
 * dummy strips
-* one at each end of the R1 and R2 group and of the divider group
+* one at each end of every strip row: the R1 and R2 row and the two divider rows
 xrd1 vss vss vss rhigh w=1u l=17.5u
 xrd2 vss vss vss rhigh w=1u l=17.5u
 xrd3 vss vss vss rhigh w=1u l=17.5u
 xrd4 vss vss vss rhigh w=1u l=17.5u
+xrd5 vss vss vss rhigh w=1u l=17.5u
+xrd6 vss vss vss rhigh w=1u l=17.5u
 
 .ends pigvolt_core
