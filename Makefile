@@ -1,20 +1,23 @@
 PYTHON ?= python3
+KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
+KIT_KLAYOUT = $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 TYPICAL := --corner typical --samples 0 -j 8
+CORE_GDS := build/gds/pigvolt_core.gds
 
-.PHONY: sim check test signoff ksweep
+.PHONY: sim check test signoff ksweep layout klayout-lvs layout-rules layout-plot
 
 sim:
 	signoff sim signoff/pigvolt.toml trim $(TYPICAL)
 	signoff sim signoff/pigvolt.toml idd $(TYPICAL)
 	signoff sim signoff/pigvolt.toml startup $(TYPICAL)
 
-check: test signoff
+check: test layout-rules klayout-lvs signoff
 
 test:
 	$(PYTHON) -m pytest -q tests
 
-signoff:
+signoff: layout
 	@echo "open items in signoff/pending:"
 	@cat signoff/pending
 	@for config in $(CONFIGS); do signoff run $$config || exit 1; done
@@ -22,3 +25,30 @@ signoff:
 ksweep:
 	signoff sim signoff/pigvolt.toml trim $(TYPICAL)
 	$(PYTHON) -m pigvolt.ksweep build/signoff/pigvolt.sim.trim build/ksweep
+
+layout:
+	$(KLAYOUT_PYTHON) layout/pigvolt_core.py $(CORE_GDS)
+
+# the kit's LVS reader takes devices as M, Q and R elements, and compares the npn13G2 emitter size
+build/lvs/pigvolt_core.spice: spice/pigvolt_core.spice
+	mkdir -p build/lvs
+	sed -E -e 's/^(x\S+ .* sg13_hv_[np]mos )/M\1/' \
+	       -e 's/^(x\S+ .* npn13G2) selft=0/Q\1 we=0.07u le=0.9u/' \
+	       -e 's/^(x\S+ .* rhigh )/R\1/' $< > $@
+
+# run_lvs.py exits 0 on a mismatch, so the verdict is read from its log
+klayout-lvs: layout build/lvs/pigvolt_core.spice
+	rm -rf build/lvs/pigvolt_core
+	$(KLAYOUT_PYTHON) $(KIT_KLAYOUT)/tech/lvs/run_lvs.py --layout=$(CORE_GDS) \
+	    --netlist=build/lvs/pigvolt_core.spice --topcell=pigvolt_core \
+	    --run_dir=build/lvs/pigvolt_core --run_mode=deep > build/lvs/pigvolt_core.log 2>&1 \
+	    || { tail -20 build/lvs/pigvolt_core.log; exit 1; }
+	@grep -q "Comparison mode: PASS (netlists match)" build/lvs/pigvolt_core.log \
+	    || { grep -E "Status|Outcome|ERROR" build/lvs/pigvolt_core.log; exit 1; }
+	@echo "klayout lvs: pigvolt_core matches spice/pigvolt_core.spice"
+
+layout-rules: layout
+	$(KLAYOUT_PYTHON) layout/rules.py $(CORE_GDS)
+
+layout-plot: layout
+	$(KLAYOUT_PYTHON) layout/plot.py $(CORE_GDS) doc/pigvolt_core_layout.png $(KIT_KLAYOUT)/tech/sg13g2.lyp
