@@ -5,7 +5,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 TYPICAL := --corner typical --samples 0 -j 8
 CORE_GDS := build/gds/pigvolt_core.gds
 
-.PHONY: sim check test signoff ksweep layout klayout-lvs layout-rules layout-plot
+.PHONY: sim check test signoff ksweep layout extracted klayout-lvs layout-rules layout-plot
 
 sim:
 	signoff sim signoff/pigvolt.toml trim $(TYPICAL)
@@ -17,7 +17,7 @@ check: test layout-rules klayout-lvs signoff
 test:
 	$(PYTHON) -m pytest -q tests
 
-signoff: layout
+signoff: extracted
 	@echo "open items in signoff/pending:"
 	@cat signoff/pending
 	@for config in $(CONFIGS); do signoff run $$config || exit 1; done
@@ -28,6 +28,13 @@ ksweep:
 
 layout:
 	$(KLAYOUT_PYTHON) layout/pigvolt_core.py $(CORE_GDS)
+
+# selft=0 and the schematic's unit names on the npn13G2, strip bodies folded away; see doc/layout.rst
+# core_netlist is emptied so that signoff extracts with Magic instead of reading the file made here
+extracted: layout
+	signoff extract signoff/pigvolt_core.toml pigvolt_core -D core_netlist=
+	$(PYTHON) layout/extracted.py build/extracted/pigvolt_core.spice spice/pigvolt_core.spice \
+	    build/extracted/pigvolt_core.annotated.spice
 
 # the kit's LVS reader takes devices as M, Q and R elements, and compares the npn13G2 emitter size
 build/lvs/pigvolt_core.spice: spice/pigvolt_core.spice
