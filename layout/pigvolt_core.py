@@ -67,7 +67,7 @@ def series(prefix, count, last):
 R1 = series("r1n", 5, "emitter")
 R2 = [(1, "t4a"), (1, "t4b"), (1, "t4c"), (1, "t3"), (1, "t3a"), (1, "t2"), (1, "t1"), (2, "t0"), (4, "r2top")] \
     + series("r2n", 15, "vss")
-RA = series("ran", 17, "ran16")[:16] + [(2, "vbase")]
+RA = [(1, f"ran{index}") for index in range(1, 17)] + [(2, "vbase")]
 RB = series("rbn", 96, "vss")
 
 layout = db.Layout()
@@ -92,7 +92,7 @@ def via(x, y):
 
 
 def contacts(left, bottom, right, top_edge):
-    """A row or column of contacts along the box, with its metal1."""
+    """A row or column of contacts centred in the box, along its longer side."""
     size, space = 0.16, 0.2
     horizontal = right - left > top_edge - bottom
     length = (right - left) if horizontal else (top_edge - bottom)
@@ -165,6 +165,8 @@ def walk(chain, start, entry, slots):
     node, channel = start, entry
     for count, reached in chain:
         group, slots = slots[:count], slots[count:]
+        if len(group) < count:
+            raise ValueError(f"no strip left for {reached}")
         for row, column in group:
             below, above = row, row + 1
             if channel == below:
@@ -192,6 +194,7 @@ for row, kinds in enumerate(rows):
     for column, kind in enumerate(kinds):
         if kind == "d":
             pins[row][column] = {"bottom": "vss", "top": "vss"}
+
 
 def connect(row_bottoms, array_bottom, mirror_bottom):
     """Every pin with the point where its stub leaves the device."""

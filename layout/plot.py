@@ -4,8 +4,6 @@ from pathlib import Path
 import klayout.db as db
 import klayout.lay as lay
 
-KIT_LAYERS = Path(__file__).resolve().parent.parent / "build" / "sg13g2.lyp"
-
 
 def main(gds, png, layers, width=900):
     view = lay.LayoutView()
