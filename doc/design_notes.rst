@@ -47,18 +47,37 @@ The slope crosses zero at VB = 1.0226 V, which gives k = 1.1735. The divider is 
 Start-up bias
 -------------
 
-The start-up runs from its own weak-inversion beta multiplier (xmna to xmnb at 8 to 1 in width over length, rb near 6.4 Mohm), which sets about 9.5 nA at the typical corner independent of the supply. The comparator sink, the second inverter's pull-up and both injector legs are copies of it. The multiplier leaves its dead state through a small PMOS start device driven by the held node. That node is pulled down by four bias currents through a resistor equal to rb while the bias is far below its level, and lifted by one bias copy once the bias is near its level, so the start device turns off as the bias arrives. A wide leaker keeps the node low when nothing is biased at all.
+The start-up runs from its own weak-inversion beta multiplier (xmna to xmnb at 8 to 1 in width over length, rb near 6.4 Mohm), which sets about 9.5 nA at the typical corner independent of the supply. The comparator sink, the kick, the second inverter's pull-up, the injector legs, the output stage hold and the trim pull-downs are copies of it. The multiplier leaves its dead state through a small PMOS start device driven by the held node. That node is pulled down by four bias currents through a resistor equal to rb while the bias is far below its level, and lifted by one bias copy once the bias is near its level, so the start device turns off as the bias arrives. The pull-down takes its gate from a PMOS copy of the bias, because the start current lifts the mirror node far above its level. A wide leaker keeps the node low when nothing is biased at all.
 
 The inverters and the start-up bias share the low rail, a diode-connected NMOS a threshold above vss, which keeps every gate driven from it within 3.3 V of vdd. A 0.2 pF cap_cmim decouples it, which slows the step that the comparator's snap puts on it.
 
-In operation the start-up draws the two branches of the multiplier, the sink and the held pull-down, 37 nA in all at the typical corner (the low-rail diode current at the end of the idd run), in place of the sink alone. The injector legs carry thirty bias currents into vref and four into casc while the switches are closed.
+While the switches are closed, the injector legs carry twenty-four bias currents into vref and four into casc.
 
-Output stage
-------------
+Output stage and its hold
+-------------------------
 
-The common-source stage draws straight from vdd. Its out1 node is clamped within about two PMOS thresholds of vdd by two diodes, so that out1 does not start a power-up far below its running level. A 600 kohm nulling resistor (24 unit strips) in series with the 2 pF Miller capacitor puts the zero in the left half plane, which lifts the phase margin at 5 pF and the fast corner from 39 to about 61 degrees.
+The common-source stage has the w/l of a mirror device and draws straight from vdd. A 900 kohm nulling resistor in series with the 2 pF Miller capacitor puts the zero in the left half plane near the output pole at 5 pF.
 
-A fast power-up still overshoots. At 3.6 V with a 1 us ramp, vref reaches about 3.4 V for a few microseconds before the loop takes over, because the clamp leaves the stage nearly fully on at the first instant. The trim pull-downs therefore take their gates from vbase, and the stress rows hold every gate and VCE over that transient.
+While the start-up is armed, out1 is held by a diode copy of the stage with four times its w/l. Its source is switched to vdd by the second inverter and its current is sixteen bias currents, mirrored onto out1 from a PMOS copy of the bias. The stage then sources four bias currents and a quarter of what the core pulls from out1, which lifts the bases together with the vref leg without letting vref follow the supply, and it is ready to conduct when the switches open. The hold current is switched off with the legs, its sink gate is reset to the low rail and the diode source is tied to out1 by a long PMOS, so that no node of the hold rests on leakage in operation. The table gives the largest overshoot of each run kind, from the rows of ``signoff sim signoff/pigvolt.toml startup rearm dead stress`` on the schematic at the three corners.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Largest VREF over its settled value
+     - Case
+   * - startup
+     - 0.11%
+     - typical, 10 ms ramp, 85 C
+   * - rearm
+     - 8.3%
+     - fast, 1 us return, 85 C
+   * - dead
+     - 0.001%
+     - fast, 85 C
+   * - stress
+     - 8.5%
+     - fast, 1 us ramp to 3.6 V, code 31
 
 Second DC solution
 ------------------
@@ -108,4 +127,4 @@ The ``second`` bench therefore starts from the level of that state rather than f
 
 The figures come from ``signoff sim signoff/pigvolt.toml second --corner NAME -j 2`` for each corner. The supply current while held is the current drawn from vdd, without what the hold source delivers into vref.
 
-Every bench that solves an operating point (psrr, loop, noise) steers it with nodesets and refuses a VREF away from 1.2 V, which also catches the transient search ending elsewhere.
+The loop and noise benches take their operating point from a 1 ms transient from rest with the supply at its level, and refuse a VREF away from 1.2 V. The psrr bench measures a 100 Hz supply tone in a transient, so it needs no operating point.

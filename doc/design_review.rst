@@ -57,11 +57,46 @@ The table holds the faults found in the plan before design and the cases of a se
      - high
      - Mirror devices of w=20u, l=12u (240 um2).
      - Row tc_box_mismatch holds the box TC of the twenty mismatch samples of the trim bench to 60 ppm/C at the typical corner. The samples give 1.3 to 23.3 ppm/C, sigma 6.0 ppm/C.
+   * - R10
+     - With a 1 us ramp to 3.6 V, vref reached 3.3 to 3.5 V for several microseconds at every corner, because the out1 clamp left the common-source stage nearly fully on.
+     - high
+     - The clamp is gone. While the start-up is armed, out1 is held by a diode copy of the stage with four times its w/l, switched at its source and fed sixteen bias currents. The start-up bias no longer overshoots while it starts, and the nulling resistor is 900 kohm (doc/failures, notes on the output stage hold and the bias start latch).
+     - Rows overshoot_startup, overshoot_rearm, overshoot_dead and overshoot_stress hold VREF to 110% of its own settled value from the 2.2 V crossing, at every corner, both temperature ends and both ramps.
+   * - R11
+     - The trim pull-downs drew about 90 nA from each high pin and the idd bench fed the pins from a separate source, so the supply current left 0.36 uA out.
+     - medium
+     - The pull-downs are half-strength copies of the start-up bias sourced on its low rail, in the new leaf pigvolt_trim. The idd bench feeds the pins from its supply source through 10 kohm.
+     - Row trim_pin_current (at most 20 nA at every corner) and supply_current, which now includes the pin current.
    * - R12
      - The DC solver reports a second state with VREF of 2.24 to 2.57 V and 10.6 to 14.2 uA at the typical corner (-40 and 27 C), so a bench that trusts its operating point could measure it.
      - medium
-     - The psrr, loop and noise benches steer the operating point to the running one and refuse a VREF away from 1.2 V. The reported state is the end of the solver's transient operating-point search and not a DC solution of this netlist (design notes, section Second DC solution).
-     - The second bench holds VREF at 2.4 V (2.1 V at the slow corner), solves the operating point, releases the hold and prints the time until VREF is within 1% of the running point, at -40 and 85 C (row second_return, at most 400 us). The longest is 32.0 us (typical), 50.9 us (slow) and 23.5 us (fast).
+     - The psrr bench measures a transient. The loop and noise benches take their operating point from a 1 ms transient from rest and refuse a VREF away from 1.2 V. The reported state is the end of the solver's transient operating-point search and not a DC solution of this netlist (design notes, section Second DC solution).
+     - The second bench holds VREF at 2.4 V (2.1 V at the slow corner), releases it and prints the time until VREF is within 1% of the running point, at -40 and 85 C (row second_return, at most 400 us).
+   * - R13
+     - A plain hold of out1 at vdd fires the start-up over and over, because after release the stage conducts only once vref has nearly collapsed.
+     - high
+     - The hold leaves the stage carrying four bias currents and a quarter of the core's pull, so it conducts at release.
+     - Rows startup_reclosures and dead_reclosures (no closing of the switches after they first open, supply at or above 2.2 V) and rearm_firings (exactly one).
+   * - R14
+     - A plain out1 hold puts more than 3.3 V from gate to drain on the stage for several microseconds after each power-up.
+     - high
+     - As R13, out1 sits a source-gate voltage below vdd while held.
+     - gate_stress_drain over the armed state in the stress runs.
+   * - R15
+     - A fixed 1.32 V cap on VREF fails a good part at code 0, fast corner and 85 C.
+     - medium
+     - The overshoot limit is 110% of each run's own settled VREF.
+     - As R10.
+   * - R16
+     - A trim pull-down copied from the start-up bias and sourced on vss would carry microamperes.
+     - medium
+     - pigvolt_startup brings out its low rail and bias gate (low, mirror), and the pull-downs in pigvolt_trim are sourced on the low rail.
+     - trim_pin_current and supply_current.
+   * - R17
+     - model_agreement cannot fail when it compares the trimmed curve only, and a model fitted on the very runs it is compared with follows any circuit fault.
+     - high
+     - Not built yet. The model takes the trim code through the trim law, is fitted at the centre code and compared at the trimmed code, codes 0 and 31 and an unused supply.
+     - Listed in ``signoff/pending`` with the model.
    * - C1
      - Every start-up begins with out1 near 0 V, so the common-source stage lifts vref without the vref leg, and no run shows a restart from out1 at vdd and vref at 0 V.
      - high
@@ -70,8 +105,8 @@ The table holds the faults found in the plan before design and the cases of a se
    * - C2
      - Rows that the specification holds on the extracted circuit are judged on the schematic, so layout coupling could pass unseen.
      - high
-     - Not built yet. The core layout, its extraction and an analog configuration whose benches use the extracted core must come with the layout.
-     - Listed in ``signoff/pending``.
+     - The core is drawn (doc/layout.rst), and every bench of signoff/pigvolt.toml simulates its extraction with the other leaves as schematic. signoff/pigvolt_core.toml requires zero DRC errors, an LVS match and capacitance extraction, and holds the trimmed VREF on the extracted core at every corner.
+     - signoff run on both configurations, and ``make klayout-lvs`` with the kit's KLayout LVS.
    * - C3
      - No run measures gate-oxide voltage or VCE, so an overstressed device could pass every row.
      - high
