@@ -7,7 +7,7 @@ CORE_GDS := build/gds/pigvolt_core.gds
 
 .PHONY: sim check test signoff ksweep crossings layout extracted klayout-lvs layout-rules layout-plot
 
-sim:
+sim: extracted
 	signoff sim signoff/pigvolt.toml trim $(TYPICAL)
 	signoff sim signoff/pigvolt.toml idd $(TYPICAL)
 	signoff sim signoff/pigvolt.toml startup $(TYPICAL)

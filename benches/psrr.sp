@@ -4,7 +4,10 @@ pigvolt supply rejection
 * a few start-up nodes rest on picoampere leakage once the switches are open, and the ac
 * analysis around them differed from the transient by up to 25 dB.
 .param tone_start=4m tone_frequency=100 tone_periods=2
-vsupply source 0 dc {vdd} sin({vdd} 0.05 {tone_frequency} {tone_start})
+* The supply ramps up from 0 V, so that the transient starts from rest rather than from an
+* operating point, and the tone rides on it.
+vsupply ramp 0 pwl(0 0 10u {vdd})
+vtone source ramp sin(0 0.05 {tone_frequency} {tone_start})
 rsupply source vdd 10
 rtrim0 source trim0 10k
 rtrim1 source trim1 10k

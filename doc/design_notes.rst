@@ -84,7 +84,7 @@ Second DC solution
 
 From some nodesets the DC solver reports a second state of the reference, with VREF well above its running value (2.11 V and 8.9 uA at the typical corner and 27 C, 2.54 V and 9.6 uA at -40 C). In this netlist that state is not a DC solution. It appears only after gmin and source stepping have failed, as the last point of the solver's transient operating-point search, and it carries DC current where none can flow (0.26 V across the nulling resistor in series with the Miller capacitor at -40 C, so 0.43 uA into the capacitor). A Newton solve started from its main node voltages lands on the running point. With the transient search alone, stopped after 1, 10, 20 and 100 us, the reported VREF at -40 C is 3.03, 1.92, 0.76 and 1.2004 V, which is a power-up snapshot and not a fixed point. The state moves with every change of the netlist or deck, so a nodeset cannot reach it reliably.
 
-The ``second`` bench therefore starts from the level of that state rather than from the state itself. A switch holds vref at 2.4 V (0.1 V below the supply where the supply is lower, so 2.1 V at the slow corner) while the operating point is solved, nodesets taking the other nodes to the running point. The post script refuses an operating point with VREF at or below 2 V, releases the hold at 1 us and prints the time until VREF is within 1% of the running point for good. Row second_return holds it to 400 us at every corner and both temperature ends.
+The ``second`` bench therefore starts from the level of that state rather than from the state itself. A switch holds vref at 2.4 V (0.1 V below the supply where the supply is lower, so 2.1 V at the slow corner) while the operating point is taken from a 1 ms transient from rest. The post script refuses an operating point with VREF at or below 2 V, releases the hold at 1 us and prints the time until VREF is within 1% of the running point for good. Row second_return holds it to 400 us at every corner and both temperature ends.
 
 .. list-table::
    :header-rows: 1
@@ -97,34 +97,34 @@ The ``second`` bench therefore starts from the level of that state rather than f
    * - typical
      - -40
      - 2.4
-     - 2.79
-     - 32.0
+     - 2.80
+     - 93.6
    * - typical
      - 85
      - 2.4
-     - 3.99
-     - 15.3
+     - 4.00
+     - 17.7
    * - slow
      - -40
      - 2.1
-     - 0.88
-     - 50.9
+     - 1.30
+     - 128.4
    * - slow
      - 85
      - 2.1
-     - 2.05
-     - 19.1
+     - 2.06
+     - 22.3
    * - fast
      - -40
      - 2.4
-     - 4.03
-     - 23.5
+     - 4.04
+     - 62.7
    * - fast
      - 85
      - 2.4
-     - 5.72
-     - 10.3
+     - 5.74
+     - 12.2
 
-The figures come from ``signoff sim signoff/pigvolt.toml second --corner NAME -j 2`` for each corner. The supply current while held is the current drawn from vdd, without what the hold source delivers into vref.
+The figures come from ``signoff sim signoff/pigvolt.toml second --samples 0`` at the three corners, with the core extracted. The supply current while held is the current drawn from vdd, without what the hold source delivers into vref.
 
 The loop and noise benches take their operating point from a 1 ms transient from rest with the supply at its level, and refuse a VREF away from 1.2 V. The psrr bench measures a 100 Hz supply tone in a transient, so it needs no operating point.

@@ -25,4 +25,6 @@ The hold took several attempts, each run on the schematic at the three corners w
      - 8.5% (typical, code 31)
      - Met. A floating diode source and sink gate once the hold let go were mended by a reset of the sink gate and a long pmos tie from the diode source to out1.
 
-The present hold is the last row. The narrow stage of the third attempt was returned to the mirror's w/l, and the larger nulling resistor took over its job of loosening the Miller capacitor's grip on out1 during a fast ramp.
+On the extracted core the last row gives 12.3% at the fast corner and 10.7% at typical (3.6 V, 1 us ramp, code 31), so the stress overshoot row is listed as missed. A sixth attempt, a 1.05 Mohm nulling resistor, gave 10.8% at the fast corner and made the loop-gain run at typical and 2 pF fail, so it was not kept.
+
+The present hold is the fifth row. The narrow stage of the third attempt was returned to the mirror's w/l, and the larger nulling resistor took over its job of loosening the Miller capacitor's grip on out1 during a fast ramp.

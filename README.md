@@ -1,53 +1,68 @@
 # Pigvolt
 
-Pigvolt is a 1.200 V Brokaw bandgap reference in IHP SG13G2 for the always-on domain of a battery microcontroller. It draws at most 4 uA from a 2.2 to 3.6 V supply and works from -40 to 85 C. Its start-up senses zero core current, injects into the core and the amplifier bias, disconnects the injectors with series switches once the core runs, and re-arms if the core current collapses.
+Pigvolt is a 1.200 V Brokaw bandgap reference in IHP SG13G2 for the always-on domain of a battery microcontroller. It draws at most 4 uA from a 2.2 to 3.6 V supply and works from -40 to 85 C. Its start-up senses zero core current, injects into the core and the amplifier bias while holding the output stage ready to conduct, disconnects the injectors with series switches once the core runs, and re-arms if the core current collapses.
 
 ```
-               +----------------------------- pigvolt_core -------------------------------+
-  vdd -------->| PMOS mirror --- NMOS cascodes --- Q1 (4 units)    Q2 (32 units) --- R1    |
-               |   |       |         ^ casc        |   bases   |            R2 + trim    |
-  trim[4:0] -->|   pgate   out1      |             +--- vbase --- Ra/Rb divider ----------|---> vref
-               +---|-------|---------|-------------------------------------------^--------+
-                   |       v         |                                           |
-                   |   +--- pigvolt_amp ----------------------------------+      |
-                   |   | out1 clamp, PMOS common-source stage, Miller C ---------+
+               +---------------------------- pigvolt_core (drawn) -------------------------+
+  vdd -------->| PMOS mirror --- NMOS cascodes --- Q1 (4 units)    Q2 (32 units) --- R1      |
+               |   |       |         ^ casc        |   bases   |           R2 with taps      |
+               |   pgate   out1      |             +--- vbase --- Ra/Rb divider ----------- |---> vref
+               +---|-------|---------|---------------------------------------|---------^---+
+                   |       |         |                    emitter, taps      |         |
+                   |       |         |        +--- pigvolt_trim -------------v--+      |
+  trim[4:0] -------|-------|---------|------->| switches, level limiters,       |      |
+                   |       |         |        | pull-downs from the start-up    |      |
+                   |       v         |        +---------------------------------+      |
+                   |   +--- pigvolt_amp ---------------------------------------+       |
+                   |   | PMOS common-source stage, Miller C and nulling R ------------+
                    |   | cascode bias: pgate copy and follower on vbase --|---> casc
                    |   +--------------------------------------------------+
                    v
-               +--- pigvolt_startup ----------------------------------------+
-               | own bias, copy of pgate against a sink, two inverters,     |---> injector leg into vref
-               | two series switches                                        |---> injector leg into casc
-               +------------------------------------------------------------+
+               +--- pigvolt_startup ---------------------------------------------+
+               | own bias, copy of pgate against a sink, two inverters           |---> injector leg into vref
+               | two series switches, output stage hold on out1                  |---> injector leg into casc
+               +------------------------------------------------------------------+
 ```
 
 ## Results
 
-Every figure below comes from the schematic netlists (no layout exists yet), from the `signoff run signoff/pigvolt.toml` of this revision. The typical corner is tt, 3.3 V and 27 C, slow is ss, 2.2 V and -40 C with the wcs resistor, capacitor and HBT corners, and fast is ff, 3.6 V and 85 C with the bcs corners. Where a row sets its own temperature, ramp, load, trim code or supply, the worst of its runs at each corner is given. Rows marked project are the project's own, from the design review.
+Every figure below is from the extracted core of this revision with the other leaves as schematic, from `signoff sim signoff/pigvolt.toml BENCH --samples 0 -j 7` over all benches and corners, and the mismatch rows from `signoff sim signoff/pigvolt.toml trim --corner typical --samples 20`. The core extraction is capacitance only, made by `make extracted` from signoff's own (doc/layout.rst). The typical corner is tt, 3.3 V and 27 C, slow is ss, 2.2 V and -40 C with the wcs resistor, capacitor and HBT corners, and fast is ff, 3.6 V and 85 C with the bcs corners. Where a row sets its own temperature, ramp, load, trim code or supply, the worst of its runs at each corner is given. Rows marked project are the project's own, from the design review. The core is 129.85 by 146.36 um (19,005 um2).
 
 | Row | Limit | Typical | Slow | Fast | Unit |
 |---|---|---|---|---|---|
 | vref_trimmed_typical | 1.194 to 1.206 | 1.2009 | not held | not held | V |
-| vref_trimmed | 1.194 to 1.206 | 1.2009 | 1.1973 | 1.2023 | V |
-| trim_span | at least 6 | 8.04 | 7.99 | 8.03 | % |
-| tc_box | at most 60 | 8.0 | 1.3 | 10.8 | ppm/C |
-| tc_box_stretch | at most 30 (stretch) | 8.0 | 1.3 | 10.8 | ppm/C |
-| vref_trimmed_mismatch, twenty samples | 1.194 to 1.206 | 1.1970 to 1.2049 | not held | not held | V |
-| vref_untrimmed_sigma, twenty samples | reported (stretch) | 0.0216 | not held | not held | V |
-| supply_current | at most 4 | 1.46 | not held | not held | uA |
-| startup_time, worst of -40 and 85 C, 1 us and 10 ms ramps | at most 200 | 64.8 | 71.1 | 51.4 | us |
-| rearm_time, worst of -40 and 85 C, 1 us and 10 ms ramps | at most 200 | 64.2 | 57.1 | 51.0 | us |
+| vref_trimmed | 1.194 to 1.206 | 1.2009 | 1.1973 | 1.2024 | V |
+| trim_span | at least 6 | 8.04 | 8.00 | 8.03 | % |
+| tc_box | at most 60 | 8.5 | 1.5 | 11.8 | ppm/C |
+| tc_box_stretch | at most 30 (stretch) | 8.5 | 1.5 | 11.8 | ppm/C |
+| vref_trimmed_mismatch, twenty samples | 1.194 to 1.206 | MC_RANGE | not held | not held | V |
+| vref_untrimmed_sigma, twenty samples | reported (stretch) | MC_SIGMA | not held | not held | V |
+| tc_box_mismatch (project), twenty samples | at most 60 | MC_TC | not held | not held | ppm/C |
+| supply_current, pins included | at most 4 | 1.49 | not held | not held | uA |
+| trim_pin_current (project) | at most 20 | 5.3 | 2.7 | 10.1 | nA |
+| startup_time, worst of -40 and 85 C, 1 us and 10 ms ramps | at most 200 | 36.3 | 168.0 | 20.7 | us |
+| rearm_time, same runs | at most 200 | 19.3 | 132.4 | 10.1 | us |
 | injector_current | at most 10 | not held | not held | 0.0054 | nA |
-| psrr_100hz | at least 45 | 54.8 | 50.5 | 59.1 | dB |
-| phase_margin, worst of 0, 2 and 5 pF | at least 50 | 72.5 | 83.4 | 58.9 | deg |
-| noise_stretch | at most 150 (stretch) | 78.8 | 83.3 | 69.7 | uVrms |
+| psrr_100hz, from a transient tone | at least 45 | 53.8 | 50.6 | 58.1 | dB |
+| phase_margin, worst of 0, 2 and 5 pF | at least 50 | 78.5 | 91.1 | 75.4 | deg |
+| noise_stretch | at most 150 (stretch) | 1105 (see below) | 91.9 | 74.1 | uVrms |
 | model_agreement | at most 2 | not built | not built | not built | mV |
-| dead_start_time (project), worst of -40 and 85 C | at most 200 | 95.9 | 160.2 | 55.2 | us |
-| dead_rearm_time (project), worst of -40 and 85 C | at most 200 | 86.0 | 145.7 | 50.0 | us |
-| gate_stress_source (project), 3.6 V | at most 3.3 | 3.05 | 3.04 | 3.13 | V |
-| gate_stress_drain (project), 3.6 V | at most 3.3 | 3.05 | 3.13 | 3.13 | V |
-| vce_stress (project), 3.6 V | at most 1.0 | 0.84 | 0.82 | 0.91 | V |
+| overshoot_startup (project), as startup_time | at most 10 | 0.11 | 0.08 | 0.09 | % |
+| overshoot_rearm (project), as rearm_time | at most 10 | 1.1 | 2.7 | 6.5 | % |
+| overshoot_dead (project), -40 and 85 C | at most 10 | 0.0003 | 0.00003 | 0.0012 | % |
+| overshoot_stress (project), 3.6 V, codes 0 and 31, both ramps | at most 10 | 10.7 (missed) | 7.6 | 12.3 (missed) | % |
+| startup_reclosures and dead_reclosures (project) | 0 | 0 | 0 | 0 | |
+| rearm_firings (project) | exactly 1 | 1 | 1 | 1 | |
+| dead_start_time (project), worst of -40 and 85 C | at most 200 | 92.7 | 154.6 | 53.7 | us |
+| dead_rearm_time (project), worst of -40 and 85 C | at most 200 | 87.3 | 148.0 | 50.3 | us |
+| gate_stress_source and gate_stress_drain (project), 3.6 V | at most 3.3 | 3.04 | 2.96 | 3.13 | V |
+| vce_stress (project), 3.6 V | at most 1.0 | 0.75 | 0.79 | 0.73 | V |
+| vce_low and vce_high (project), in operation at -40 and 85 C | 0.4 to 1.0 | 0.56 to 0.73 | 0.53 to 0.71 | 0.60 to 0.75 | V |
+| lowest_supply (project), VREF within 1% of its 3.3 V value | at most 2.2 | not held | 1.66 | not held | V |
+| comparator_margin (project), copy over sink | at least 6 | 38.7 | 42.7 | 36.6 | |
+| second_return (project), from VREF held at 2.4 V | at most 400 | 93.6 | 128.4 | 62.7 | us |
 
-Rows still missed and parts not built yet are listed in `signoff/pending`, which CI prints.
+The overshoot at 3.6 V with a 1 us ramp and code 31 misses its project row on the extracted core (8.5% on the schematic) and stands in `signoff/pending` with its attempts in doc/failures/output_stage_hold.rst. The noise figure at the typical corner comes from a small-signal analysis around start-up nodes that rest on leakage once the switches are open, and it is not trusted (doc/failures/leakage_nodes.rst). The crossing corners are recorded in doc/crossings.rst.
 
 ## Ports
 
@@ -62,7 +77,7 @@ Rows still missed and parts not built yet are listed in `signoff/pending`, which
 
 The project needs `signoff`, the sign-off command of this machine, together with ngspice and the IHP SG13G2 kit under `$PDK_ROOT`. Only a last line of SIGNOFF PASS from `signoff run` is signed off. SIGNOFF OPEN means that every failing item is on the pending list.
 
-On a fresh machine, this command sets up what it needs and runs the whole reference at the typical corner, printing VREF, supply current and start-up time:
+On a fresh machine, this command sets up what it needs and runs the whole reference at the typical corner, printing VREF, supply current and start-up time on the drawn and extracted core:
 
     python3 -m pip install -r requirements.txt && make sim
 
@@ -74,10 +89,11 @@ This command sets up what it needs and passes the tests, the pytest cases follow
 
 | Folder | Contents |
 |---|---|
-| spice | the three leaf blocks and the top, one subcircuit a file |
+| spice | the four leaf blocks and the top, one subcircuit a file |
 | benches | ngspice decks, one per bench of the specification and of the project's own rows |
 | pigvolt | measurement and trim code run by the benches, and the sweep that fixed k |
 | tests | pytest cases on known curves and broken inputs |
 | signoff | the configuration, the locked limits and the pending list |
+| layout | the klayout.db script of the core, the project's own rule checks, the extraction step and the layout picture |
 | crossings | the configuration of the crossing corners, run by `make crossings` outside CI (doc/crossings.rst) |
-| doc | the design review table, design notes and one note per design failure |
+| doc | the design review table, design notes, the layout and crossing notes and one note per design failure |
