@@ -56,7 +56,7 @@ The table holds the faults found in the plan before design and the cases of a se
      - A mirror threshold offset turns into slope after the 27 C trim.
      - high
      - Mirror devices of w=20u, l=12u (240 um2).
-     - Row tc_box_mismatch holds the box TC of the twenty mismatch samples of the trim bench to 60 ppm/C at the typical corner. The samples give 1.3 to 23.3 ppm/C, sigma 6.0 ppm/C.
+     - Row tc_box_mismatch holds the box TC of the twenty mismatch samples of the trim bench to 60 ppm/C at the typical corner. The samples give 1.3 to 18.4 ppm/C on the extracted core (signoff sim signoff/pigvolt.toml trim --corner typical --samples 20).
    * - R10
      - With a 1 us ramp to 3.6 V, vref reached 3.3 to 3.5 V for several microseconds at every corner, because the out1 clamp left the common-source stage nearly fully on.
      - high

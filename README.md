@@ -35,9 +35,9 @@ Every figure below is from the extracted core of this revision with the other le
 | trim_span | at least 6 | 8.04 | 8.00 | 8.03 | % |
 | tc_box | at most 60 | 8.5 | 1.5 | 11.8 | ppm/C |
 | tc_box_stretch | at most 30 (stretch) | 8.5 | 1.5 | 11.8 | ppm/C |
-| vref_trimmed_mismatch, twenty samples | 1.194 to 1.206 | MC_RANGE | not held | not held | V |
-| vref_untrimmed_sigma, twenty samples | reported (stretch) | MC_SIGMA | not held | not held | V |
-| tc_box_mismatch (project), twenty samples | at most 60 | MC_TC | not held | not held | ppm/C |
+| vref_trimmed_mismatch, twenty samples | 1.194 to 1.206 | 1.1957 to 1.2029 | not held | not held | V |
+| vref_untrimmed_sigma, twenty samples | reported (stretch) | 0.0165 | not held | not held | V |
+| tc_box_mismatch (project), twenty samples | at most 60 | 1.3 to 18.4 | not held | not held | ppm/C |
 | supply_current, pins included | at most 4 | 1.49 | not held | not held | uA |
 | trim_pin_current (project) | at most 20 | 5.3 | 2.7 | 10.1 | nA |
 | startup_time, worst of -40 and 85 C, 1 us and 10 ms ramps | at most 200 | 36.3 | 168.0 | 20.7 | us |
