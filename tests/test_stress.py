@@ -204,3 +204,20 @@ def test_bench_dummies_are_the_ring_on_vss():
     assert dummies
     assert all(set(device.terminals.values()) == {"0"} for device in dummies)
     assert not any(device.dummy for device in devices if device.name.startswith("xdut.xcore.xq1"))
+
+
+@pytest.mark.parametrize("edit, message", [
+    (lambda folder: (folder / "stress_params.txt").write_text("ramp = 1e-06\ncode = 31\nsupply = 2.0\n"),
+     "never reaches 2.2 V"),
+    (lambda folder: (folder / "stress_params.txt").write_text("ramp = 1e-06\ncode = 31\n"),
+     "no parameter 'supply'"),
+    (lambda folder: (folder / "stress.txt").write_text(
+        (folder / "stress.txt").read_text().replace("v(vref)", "v(other)", 1)),
+     "v(vref)"),
+])
+def test_overshoot_inputs_that_must_fail(monkeypatch, capsys, tmp_path, edit, message):
+    folder = copy_case(tmp_path)
+    edit(folder)
+    status, figures, error = run(monkeypatch, capsys, folder)
+    assert status != 0 and not figures
+    assert message in error
