@@ -291,19 +291,23 @@ BENCHES = {"psrr": psrr, "loop": loop, "noise": noise, "startup": startup, "rear
            "dead": dead}
 
 
-def main(argv=None):
-    argv = sys.argv[1:] if argv is None else argv
-    if len(argv) != 1 or argv[0] not in BENCHES:
-        print(f"usage: python3 -m pigvolt.post {{{'|'.join(BENCHES)}}}", file=sys.stderr)
+def run_bench(program, benches, argv):
+    """Runs the post script of the bench named in `argv` on SIGNOFF_DIR and prints its figures."""
+    if len(argv) != 1 or argv[0] not in benches:
+        print(f"usage: python3 -m pigvolt.{program} {{{'|'.join(benches)}}}", file=sys.stderr)
         return 2
     try:
-        figures = BENCHES[argv[0]](signoff_dir())
+        figures = benches[argv[0]](signoff_dir())
     except (OSError, ValueError) as error:
-        print(f"post: {error}", file=sys.stderr)
+        print(f"{program}: {error}", file=sys.stderr)
         return 1
     for name, value in figures.items():
         print(f"{name} = {format_figure(value)}")
     return 0
+
+
+def main(argv=None):
+    return run_bench("post", BENCHES, sys.argv[1:] if argv is None else argv)
 
 
 if __name__ == "__main__":

@@ -4,7 +4,7 @@ import numpy as np
 
 from pigvolt.measure import settle_time
 from pigvolt.ngspice_data import read_params, read_wrdata
-from pigvolt.post import format_figure, signoff_dir
+from pigvolt.post import run_bench
 
 VREF_NOMINAL = 1.2
 RUNNING = 0.07
@@ -186,18 +186,7 @@ BENCHES = {"headroom": headroom, "comparator": comparator, "dropout": dropout, "
 
 
 def main(argv=None):
-    argv = sys.argv[1:] if argv is None else argv
-    if len(argv) != 1 or argv[0] not in BENCHES:
-        print(f"usage: python3 -m pigvolt.review {{{'|'.join(BENCHES)}}}", file=sys.stderr)
-        return 2
-    try:
-        figures = BENCHES[argv[0]](signoff_dir())
-    except (OSError, ValueError) as error:
-        print(f"review: {error}", file=sys.stderr)
-        return 1
-    for name, value in figures.items():
-        print(f"{name} = {format_figure(value)}")
-    return 0
+    return run_bench("review", BENCHES, sys.argv[1:] if argv is None else argv)
 
 
 if __name__ == "__main__":
