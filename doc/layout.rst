@@ -171,7 +171,7 @@ The core is 129.85 um wide and 146.36 um high, 19,005 um2 (``pigvolt_core.area_u
      - 66.7
      - 46.4
 
-The start-up is 20 us slower with the extracted core, at -40 C after a 1 us ramp. The other benches of signoff/pigvolt.toml have not yet been run on the extracted core.
+The start-up is 20 us slower with the extracted core, at -40 C after a 1 us ramp. These two columns were run before the output stage hold was finished. Every bench of signoff/pigvolt.toml has since been run on the extracted core at the three corners, and the README gives those figures.
 
 Planted fault
 -------------
