@@ -25,6 +25,6 @@ The hold took several attempts, each run on the schematic at the three corners w
      - 8.5% (typical, code 31)
      - Met. A floating diode source and sink gate once the hold let go were mended by a reset of the sink gate and a long pmos tie from the diode source to out1.
 
-On the extracted core the last row gives 12.3% at the fast corner and 10.7% at typical (3.6 V, 1 us ramp, code 31), so the stress overshoot row is listed as missed. A sixth attempt, a 1.05 Mohm nulling resistor, gave 10.8% at the fast corner and made the loop-gain run at typical and 2 pF fail, so it was not kept.
+On the extracted core the last row gives 12.3% at the fast corner and 10.7% at typical (3.6 V, 1 us ramp, code 31), so the stress overshoot row is listed as missed. A sixth attempt, a 1.05 Mohm nulling resistor, gave 10.8% at the fast corner and made the loop-gain run at typical and 2 pF fail, so it was not kept. A seventh, a hold diode of six times the stage's w/l fed twenty-four bias currents, gave 7.2% on the extracted core, but the start-up at the slow corner and -40 C took 193 us against the 200 us limit of the specification and the loop-gain run at typical and 2 pF failed again, so it was not kept either.
 
 The present hold is the fifth row. The narrow stage of the third attempt was returned to the mirror's w/l, and the larger nulling resistor took over its job of loosening the Miller capacitor's grip on out1 during a fast ramp.
