@@ -52,6 +52,24 @@ def box_tc_ppm(temperatures, vref):
     return float((vref.max() - vref.min()) / (mean * span) * 1e6)
 
 
+# averages
+
+def window_mean(time, values, begin, end):
+    """Average of `values` from `begin` to `end`, both ends interpolated, and the samples used."""
+    time = _array("time", time, minimum=2)
+    values = _array("values", values, minimum=2)
+    _same_length(time, values)
+    if np.any(np.diff(time) <= 0):
+        raise ValueError("time must be strictly increasing")
+    if not time[0] <= begin < end <= time[-1]:
+        raise ValueError(f"window {begin:g} to {end:g} s is outside the record "
+                         f"{time[0]:g} to {time[-1]:g} s")
+    inside = (time > begin) & (time < end)
+    times = np.concatenate(([begin], time[inside], [end]))
+    samples = np.interp(times, time, values)
+    return float(np.trapezoid(samples, times) / (end - begin)), samples
+
+
 # settling
 
 def settle_time(time, signal, start, final, tolerance=0.01):

@@ -2,7 +2,7 @@ import sys
 
 import numpy as np
 
-from pigvolt.measure import settle_time
+from pigvolt.measure import settle_time, window_mean
 from pigvolt.ngspice_data import read_params, read_wrdata
 from pigvolt.post import run_bench
 
@@ -41,18 +41,6 @@ def _columns(time, *signals):
 
 
 # waveform measures
-
-def window_mean(time, values, begin, end):
-    """Average of `values` from `begin` to `end`, both ends interpolated."""
-    time, (values,) = _columns(time, ("values", values))
-    if not time[0] <= begin < end <= time[-1]:
-        raise ValueError(f"window {begin:g} to {end:g} s is outside the record "
-                         f"{time[0]:g} to {time[-1]:g} s")
-    inside = (time > begin) & (time < end)
-    times = np.concatenate(([begin], time[inside], [end]))
-    samples = np.interp(times, time, values)
-    return float(np.trapezoid(samples, times) / (end - begin)), samples
-
 
 def settled_level(time, vref, end, window=WINDOW):
     """Mean VREF over the window ending at `end`; fails unless it is a running, still reference."""

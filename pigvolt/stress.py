@@ -5,6 +5,7 @@ from pathlib import Path
 
 import numpy as np
 
+from pigvolt.measure import window_mean
 from pigvolt.ngspice_data import read_params, read_wrdata
 from pigvolt.post import END_WINDOW, SUPPLY_UP, format_figure, overshoot_pct, signoff_dir
 
@@ -290,9 +291,7 @@ def power_up_overshoot(folder, params):
     begin = time[-1] - END_WINDOW
     if begin < crossing:
         raise StressError(f"{data.path}: no settled {END_WINDOW * 1e6:g} us after the crossing")
-    inside = time > begin
-    window = np.concatenate(([begin], time[inside]))
-    final = np.trapezoid(np.interp(window, time, vref), window) / END_WINDOW
+    final, _ = window_mean(time, vref, begin, time[-1])
     return overshoot_pct(time, vref, crossing, final)
 
 
