@@ -112,7 +112,45 @@ Building and checking
 
 The kit's LVS reader takes devices only as M, Q and R elements and compares the npn13G2 emitter size, so ``make klayout-lvs`` first turns the schematic's subcircuit calls into such elements with we=0.07u and le=0.9u. Because ``run_lvs.py`` exits with 0 on a mismatch, the target reads the verdict from its log.
 
-``layout/rules.py`` takes N+ active as active area outside pSD and the npn's nSD block, and a tie as p+ active, both outside n-well and p-well block. It grows the ties by 20 um with a 64-sided polygon inside the circle and reports every part of N+ active left outside. For each metal it keeps the parts wider than the rule's width and reports every edge of them that faces another edge closer than the rule's space over a projection longer than the rule's run. It fails on any violation and on a GDS that it cannot read.
+``layout/rules.py`` checks LU.b and the space beside wide metal lines on the GDS and prints one line for each rule, with the worst figure that it measured and where it lies. A rule whose layer is empty, or which finds no shape that it applies to, says that it has nothing to measure. The script exits with 1 on a violation and lists up to ten of them under the rule. It exits with 2 when it cannot check the file at all, which covers a missing or unreadable GDS, more than one top cell, and a layout with no shapes on Activ or on any metal of the table below.
+
+For LU.b, N+ active is active area outside pSD and the npn's nSD block, and a substrate tie is active area under pSD. Both count only outside n-well and p-well block. The script reports the largest straight-line distance from any point of N+ active to the nearest tie, and every point must lie within 20 um. It finds that distance by branch and bound over convex pieces of each N+ area, using exact point-to-edge distances, so the figure is correct to 0.5 nm and no approximation of the circle can claim more reach than the tie has. The kit's deck only flags N+ shapes that touch none of its grown ties, so this check is the stricter of the two.
+
+For each row of the table, the parts of the metal wider than the row's width are kept by shrinking and regrowing it by half that width. Every edge that faces one of these parts over a run longer than the row's run is measured out to 10 um, and the smallest space found is printed. The check is unshielded, because with shielding the outline of a wide line hides it from a wide neighbour. The kit's own M1.e check in KLayout has this blind spot, since it passes two 0.5 um Metal1 lines placed 0.2 um apart.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Rule
+     - Layer
+     - Wider than (um)
+     - Run above (um)
+     - Space (um)
+   * - M1.e
+     - Metal1
+     - 0.3
+     - 1
+     - 0.22
+   * - M1.f
+     - Metal1
+     - 10
+     - 10
+     - 0.6
+   * - M2.e to M5.e
+     - Metal2 to Metal5
+     - 0.39
+     - 1
+     - 0.24
+   * - M2.f to M5.f
+     - Metal2 to Metal5
+     - 10
+     - 10
+     - 0.6
+   * - TM2.bR
+     - TopMetal2
+     - 5
+     - 50
+     - 5
 
 Extracted netlist
 -----------------
@@ -128,7 +166,23 @@ At the slow corner and -40 C, one 500 us transient of the trim bench took 53 s o
 Figures
 -------
 
-The core is 129.85 um wide and 146.36 um high, 19,005 um2 (``pigvolt_core.area_um2``). These figures come from ``signoff run signoff/pigvolt_core.toml -j 2``, which passed with zero DRC errors, 225 devices and 13 ports matched, 612.3 fF of wiring and the planted fault caught by LVS. ``make klayout-lvs`` matched, and ``make layout-rules`` found 57.0 um2 of N+ active, 65 p+ ties and no violation.
+The core is 129.85 um wide and 146.36 um high, 19,005 um2 (``pigvolt_core.area_um2``). These figures come from ``signoff run signoff/pigvolt_core.toml -j 2``, which passed with zero DRC errors, 225 devices and 13 ports matched, 612.3 fF of wiring and the planted fault caught by LVS. ``make klayout-lvs`` matched. ``make layout-rules`` found no violation in 57.0 um2 of N+ active with 65 substrate ties, and the rows not listed below have nothing to measure because the core has no metal wider than their width.
+
+.. list-table:: Worst figures of ``make layout-rules``
+   :header-rows: 1
+
+   * - Rule
+     - Worst on the core
+     - At (um)
+   * - LU.b
+     - 9.000 um to the nearest tie
+     - 95.330, 130.860
+   * - M1.e
+     - 2.580 um space
+     - 103.230, 132.810
+   * - M2.e
+     - 0.275 um space
+     - 44.877, 91.272
 
 .. list-table:: Trim on the extracted core (``signoff run signoff/pigvolt_core.toml -j 2``)
    :header-rows: 1
