@@ -5,9 +5,9 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 TYPICAL := --corner typical --samples 0 -j 8
 CORE_GDS := build/gds/pigvolt_core.gds
 
-.PHONY: sim check test signoff ksweep crossings layout extracted klayout-lvs layout-rules layout-plot
+.PHONY: sim check test signoff model mismatch300 ksweep crossings layout extracted klayout-lvs layout-rules layout-plot
 
-sim: extracted
+sim: extracted model
 	signoff sim signoff/pigvolt.toml trim $(TYPICAL)
 	signoff sim signoff/pigvolt.toml idd $(TYPICAL)
 	signoff sim signoff/pigvolt.toml startup $(TYPICAL)
@@ -17,10 +17,20 @@ check: test layout-rules klayout-lvs signoff
 test:
 	$(PYTHON) -m pytest -q tests
 
-signoff: extracted
+signoff: extracted model
 	@echo "open items in signoff/pending:"
 	@cat signoff/pending
 	@for config in $(CONFIGS); do signoff run $$config || exit 1; done
+
+model: build/model/pigvolt.osdi
+
+build/model/pigvolt.osdi: model/pigvolt.va
+	mkdir -p build/model
+	openvaf $< -o $@
+
+mismatch300: extracted model
+	signoff sim signoff/pigvolt.toml trim --corner typical --samples 300 -j 4 --out build/sim/mismatch300
+	$(PYTHON) -m pigvolt.mismatch build/sim/mismatch300 300 doc/mismatch_results.rst
 
 ksweep:
 	signoff sim signoff/pigvolt.toml trim $(TYPICAL)

@@ -95,8 +95,8 @@ The table holds the faults found in the plan before design and the cases of a se
    * - R17
      - model_agreement cannot fail when it compares the trimmed curve only, and a model fitted on the very runs it is compared with follows any circuit fault.
      - high
-     - Not built yet. The model takes the trim code through the trim law, is fitted at the centre code and compared at the trimmed code, codes 0 and 31 and an unused supply.
-     - Listed in ``signoff/pending`` with the model.
+     - The model takes the trim code through the design's trim law, with the drop across R2 and its slope measured at the centre code. It is fitted at the centre code from -40 to 85 C and at two supplies, and compared at the trimmed code and codes 0 and 31 from -40 to 85 C, and at 2.9 V, which no fit uses.
+     - model_agreement at every corner, and the planted fault ``tests/faults/trim_pins_crossed.patch`` (the pins of trim bits 3 and 4 crossed), which leaves every fitted run valid and must fail model_agreement.
    * - C1
      - Every start-up begins with out1 near 0 V, so the common-source stage lifts vref without the vref leg, and no run shows a restart from out1 at vdd and vref at 0 V.
      - high

@@ -6,7 +6,7 @@ import numpy as np
 TRIM_CODES = 32
 
 
-def _array(name, values, dtype=float, minimum=1):
+def checked_array(name, values, dtype=float, minimum=1):
     array = np.asarray(values, dtype=dtype)
     if array.ndim != 1:
         raise ValueError(f"{name} must be one-dimensional")
@@ -17,19 +17,19 @@ def _array(name, values, dtype=float, minimum=1):
     return array
 
 
-def _same_length(*arrays):
+def same_length(*arrays):
     if len({array.size for array in arrays}) != 1:
         raise ValueError("arrays differ in length")
 
 
 def _frequency(frequency, minimum=2):
-    frequency = _array("frequency", frequency, minimum=minimum)
+    frequency = checked_array("frequency", frequency, minimum=minimum)
     if frequency[0] <= 0 or np.any(np.diff(frequency) <= 0):
         raise ValueError("frequency must be positive and strictly increasing")
     return frequency
 
 
-def _finite_scalar(name, value):
+def finite_scalar(name, value):
     value = float(value)
     if not np.isfinite(value):
         raise ValueError(f"{name} is not finite")
@@ -40,9 +40,9 @@ def _finite_scalar(name, value):
 
 def box_tc_ppm(temperatures, vref):
     """Box-method temperature coefficient in ppm/C."""
-    temperatures = _array("temperatures", temperatures, minimum=3)
-    vref = _array("vref", vref, minimum=3)
-    _same_length(temperatures, vref)
+    temperatures = checked_array("temperatures", temperatures, minimum=3)
+    vref = checked_array("vref", vref, minimum=3)
+    same_length(temperatures, vref)
     if np.any(np.diff(temperatures) <= 0):
         raise ValueError("temperatures must be strictly increasing")
     mean = vref.mean()
@@ -56,9 +56,9 @@ def box_tc_ppm(temperatures, vref):
 
 def window_mean(time, values, begin, end):
     """Average of `values` from `begin` to `end`, both ends interpolated, and the samples used."""
-    time = _array("time", time, minimum=2)
-    values = _array("values", values, minimum=2)
-    _same_length(time, values)
+    time = checked_array("time", time, minimum=2)
+    values = checked_array("values", values, minimum=2)
+    same_length(time, values)
     if np.any(np.diff(time) <= 0):
         raise ValueError("time must be strictly increasing")
     if not time[0] <= begin < end <= time[-1]:
@@ -74,14 +74,14 @@ def window_mean(time, values, begin, end):
 
 def settle_time(time, signal, start, final, tolerance=0.01):
     """Time after `start` at which `signal` last entered final*(1 +- tolerance)."""
-    time = _array("time", time, minimum=2)
-    signal = _array("signal", signal, minimum=2)
-    _same_length(time, signal)
+    time = checked_array("time", time, minimum=2)
+    signal = checked_array("signal", signal, minimum=2)
+    same_length(time, signal)
     if np.any(np.diff(time) < 0) or time[-1] <= time[0]:
         raise ValueError("time must be increasing")
-    start = _finite_scalar("start", start)
-    final = _finite_scalar("final", final)
-    tolerance = _finite_scalar("tolerance", tolerance)
+    start = finite_scalar("start", start)
+    final = finite_scalar("final", final)
+    tolerance = finite_scalar("tolerance", tolerance)
     if not time[0] <= start <= time[-1]:
         raise ValueError(f"start {start:g} s is outside the record {time[0]:g} to {time[-1]:g} s")
     if final == 0 or tolerance <= 0:
@@ -111,13 +111,13 @@ def settle_time(time, signal, start, final, tolerance=0.01):
 
 def tone_amplitude(time, signal, frequency, begin, periods):
     """Complex amplitude of the `frequency` component of `signal` over whole periods from `begin`."""
-    time = _array("time", time, minimum=2)
-    signal = _array("signal", signal, minimum=2)
-    _same_length(time, signal)
+    time = checked_array("time", time, minimum=2)
+    signal = checked_array("signal", signal, minimum=2)
+    same_length(time, signal)
     if np.any(np.diff(time) <= 0):
         raise ValueError("time must be strictly increasing")
-    frequency = _finite_scalar("frequency", frequency)
-    begin = _finite_scalar("begin", begin)
+    frequency = finite_scalar("frequency", frequency)
+    begin = finite_scalar("begin", begin)
     if frequency <= 0 or not isinstance(periods, (int, np.integer)) or periods < 1:
         raise ValueError("frequency must be positive and periods a positive whole number")
     end = begin + periods / frequency
@@ -144,8 +144,8 @@ def tone_rejection_db(time, output, supply, frequency, begin, periods):
 def _probe_run(name, run):
     if len(run) != 2:
         raise ValueError(f"{name} must be a pair (v(x), i(vprobe))")
-    return (_array(f"{name} v(x)", run[0], dtype=complex),
-            _array(f"{name} i(vprobe)", run[1], dtype=complex))
+    return (checked_array(f"{name} v(x)", run[0], dtype=complex),
+            checked_array(f"{name} i(vprobe)", run[1], dtype=complex))
 
 
 def tian_loop_gain(voltage_run, current_run):
@@ -157,7 +157,7 @@ def tian_loop_gain(voltage_run, current_run):
     """
     voltage_v, voltage_i = _probe_run("voltage run", voltage_run)
     current_v, current_i = _probe_run("current run", current_run)
-    _same_length(voltage_v, voltage_i, current_v, current_i)
+    same_length(voltage_v, voltage_i, current_v, current_i)
 
     # the cross term must be Iv*Vi - Vv*Ii with ngspice's sign of i(vprobe). The
     # form Ii*Vv - Vi*Iv gives a wrong T for every orientation of this probe.
@@ -171,8 +171,8 @@ def tian_loop_gain(voltage_run, current_run):
 
 def _unity_crossings(frequency, loop_gain):
     frequency = _frequency(frequency)
-    loop_gain = _array("loop_gain", loop_gain, dtype=complex, minimum=2)
-    _same_length(frequency, loop_gain)
+    loop_gain = checked_array("loop_gain", loop_gain, dtype=complex, minimum=2)
+    same_length(frequency, loop_gain)
     if np.any(loop_gain == 0):
         raise ValueError("loop gain is zero")
 
@@ -219,12 +219,12 @@ def phase_margin_deg(frequency, loop_gain):
 def noise_uvrms(frequency, density, low=10.0, high=1e4):
     """Noise in uVrms integrated from a density in V/rtHz over [low, high] Hz."""
     frequency = _frequency(frequency)
-    density = _array("density", density, minimum=2)
-    _same_length(frequency, density)
+    density = checked_array("density", density, minimum=2)
+    same_length(frequency, density)
     if np.any(density <= 0):
         raise ValueError("noise density must be positive")
-    low = _finite_scalar("low", low)
-    high = _finite_scalar("high", high)
+    low = finite_scalar("low", low)
+    high = finite_scalar("high", high)
     if not 0 < low < high:
         raise ValueError("band must satisfy 0 < low < high")
 
@@ -272,7 +272,7 @@ def _check_law(law):
     if abs(ratio[law.centre] - 1) > 1e-9:
         raise ValueError(f"r2_ratio at the centre code is {ratio[law.centre]:g}, not 1")
     for name in ("k", "vbe"):
-        value = _finite_scalar(name, getattr(law, name))
+        value = finite_scalar(name, getattr(law, name))
         if value <= 0:
             raise ValueError(f"{name} must be positive")
     return ratio
@@ -280,7 +280,7 @@ def _check_law(law):
 
 def _predictions(vref_centre, law):
     ratio = _check_law(law)
-    vref_centre = _finite_scalar("vref_centre", vref_centre)
+    vref_centre = finite_scalar("vref_centre", vref_centre)
     if vref_centre <= 0:
         raise ValueError("vref_centre must be positive")
     share = 1 - law.k * law.vbe / vref_centre
@@ -301,7 +301,7 @@ def predicted_vref(vref_centre, law, code):
 def trim_code(vref_centre, law, target=1.2):
     """Trim code whose predicted VREF is nearest to `target`."""
     predictions = _predictions(vref_centre, law)
-    target = _finite_scalar("target", target)
+    target = finite_scalar("target", target)
     if not predictions.min() <= target <= predictions.max():
         raise ValueError(
             f"target {target:g} V is outside the predicted reach "

@@ -18,11 +18,12 @@ RUNNING = (0.96, 1.44)
 STILL = 1e-3
 SETTLE = 500e-6
 WINDOW = 100e-6
+LOADED = 300e-6
 SWING = re.compile(r"^swing_(\w+) = (\S+)$")
 FAILURE = re.compile(r"error|timestep too small|aborted|interrupted", re.IGNORECASE)
 
 
-def deck(code, temperatures, leaves=()):
+def deck(code, temperatures, leaves=(), supply="{vdd}", load=0.0, nodes=()):
     bits = [(code >> index) & 1 for index in range(5)]
     lines = [
         f"pigvolt trim code {code}",
@@ -30,9 +31,12 @@ def deck(code, temperatures, leaves=()):
         f".include {os.environ['SIGNOFF_NETLIST']}",
         *(f".include {SPICE / (leaf + '.spice')}" for leaf in leaves),
         f".include {TOP}",
-        "vsupply source 0 pwl(0 0 1u {vdd})",
+        f"vsupply source 0 pwl(0 0 1u {supply})",
         "rsupply source vdd 10",
     ]
+    # The load is switched in after the reference has started, because it does not start into one.
+    if load:
+        lines += [f"vload loadend 0 pwl(0 1.2 {LOADED:g} 1.2 {LOADED + 10e-6:g} 0)", f"rload vref loadend {load:g}"]
     for index, bit in enumerate(bits):
         lines.append(f"rtrim{index} {'vdd' if bit else '0'} trim{index} 10k")
     lines += [
@@ -42,15 +46,14 @@ def deck(code, temperatures, leaves=()):
     ]
     for temperature in temperatures:
         name = f"m{-temperature}" if temperature < 0 else f"p{temperature}"
-        lines += [
-            f"option temp={temperature}",
-            f"tran 1u {SETTLE}",
-            f"meas tran vref_{name} avg v(vref) from={SETTLE - WINDOW} to={SETTLE}",
-            f"meas tran swing_{name} pp v(vref) from={SETTLE - WINDOW} to={SETTLE}",
-            f'echo "vref_{name} = $&vref_{name}"',
-            f'echo "swing_{name} = $&swing_{name}"',
-            "destroy all",
-        ]
+        lines += [f"option temp={temperature}", f"tran 1u {SETTLE}"]
+        probes = [("vref", "avg", "vref"), ("swing", "pp", "vref"), *((node, "avg", f"xdut.{node}") for node in nodes)]
+        for figure, function, node in probes:
+            lines += [
+                f"meas tran {figure}_{name} {function} v({node}) from={SETTLE - WINDOW} to={SETTLE}",
+                f'echo "{figure}_{name} = $&{figure}_{name}"',
+            ]
+        lines.append("destroy all")
     lines += [".endc", ".end"]
     return "\n".join(lines) + "\n"
 
@@ -66,12 +69,13 @@ def read_figures(pattern, text):
     return figures
 
 
-def simulate(code, temperatures, leaves=()):
+def simulate(code, temperatures, leaves=(), supply="{vdd}", load=0.0, name=None, nodes=()):
     folder = Path(os.environ["SIGNOFF_DIR"])
-    path = folder / f"trim_code{code}.sp"
-    path.write_text(deck(code, temperatures, leaves))
+    name = name or f"trim_code{code}"
+    path = folder / f"{name}.sp"
+    path.write_text(deck(code, temperatures, leaves, supply, load, nodes))
     result = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True, timeout=900)
-    (folder / f"trim_code{code}.log").write_text(result.stdout + result.stderr)
+    (folder / f"{name}.log").write_text(result.stdout + result.stderr)
     failures = [line for line in result.stdout.splitlines() if FAILURE.search(line) and "OSDI(debug)" not in line]
     failures += [line for line in result.stderr.splitlines() if FAILURE.search(line)]
     if result.returncode != 0 or failures:
