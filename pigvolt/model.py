@@ -27,6 +27,9 @@ EDGE = 2 * math.sin(math.asin(0.8) / 3)
 POINT = re.compile(r"^point (\d+) (\S+) (\S+) (\S+)$")
 FAILURE = trim.FAILURE
 
+# the drop across R2 splits VREF for the trim law, and the supply current includes the trim pins
+PROBES = [("emitter", "avg", "v(xdut.emitter)"), ("isupply", "avg", "i(vsupply)")]
+
 
 # fits
 
@@ -175,16 +178,16 @@ def power_up(name, ramp, supply, lines, device, cell):
     return data["time"], data["v(vdd)"], data["v(vref)"]
 
 
-def circuit_sweep(pool, code, temperatures, supply, load=0.0, tag="", nodes=()):
+def circuit_sweep(pool, code, temperatures, supply, load=0.0, tag="", probes=()):
     name = f"circuit_code{code}_{supply:g}V{tag}"
-    return pool.submit(trim.simulate, code, temperatures, (), f"{supply:g}", load, name, nodes)
+    return pool.submit(trim.simulate, code, temperatures, (), f"{supply:g}", load, name, probes)
 
 
-def node_figures(name, node, temperatures):
+def probe_figures(name, probe, temperatures):
     text = (folder() / f"{name}.log").read_text()
-    figures = trim.read_figures(re.compile(rf"^{node}_(\w+) = (\S+)$"), text)
+    figures = trim.read_figures(re.compile(rf"^{probe}_(\w+) = (\S+)$"), text)
     if sorted(figures) != sorted(temperatures):
-        raise RuntimeError(f"{name}: expected {node} at {temperatures}, read {sorted(figures)}")
+        raise RuntimeError(f"{name}: expected {probe} at {temperatures}, read {sorted(figures)}")
     return figures
 
 
@@ -227,7 +230,7 @@ def main():
     second = 2.2 if supply > UNUSED_SUPPLY else 3.6
 
     with ThreadPoolExecutor(WORKERS) as pool:
-        centre = circuit_sweep(pool, CENTRE, TEMPERATURES, supply, nodes=("emitter",))
+        centre = circuit_sweep(pool, CENTRE, TEMPERATURES, supply, probes=PROBES)
         other = circuit_sweep(pool, CENTRE, [27], second)
         loaded = circuit_sweep(pool, CENTRE, [27], supply, LOAD, "_loaded")
         slow = pool.submit(power_up, "circuit_slow", SLOW_RAMP, supply, circuit_lines(), "xdut", "pigvolt")
@@ -246,7 +249,8 @@ def main():
 
         # fit at the centre code
         vref27, slope, curvature = fit_temperature(TEMPERATURES, [centre_curve[t] for t in TEMPERATURES])
-        drop = node_figures(f"circuit_code{CENTRE}_{supply:g}V", "emitter", TEMPERATURES)
+        drop = probe_figures(f"circuit_code{CENTRE}_{supply:g}V", "emitter", TEMPERATURES)
+        current = -probe_figures(f"circuit_code{CENTRE}_{supply:g}V", "isupply", TEMPERATURES)[27]
         drop27, drop_slope = ptat_line(TEMPERATURES, [drop[t] for t in TEMPERATURES])
         sensitivity = supply_sensitivity([supply, second], [centre_curve[27], other.result()[27]])
         resistance = output_resistance(centre_curve[27], loaded.result()[27], LOAD)
@@ -272,6 +276,7 @@ def main():
         "threshold": threshold,
         "width": width,
         "tau": tau,
+        "current": current,
         "vbe": vref0 / TRIM_LAW.k - drop27,
         "ptc": drop_slope / drop27,
         "k": TRIM_LAW.k,
@@ -297,6 +302,7 @@ def main():
     print(f"threshold_v = {threshold:.4f}")
     print(f"width_v = {width:.4f}")
     print(f"tau_us = {tau * 1e6:.4f}")
+    print(f"current_ua = {current * 1e6:.4f}")
     print(f"vbe = {parameters['vbe']:.5f}")
     print(f"ptc_ppm = {parameters['ptc'] * 1e6:.1f}")
     print(f"code = {code}")

@@ -23,7 +23,7 @@ SWING = re.compile(r"^swing_(\w+) = (\S+)$")
 FAILURE = re.compile(r"error|timestep too small|aborted|interrupted", re.IGNORECASE)
 
 
-def deck(code, temperatures, leaves=(), supply="{vdd}", load=0.0, nodes=()):
+def deck(code, temperatures, leaves=(), supply="{vdd}", load=0.0, probes=()):
     bits = [(code >> index) & 1 for index in range(5)]
     lines = [
         f"pigvolt trim code {code}",
@@ -47,10 +47,9 @@ def deck(code, temperatures, leaves=(), supply="{vdd}", load=0.0, nodes=()):
     for temperature in temperatures:
         name = f"m{-temperature}" if temperature < 0 else f"p{temperature}"
         lines += [f"option temp={temperature}", f"tran 1u {SETTLE}"]
-        probes = [("vref", "avg", "vref"), ("swing", "pp", "vref"), *((node, "avg", f"xdut.{node}") for node in nodes)]
-        for figure, function, node in probes:
+        for figure, function, signal in [("vref", "avg", "v(vref)"), ("swing", "pp", "v(vref)"), *probes]:
             lines += [
-                f"meas tran {figure}_{name} {function} v({node}) from={SETTLE - WINDOW} to={SETTLE}",
+                f"meas tran {figure}_{name} {function} {signal} from={SETTLE - WINDOW} to={SETTLE}",
                 f'echo "{figure}_{name} = $&{figure}_{name}"',
             ]
         lines.append("destroy all")
@@ -69,11 +68,11 @@ def read_figures(pattern, text):
     return figures
 
 
-def simulate(code, temperatures, leaves=(), supply="{vdd}", load=0.0, name=None, nodes=()):
+def simulate(code, temperatures, leaves=(), supply="{vdd}", load=0.0, name=None, probes=()):
     folder = Path(os.environ["SIGNOFF_DIR"])
     name = name or f"trim_code{code}"
     path = folder / f"{name}.sp"
-    path.write_text(deck(code, temperatures, leaves, supply, load, nodes))
+    path.write_text(deck(code, temperatures, leaves, supply, load, probes))
     result = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True, timeout=900)
     (folder / f"{name}.log").write_text(result.stdout + result.stderr)
     failures = [line for line in result.stdout.splitlines() if FAILURE.search(line) and "OSDI(debug)" not in line]
