@@ -4,8 +4,13 @@ KIT_KLAYOUT = $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 TYPICAL := --corner typical --samples 0 -j 8
 CORE_GDS := build/gds/pigvolt_core.gds
+PLOTS_VENV := build/plots-venv
+PLOTS_PYTHON := $(PLOTS_VENV)/bin/python
+PLOTS_RUN := --samples 0 -j 2
+PSRR_TONES := 10,100,1000,10000,100000
+MISMATCH_RUN ?= build/sim/mismatch300
 
-.PHONY: sim check test signoff ksweep crossings layout extracted klayout-lvs layout-rules layout-plot
+.PHONY: sim check test signoff ksweep crossings layout extracted klayout-lvs layout-rules layout-plot plots
 
 sim: extracted
 	signoff sim signoff/pigvolt.toml trim $(TYPICAL)
@@ -64,3 +69,30 @@ layout-rules: layout
 
 layout-plot: layout
 	$(KLAYOUT_PYTHON) layout/plot.py $(CORE_GDS) doc/pigvolt_core_layout.png $(KIT_KLAYOUT)/tech/sg13g2.lyp
+
+# the plot scripts need matplotlib, which the project does not otherwise use, so it is kept in its own environment
+$(PLOTS_VENV)/installed: plots/requirements.txt
+	$(PYTHON) -m venv --system-site-packages $(PLOTS_VENV)
+	$(PLOTS_VENV)/bin/pip install --quiet -r plots/requirements.txt
+	touch $@
+
+# the 300-sample run takes hours, so it is made only when no finished run is there. A sample outside
+# the limits fails the run but still belongs in the histogram, and the plot script checks every sample
+build/sim/mismatch300/spec/values.csv:
+	-signoff sim signoff/pigvolt.toml trim --corner typical --samples 300 -j 4 --out build/sim/mismatch300
+
+# the psrr row misses its 100 Hz limit at the higher tones, so signoff's status is ignored there
+# and the plot script checks that every tone ran
+plots: extracted $(PLOTS_VENV)/installed $(MISMATCH_RUN)/spec/values.csv
+	signoff sim signoff/pigvolt.toml trim --corner typical,slow,fast $(PLOTS_RUN) --out build/sim/plots_trim
+	signoff sim signoff/pigvolt.toml startup --corner typical $(PLOTS_RUN) --out build/sim/plots_startup
+	signoff sim signoff/pigvolt.toml loop --corner typical $(PLOTS_RUN) --out build/sim/plots_loop
+	signoff sim signoff/pigvolt.toml noise --corner typical,slow,fast $(PLOTS_RUN) --out build/sim/plots_noise
+	-signoff sim signoff/pigvolt.toml psrr --corner typical,slow,fast $(PLOTS_RUN) \
+	    --at tone_frequency=$(PSRR_TONES) --out build/sim/plots_psrr
+	$(PLOTS_PYTHON) -m plots.vref_temperature build/sim/plots_trim doc/pigvolt_vref_temperature.png
+	$(PLOTS_PYTHON) -m plots.startup build/sim/plots_startup doc/pigvolt_startup.png
+	$(PLOTS_PYTHON) -m plots.loop_gain build/sim/plots_loop doc/pigvolt_loop_gain.png
+	$(PLOTS_PYTHON) -m plots.noise --untrusted typical build/sim/plots_noise doc/pigvolt_noise.png
+	$(PLOTS_PYTHON) -m plots.psrr --tones $(PSRR_TONES) build/sim/plots_psrr doc/pigvolt_psrr.png
+	$(PLOTS_PYTHON) -m plots.mismatch $(MISMATCH_RUN) doc/pigvolt_mismatch.png

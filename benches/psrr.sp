@@ -4,6 +4,9 @@ pigvolt supply rejection
 * a few start-up nodes rest on picoampere leakage once the switches are open, and the ac
 * analysis around them differed from the transient by up to 25 dB.
 .param tone_start=4m tone_frequency=100 tone_periods=2
+* The time step is 5 us up to 1 kHz and 1/200 of the tone period above, so that the same
+* bench can be run at higher tones with --at tone_frequency.
+.param tone_step={min(5u, 5m/tone_frequency)}
 * The supply ramps up from 0 V, so that the transient starts from rest rather than from an
 * operating point, and the tone rides on it.
 vsupply ramp 0 pwl(0 0 10u {vdd})
@@ -19,7 +22,7 @@ cload vref 0 2p
 vtonestart tonestartnode 0 {tone_start}
 vtonefrequency tonefrequencynode 0 {tone_frequency}
 vtoneperiods toneperiodsnode 0 {tone_periods}
-.tran 5u {tone_start+tone_periods/tone_frequency} 0 5u
+.tran {tone_step} {tone_start+tone_periods/tone_frequency} 0 {tone_step}
 .control
 save v(vref) v(vdd) v(tonestartnode) v(tonefrequencynode) v(toneperiodsnode)
 run

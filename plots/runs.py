@@ -1,0 +1,201 @@
+import re
+from pathlib import Path
+
+import numpy as np
+
+from pigvolt import post
+from pigvolt.measure import noise_uvrms, phase_margin_deg, tian_loop_gain
+from pigvolt.ngspice_data import read_params, read_wrdata
+from pigvolt.trim import TEMPERATURES
+
+CORNERS = ("typical", "slow", "fast")
+SAMPLE = re.compile(r"^typical_sample_(\d+)$")
+LISTED_SAMPLE = re.compile(r"^[^,]*,typical sample (\d+),", re.MULTILINE)
+VREF_LINE = re.compile(r"^vref_([mp])(\d+) = (\S+)$")
+PARAM_LINE = re.compile(r"^\.param (\w+)=(\S+)$")
+TEMP_LINE = re.compile(r"^\.temp (\S+)$")
+
+
+class RunError(ValueError):
+    pass
+
+
+def finished_run(run):
+    run = Path(run)
+    if not run.is_dir():
+        raise RunError(f"{run}: no such run folder")
+    # signoff writes the table of values when every simulation of the run has ended
+    if not (run / "spec" / "values.csv").is_file():
+        raise RunError(f"{run}: run not finished, spec/values.csv is missing")
+    return run
+
+
+def bench_folders(run, bench):
+    """Simulation folders of one bench in a finished signoff run, by folder name."""
+    bench_folder = finished_run(run) / "spec" / bench
+    folders = {path.name: path for path in sorted(bench_folder.glob("*")) if path.is_dir()}
+    if not folders:
+        raise RunError(f"{run}: no {bench} simulations under spec/{bench}")
+    return folders
+
+
+def corner_of(name):
+    corner = name.split("_")[0]
+    if corner not in CORNERS:
+        raise RunError(f"simulation folder {name} does not start with a corner name")
+    return corner
+
+
+def settings(folder):
+    """Temperature and parameters that signoff set in the deck of a simulation folder."""
+    deck = folder / "run.sp"
+    if not deck.is_file():
+        raise RunError(f"{folder}: no run.sp")
+    found = {}
+    for line in deck.read_text().splitlines():
+        temp = TEMP_LINE.match(line)
+        param = PARAM_LINE.match(line)
+        if temp:
+            name, value = "temp", temp.group(1)
+        elif param:
+            name, value = param.groups()
+        else:
+            continue
+        try:
+            found[name] = float(value)
+        except ValueError:
+            pass
+    if "temp" not in found:
+        raise RunError(f"{deck}: no .temp line")
+    return found
+
+
+def setting(folder, name):
+    values = settings(folder)
+    if name not in values:
+        raise RunError(f"{folder}/run.sp: no parameter {name}")
+    return values[name]
+
+
+# trim
+
+def trim_curve(folder):
+    """Trimmed code and VREF over temperature from one trim simulation folder."""
+    code = read_params(folder / "command.log", ("code",))["code"]
+    if code != int(code):
+        raise RunError(f"{folder}/command.log: code {code:g} is not a whole number")
+    log = folder / f"trim_code{int(code)}.log"
+    if not log.is_file():
+        raise RunError(f"{log}: no such file")
+
+    curve = {}
+    for line in log.read_text().splitlines():
+        match = VREF_LINE.match(line.strip())
+        if not match:
+            continue
+        sign, degrees, value = match.groups()
+        try:
+            curve[-int(degrees) if sign == "m" else int(degrees)] = float(value)
+        except ValueError:
+            raise RunError(f"{log}: not a number in {line.strip()!r}") from None
+    if sorted(curve) != TEMPERATURES:
+        raise RunError(f"{log}: VREF at {sorted(curve)} C, expected {TEMPERATURES[0]} to "
+                       f"{TEMPERATURES[-1]} C in {len(TEMPERATURES)} steps")
+    values = np.array([curve[temperature] for temperature in TEMPERATURES])
+    if not np.all(np.isfinite(values)):
+        raise RunError(f"{log}: VREF is not finite at every temperature")
+    return int(code), np.array(TEMPERATURES, dtype=float), values
+
+
+def trim_corners(runs):
+    """Trimmed curves by corner from the corner folders of one or more trim runs."""
+    curves = {}
+    for run in runs:
+        for name, folder in bench_folders(run, "trim").items():
+            if name in CORNERS:
+                if name in curves:
+                    raise RunError(f"corner {name} is in more than one run")
+                curves[name] = trim_curve(folder)
+    if not curves:
+        raise RunError("no corner simulations in the trim runs")
+    return {corner: curves[corner] for corner in CORNERS if corner in curves}
+
+
+def mismatch_samples(run, expected=None):
+    """VREF before and after trim of every mismatch sample, in sample order.
+
+    Without an expected count the run must be finished. With one, samples 1 to
+    `expected` must all be done, and the run may still be going on.
+    """
+    run = Path(run)
+    if expected is None:
+        folder = finished_run(run) / "spec" / "trim"
+    else:
+        folder = run / "spec" / "trim"
+        if not folder.is_dir():
+            raise RunError(f"{run}: no trim simulations under spec/trim")
+    numbers = sorted(int(match.group(1)) for match in
+                     (SAMPLE.match(path.name) for path in folder.glob("typical_sample_*")) if match)
+    if expected is None:
+        if not numbers:
+            raise RunError(f"{run}: no mismatch samples")
+        expected = numbers[-1]
+        if numbers != list(range(1, expected + 1)):
+            raise RunError(f"{run}: sample folders are not numbered 1 to {expected}")
+        listed = {int(number) for number in LISTED_SAMPLE.findall((run / "spec" / "values.csv").read_text())}
+        if listed != set(numbers):
+            raise RunError(f"{run}: spec/values.csv lists {len(listed)} samples, "
+                           f"the run has {len(numbers)} sample folders")
+    elif expected < 1:
+        raise RunError(f"expected sample count {expected} is not positive")
+
+    untrimmed, trimmed = [], []
+    for number in range(1, expected + 1):
+        log = folder / f"typical_sample_{number}" / "command.log"
+        if not log.is_file() or not log.stat().st_size:
+            raise RunError(f"{log}: missing or empty, sample {number} is not done")
+        figures = read_params(log, ("vref_untrimmed", "vref_trimmed"))
+        untrimmed.append(figures["vref_untrimmed"])
+        trimmed.append(figures["vref_trimmed"])
+    return np.array(untrimmed), np.array(trimmed)
+
+
+# transient and small-signal benches
+
+def startup_wave(folder):
+    data = read_wrdata(folder / "settle.txt", ("time", "v(vref)", "supply"))
+    if np.any(np.diff(data["time"]) < 0):
+        raise RunError(f"{folder}/settle.txt: time is not increasing")
+    return data["time"], data["v(vref)"], data["supply"]
+
+
+def psrr_point(folder):
+    """Tone frequency and rejection in dB, measured as the psrr bench measures it."""
+    frequency = read_params(folder / "psrr_params.txt", ("tone_frequency",))["tone_frequency"]
+    return frequency, post.psrr(folder)["psrr_db"]
+
+
+def loop_gain(folder):
+    """Frequency, complex loop gain and phase margin from one loop simulation folder."""
+    vref = read_params(folder / "operating_point.txt", ("vref_op",))["vref_op"]
+    if not abs(vref - post.VREF_NOMINAL) <= post.VREF_LIMIT * post.VREF_NOMINAL:
+        raise RunError(f"{folder}: operating point has VREF {vref} V, not a running reference")
+    names = ("frequency", "v(x)", "i(vprobe)")
+    voltage = read_wrdata(folder / "loop_voltage.txt", names)
+    current = read_wrdata(folder / "loop_current.txt", names)
+    frequency = voltage["frequency"]
+    if frequency.shape != current["frequency"].shape or not np.allclose(
+            frequency, current["frequency"], rtol=1e-7, atol=0):
+        raise RunError(f"{folder}: loop_voltage.txt and loop_current.txt have different sweeps")
+    gain = tian_loop_gain((voltage["v(x)"], voltage["i(vprobe)"]),
+                          (current["v(x)"], current["i(vprobe)"]))
+    return frequency, gain, phase_margin_deg(frequency, gain)
+
+
+def noise_density(folder):
+    """Frequency, output noise density in V/rtHz and its 10 Hz to 10 kHz integral in uVrms."""
+    data = read_wrdata(folder / "noise.txt", ("frequency", "onoise_spectrum"))
+    frequency, density = data["frequency"], data["onoise_spectrum"]
+    if np.iscomplexobj(density) or np.any(density <= 0):
+        raise RunError(f"{folder}/noise.txt: noise density is not real and positive")
+    return frequency, density, noise_uvrms(frequency, density, 10.0, 1e4)

@@ -96,4 +96,5 @@ This command sets up what it needs and passes the tests, the pytest cases follow
 | signoff | the configuration, the locked limits and the pending list |
 | layout | the klayout.db script of the core, the project's own rule checks, the extraction step and the layout picture |
 | crossings | the configuration of the crossing corners, run by `make crossings` outside CI (doc/crossings.rst) |
-| doc | the design review table, design notes, the layout and crossing notes and one note per design failure |
+| plots | the scripts that draw the datasheet plots into doc from named runs, run by `make plots` outside CI in its own environment with matplotlib |
+| doc | the design review table, design notes, the layout and crossing notes, one note per design failure and the datasheet plots |
