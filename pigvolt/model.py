@@ -1,7 +1,6 @@
 import math
 import os
 import re
-import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -25,7 +24,6 @@ WORKERS = 3
 # the cubic step of the model reaches 90% here, in widths from the threshold
 EDGE = 2 * math.sin(math.asin(0.8) / 3)
 POINT = re.compile(r"^point (\d+) (\S+) (\S+) (\S+)$")
-FAILURE = trim.FAILURE
 
 # the drop across R2 splits VREF for the trim law, and the supply current includes the trim pins
 PROBES = [("emitter", "avg", "v(xdut.emitter)"), ("isupply", "avg", "i(vsupply)")]
@@ -132,18 +130,6 @@ def folder():
     return Path(os.environ["SIGNOFF_DIR"])
 
 
-def run_deck(name, text):
-    path = folder() / f"{name}.sp"
-    path.write_text(text)
-    result = subprocess.run(["ngspice", "-b", path.name], cwd=folder(), capture_output=True, text=True, timeout=1800)
-    (folder() / f"{name}.log").write_text(result.stdout + result.stderr)
-    failures = [line for line in result.stdout.splitlines() if FAILURE.search(line) and "OSDI(debug)" not in line]
-    failures += [line for line in result.stderr.splitlines() if FAILURE.search(line)]
-    if result.returncode != 0 or failures:
-        raise RuntimeError(f"ngspice failed in {name}: {failures[:3]}")
-    return result.stdout
-
-
 def code_pins(code, high):
     return [f"rtrim{index} {high if (code >> index) & 1 else '0'} trim{index} 10k" for index in range(5)]
 
@@ -173,7 +159,7 @@ def circuit_lines():
 
 
 def power_up(name, ramp, supply, lines, device, cell):
-    run_deck(name, power_up_deck(name, ramp, supply, lines, device, cell))
+    trim.run_deck(name, power_up_deck(name, ramp, supply, lines, device, cell))
     data = read_wrdata(folder() / f"{name}.txt", ("v(vdd)", "v(vref)"))
     return data["time"], data["v(vdd)"], data["v(vref)"]
 
@@ -212,7 +198,7 @@ def model_points(parameters, points):
         lines.append("destroy all")
     lines += [".endc", ".end"]
     values = {}
-    for line in run_deck("model_points", "\n".join(lines) + "\n").splitlines():
+    for line in trim.run_deck("model_points", "\n".join(lines) + "\n").splitlines():
         match = POINT.match(line.strip())
         if match:
             code, supply, temperature, value = match.groups()

@@ -68,19 +68,23 @@ def read_figures(pattern, text):
     return figures
 
 
-def simulate(code, temperatures, leaves=(), supply="{vdd}", load=0.0, name=None, probes=()):
+def run_deck(name, text):
     folder = Path(os.environ["SIGNOFF_DIR"])
-    name = name or f"trim_code{code}"
     path = folder / f"{name}.sp"
-    path.write_text(deck(code, temperatures, leaves, supply, load, probes))
+    path.write_text(text)
     result = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True, timeout=900)
     (folder / f"{name}.log").write_text(result.stdout + result.stderr)
     failures = [line for line in result.stdout.splitlines() if FAILURE.search(line) and "OSDI(debug)" not in line]
     failures += [line for line in result.stderr.splitlines() if FAILURE.search(line)]
     if result.returncode != 0 or failures:
-        raise RuntimeError(f"ngspice failed at code {code}: {failures[:3]}")
-    values = read_figures(VALUE, result.stdout)
-    swings = read_figures(SWING, result.stdout)
+        raise RuntimeError(f"ngspice failed in {name}: {failures[:3]}")
+    return result.stdout
+
+
+def simulate(code, temperatures, leaves=(), supply="{vdd}", load=0.0, name=None, probes=()):
+    output = run_deck(name or f"trim_code{code}", deck(code, temperatures, leaves, supply, load, probes))
+    values = read_figures(VALUE, output)
+    swings = read_figures(SWING, output)
     for name, figures in (("VREF", values), ("swing", swings)):
         if sorted(figures) != sorted(temperatures):
             raise RuntimeError(f"code {code}: expected {name} at {temperatures}, read {sorted(figures)}")
