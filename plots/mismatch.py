@@ -1,8 +1,11 @@
 import tomllib
 from pathlib import Path
 
+import numpy as np
+
+from pigvolt.mismatch import read_samples
 from plots import figure
-from plots.runs import RunError, mismatch_samples
+from plots.runs import RunError
 
 LIMITS = Path(__file__).resolve().parent.parent / "signoff" / "pigvolt.limits.toml"
 
@@ -18,10 +21,11 @@ def trimmed_limits():
 def draw():
     parser = figure.arguments("histograms of VREF before and after trim over the mismatch samples",
                               runs=1)
-    parser.add_argument("--samples", type=int, metavar="N",
-                        help="use samples 1 to N of a run that may still be going on")
+    parser.add_argument("--samples", type=int, metavar="N", default=300, help="samples that the run must hold")
     arguments = parser.parse_args()
-    untrimmed, trimmed = mismatch_samples(arguments.runs[0], arguments.samples)
+    samples = read_samples(arguments.runs[0], arguments.samples)
+    untrimmed = np.array([sample["vref_untrimmed"] for sample in samples])
+    trimmed = np.array([sample["vref_trimmed"] for sample in samples])
     low, high = trimmed_limits()
 
     plot, (before, after) = figure.new(1, 2, sharey=True)

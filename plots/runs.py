@@ -9,8 +9,6 @@ from pigvolt.ngspice_data import read_params, read_wrdata
 from pigvolt.trim import TEMPERATURES
 
 CORNERS = ("typical", "slow", "fast")
-SAMPLE = re.compile(r"^typical_sample_(\d+)$")
-LISTED_SAMPLE = re.compile(r"^[^,]*,typical sample (\d+),", re.MULTILINE)
 VREF_LINE = re.compile(r"^vref_([mp])(\d+) = (\S+)$")
 PARAM_LINE = re.compile(r"^\.param (\w+)=(\S+)$")
 TEMP_LINE = re.compile(r"^\.temp (\S+)$")
@@ -119,45 +117,6 @@ def trim_corners(runs):
     if not curves:
         raise RunError("no corner simulations in the trim runs")
     return {corner: curves[corner] for corner in CORNERS if corner in curves}
-
-
-def mismatch_samples(run, expected=None):
-    """VREF before and after trim of every mismatch sample, in sample order.
-
-    Without an expected count the run must be finished. With one, samples 1 to
-    `expected` must all be done, and the run may still be going on.
-    """
-    run = Path(run)
-    if expected is None:
-        folder = finished_run(run) / "spec" / "trim"
-    else:
-        folder = run / "spec" / "trim"
-        if not folder.is_dir():
-            raise RunError(f"{run}: no trim simulations under spec/trim")
-    numbers = sorted(int(match.group(1)) for match in
-                     (SAMPLE.match(path.name) for path in folder.glob("typical_sample_*")) if match)
-    if expected is None:
-        if not numbers:
-            raise RunError(f"{run}: no mismatch samples")
-        expected = numbers[-1]
-        if numbers != list(range(1, expected + 1)):
-            raise RunError(f"{run}: sample folders are not numbered 1 to {expected}")
-        listed = {int(number) for number in LISTED_SAMPLE.findall((run / "spec" / "values.csv").read_text())}
-        if listed != set(numbers):
-            raise RunError(f"{run}: spec/values.csv lists {len(listed)} samples, "
-                           f"the run has {len(numbers)} sample folders")
-    elif expected < 1:
-        raise RunError(f"expected sample count {expected} is not positive")
-
-    untrimmed, trimmed = [], []
-    for number in range(1, expected + 1):
-        log = folder / f"typical_sample_{number}" / "command.log"
-        if not log.is_file() or not log.stat().st_size:
-            raise RunError(f"{log}: missing or empty, sample {number} is not done")
-        figures = read_params(log, ("vref_untrimmed", "vref_trimmed"))
-        untrimmed.append(figures["vref_untrimmed"])
-        trimmed.append(figures["vref_trimmed"])
-    return np.array(untrimmed), np.array(trimmed)
 
 
 # transient and small-signal benches

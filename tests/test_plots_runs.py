@@ -2,7 +2,7 @@ import numpy as np
 import pytest
 
 from pigvolt.trim import TEMPERATURES
-from plots.runs import RunError, mismatch_samples, settings, trim_corners, trim_curve
+from plots.runs import RunError, settings, trim_corners, trim_curve
 
 
 def vref_lines(temperatures, value="1.2"):
@@ -18,19 +18,10 @@ def trim_folder(folder, code=16, temperatures=TEMPERATURES, value="1.2"):
     return folder
 
 
-def finished(run, samples=0):
+def finished(run):
     (run / "spec").mkdir(parents=True, exist_ok=True)
-    rows = "".join(f"vref_trimmed_mismatch,typical sample {number},1.2,V,extracted\n"
-                   for number in range(1, samples + 1))
-    (run / "spec" / "values.csv").write_text("row,where,value,unit,netlist\n" + rows)
+    (run / "spec" / "values.csv").write_text("row,where,value,unit,netlist\n")
     return run
-
-
-def sample(run, number, untrimmed=1.21, trimmed=1.2):
-    folder = run / "spec" / "trim" / f"typical_sample_{number}"
-    folder.mkdir(parents=True)
-    text = f"vref_untrimmed = {untrimmed}\ncode = 16\nvref_trimmed = {trimmed}\n" if trimmed else ""
-    (folder / "command.log").write_text(text)
 
 
 def test_trim_curve(tmp_path):
@@ -67,42 +58,6 @@ def test_trim_corners_needs_finished_run(tmp_path):
         trim_corners([tmp_path / "run"])
     finished(tmp_path / "run")
     assert list(trim_corners([tmp_path / "run"])) == ["slow"]
-
-
-def test_mismatch_finished(tmp_path):
-    run = finished(tmp_path / "run", samples=3)
-    for number in (1, 2, 3):
-        sample(run, number, untrimmed=1.2 + number / 100)
-    untrimmed, trimmed = mismatch_samples(run)
-    assert np.allclose(untrimmed, [1.21, 1.22, 1.23])
-    assert np.allclose(trimmed, 1.2)
-
-    finished(run, samples=4)
-    with pytest.raises(RunError, match="lists 4 samples, the run has 3"):
-        mismatch_samples(run)
-
-
-def test_mismatch_unfinished(tmp_path):
-    run = tmp_path / "run"
-    sample(run, 1)
-    sample(run, 2)
-    sample(run, 3, trimmed=None)
-    with pytest.raises(RunError, match="not finished"):
-        mismatch_samples(run)
-    assert len(mismatch_samples(run, expected=2)[0]) == 2
-    with pytest.raises(RunError, match="sample 3 is not done"):
-        mismatch_samples(run, expected=3)
-    (run / "spec" / "trim" / "typical_sample_3" / "command.log").unlink()
-    with pytest.raises(RunError, match="sample 3 is not done"):
-        mismatch_samples(run, expected=3)
-
-
-def test_mismatch_sample_without_figure(tmp_path):
-    run = finished(tmp_path / "run", samples=1)
-    sample(run, 1)
-    (run / "spec" / "trim" / "typical_sample_1" / "command.log").write_text("code = 16\n")
-    with pytest.raises(ValueError, match="vref_untrimmed"):
-        mismatch_samples(run)
 
 
 def test_settings(tmp_path):
