@@ -81,7 +81,7 @@ def table(samples):
             limit = f"at most {highest * scale:g} {unit}"
         else:
             limit = "reported"
-        counted = str(outside) if lowest is not None or highest is not None else ""
+        counted = str(outside) if lowest is not None or highest is not None else "--"
         lines += [f"   * - {label}", f"     - {limit}", f"     - {mean * scale:.3f} {unit}",
                   f"     - {sigma * scale:.3f} {unit}", f"     - {worst * scale:.3f} {unit}", f"     - {counted}"]
     codes = np.array([sample["code"] for sample in samples], dtype=int)
