@@ -51,7 +51,7 @@ The table holds the faults found in the plan before design and the cases of a se
      - The 10% area sigma of each npn13G2 instance makes a single-unit Q1 spread VREF beyond the trim reach.
      - high
      - Q1 of four and Q2 of thirty-two instances with a ring of 28 dummies.
-     - vref_trimmed_mismatch and vref_untrimmed_sigma with twenty samples. The 300-sample run for the datasheet is still to come.
+     - vref_trimmed_mismatch and vref_untrimmed_sigma with twenty samples, and ``make mismatch300`` outside CI (doc/mismatch.rst), where 299 of 300 samples trimmed within the limits and one run stopped on a time step.
    * - R9
      - A mirror threshold offset turns into slope after the 27 C trim.
      - high

@@ -23,7 +23,7 @@ def draw():
                               runs=1)
     parser.add_argument("--samples", type=int, metavar="N", default=300, help="samples that the run must hold")
     arguments = parser.parse_args()
-    samples = read_samples(arguments.runs[0], arguments.samples)
+    samples = [sample for sample in read_samples(arguments.runs[0], arguments.samples) if isinstance(sample, dict)]
     untrimmed = np.array([sample["vref_untrimmed"] for sample in samples])
     trimmed = np.array([sample["vref_trimmed"] for sample in samples])
     low, high = trimmed_limits()
@@ -40,7 +40,7 @@ def draw():
         after.axvline(limit * 1e3, color="tab:red", linestyle="--",
                       label="limits" if limit == low else None)
     after.legend(loc="upper right", fontsize="small")
-    before.set_ylabel(f"samples (of {len(trimmed)})")
+    before.set_ylabel(f"samples ({len(trimmed)} of {arguments.samples} measured)")
     figure.save(plot, arguments.png)
 
 

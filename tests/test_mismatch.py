@@ -72,3 +72,22 @@ def test_table_counts_the_sample_outside(tmp_path):
     stretch = text.split("(stretch)")[1]
     assert stretch.rstrip().split("\n")[-4].strip() == "- 65.000 ppm/C"
     assert "16 (3)" in text
+
+
+def test_stopped_sample_is_listed_and_left_out_of_the_figures(tmp_path):
+    run = write_run(tmp_path, [(1.21, 1.2001, 10.0), (1.19, 1.1999, 20.0), (1.20, 1.2003, 30.0)])
+    log = run / "spec" / "trim" / "typical_sample_2" / "command.log"
+    log.write_text("trim: ngspice failed in trim_code14: ['Timestep too small']\n")
+    output = tmp_path / "out.rst"
+    assert main([str(run), "3", str(output)]) == 0
+    text = output.read_text()
+    assert "2 of 3 samples" in text
+    assert "   * - 2\n     - ngspice failed in trim_code14" in text
+    assert "1200.200 mV" in text
+
+
+def test_other_single_line_is_refused(tmp_path):
+    run = write_run(tmp_path, [(1.21, 1.2001, 10.0), (1.19, 1.1999, 20.0)])
+    (run / "spec" / "trim" / "typical_sample_1" / "command.log").write_text("model: no figure\n")
+    with pytest.raises(ValueError, match="unparsed line"):
+        read_samples(run, 2)

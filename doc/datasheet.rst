@@ -1,0 +1,538 @@
+Pigvolt 1.2 V bandgap reference
+===============================
+
+Pigvolt is a 1.200 V Brokaw bandgap reference in IHP SG13G2 for the always-on domain of a battery microcontroller. It draws 1.5 uA at 3.3 V, works from 2.2 to 3.6 V and -40 to 85 C, and drives the 2 pF input of an ADC reference buffer. A 5-bit code on static pins trims VREF once at 27 C, which restores both its level and its slope.
+
+The start-up senses zero current in the core and then injects into the core and the amplifier bias while it holds the output stage ready to conduct. Once the core current is up, series switches disconnect the injectors, so no biased-off device is left on a high-impedance node. The start-up re-arms whenever the core current collapses.
+
+Block diagram
+-------------
+
+.. code-block:: text
+
+                  +---------------------------- pigvolt_core (drawn) -------------------------+
+     vdd -------->| PMOS mirror --- NMOS cascodes --- Q1 (4 units)    Q2 (32 units) --- R1      |
+                  |   |       |         ^ casc        |   bases   |           R2 with taps      |
+                  |   pgate   out1      |             +--- vbase --- Ra/Rb divider ----------- |---> vref
+                  +---|-------|---------|---------------------------------------|---------^---+
+                      |       |         |                    emitter, taps      |         |
+                      |       |         |        +--- pigvolt_trim -------------v--+      |
+     trim[4:0] -------|-------|---------|------->| switches, level limiters,       |      |
+                      |       |         |        | pull-downs from the start-up    |      |
+                      |       v         |        +---------------------------------+      |
+                      |   +--- pigvolt_amp ---------------------------------------+       |
+                      |   | PMOS common-source stage, Miller C and nulling R ------------+
+                      |   | cascode bias: pgate copy and follower on vbase --|---> casc
+                      |   +--------------------------------------------------+
+                      v
+                  +--- pigvolt_startup ---------------------------------------------+
+                  | own bias, copy of pgate against a sink, two inverters           |---> injector leg into vref
+                  | two series switches, output stage hold on out1                  |---> injector leg into casc
+                  +------------------------------------------------------------------+
+
+Q1 and Q2 run at equal collector currents set by the PMOS mirror, with Q2 eight times the emitter area of Q1. The difference of their base-emitter voltages lies across R1, and twice the emitter current flows in R2, so the base node holds a base-emitter voltage plus a drop that rises in proportion to absolute temperature. The divider sets VREF at k = 1 + 16.5/96 times the base node. The trim switches short segments of R2.
+
+Ports
+-----
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Description
+   * - vdd
+     - supply
+     - 2.2 to 3.6 V
+   * - vss
+     - supply
+     - ground
+   * - vref
+     - output
+     - 1.200 V after trim, for a capacitive load of up to 5 pF
+   * - trim0 to trim4
+     - input
+     - static trim code at vdd or vss levels, trim0 the least significant bit
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Condition
+     - Minimum
+     - Maximum
+     - Unit
+   * - Supply vdd
+     - 2.2
+     - 3.6
+     - V
+   * - Temperature
+     - -40
+     - 85
+     - C
+   * - Load capacitance at vref
+     - 0
+     - 5
+     - pF
+   * - DC load current at vref while the supply comes up
+     - 0
+     - 0
+     - uA
+   * - Supply ramp from 0 V
+     - 1 us
+     - 10 ms
+     -
+
+VREF does not start with a resistor of 4 Mohm or less from vref to ground in place during power-up, and a single run with 12 Mohm started normally (doc/failures/dc_load_start.rst). Once running, VREF can carry a DC load through its output resistance, which the model states.
+
+Electrical characteristics
+--------------------------
+
+Normal operation
+~~~~~~~~~~~~~~~~
+
+The corners are typical (tt, 3.3 V, 27 C), slow (ss, 2.2 V, -40 C, with the worst-case resistor, capacitor and HBT models) and fast (ff, 3.6 V, 85 C, with the best-case models). Where a row sets its own temperature, load or ramp, the figure is the worst of those runs at each corner. Minimum and maximum are taken over the three corners, and a dash marks a figure that is held at one corner alone.
+
+Every figure in the tables below comes from one run, ``signoff run signoff/pigvolt.toml`` on commit 0176ffe in a clean clone, unless the row says otherwise. The netlists have not changed since that commit, and the one later bench change, a psrr time step that follows the tone, leaves the 100 Hz run at its 5 us step. In that run the core is simulated from its extracted layout (capacitance only) and the trim, amplifier and start-up leaves from their schematics, which the source column marks as extraction.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 26 8 8 8 8 14
+
+   * - Parameter
+     - Condition
+     - Minimum
+     - Typical
+     - Maximum
+     - Unit
+     - Source
+   * - VREF after trim
+     - 27 C, trimmed at 27 C
+     - 1.1973
+     - 1.2009
+     - 1.2024
+     - V
+     - extraction
+   * - Box temperature coefficient
+     - -40 to 85 C after the 27 C trim
+     - 1.5
+     - 8.5
+     - 11.8
+     - ppm/C
+     - extraction
+   * - Trim reach, smaller side
+     - from code 15
+     - 8.00
+     - 8.04
+     - 8.04
+     - %
+     - extraction
+   * - Supply current
+     - 3.3 V, 27 C, pins included
+     - --
+     - 1.49
+     - --
+     - uA
+     - extraction
+   * - Supply current
+     - corner supply and temperature, code 15, pins included
+     - 1.19
+     - 1.49
+     - 1.99
+     - uA
+     - model bench
+   * - Current into a high trim pin
+     - through 10 kohm from vdd
+     - 2.7
+     - 5.3
+     - 10.1
+     - nA
+     - extraction
+   * - PSRR at 100 Hz
+     - transient tone on the supply
+     - 50.6
+     - 53.8
+     - 58.1
+     - dB
+     - extraction
+   * - Loop phase margin
+     - 0, 2 and 5 pF load
+     - 75.4
+     - 78.5
+     - 91.1
+     - deg
+     - extraction
+   * - Output noise, 10 Hz to 10 kHz
+     - estimate from .noise
+     - 74.1
+     - see below
+     - 91.9
+     - uVrms
+     - extraction
+   * - Supply sensitivity
+     - 27 C, code 15, fitted between two supplies
+     - -0.209
+     - -0.209
+     - -0.179
+     - mV/V
+     - model bench
+   * - Output resistance
+     - 27 C, code 15, 1.2 Mohm load
+     - 159.7
+     - 159.9
+     - 169.5
+     - ohm
+     - model bench
+   * - Lowest supply
+     - VREF within 1% of its 3.3 V value, slow corner
+     - --
+     - --
+     - 1.66
+     - V
+     - extraction
+   * - Collector-emitter voltage of Q1 and Q2
+     - in operation, -40 and 85 C
+     - 0.53
+     - 0.56 to 0.73
+     - 0.75
+     - V
+     - extraction
+
+The model bench rows come from ``signoff sim signoff/pigvolt.toml model --samples 0 -j 3`` on commit cecf5cb, which measures them on the same extracted core before it fits the model. The trim reach is the smaller of the two sides of the code range. The phase margin is that of the amplifier loop from a Tian probe, with its operating point taken from a 1 ms transient from rest.
+
+.. image:: pigvolt_psrr.png
+
+.. image:: pigvolt_loop_gain.png
+
+The supply rejection falls by 20 dB a decade above 10 Hz. Its 74 dB at 10 Hz and the typical corner matches the -0.209 mV/V supply sensitivity of the model bench. Each point is a transient tone of the psrr bench set by ``--at tone_frequency``. The loop gain is drawn at the typical corner for the three loads of the phase margin row. The plots in this datasheet are drawn by ``make plots`` on commit 97dcb1f from its own runs in ``build/sim/plots_*``, with the netlists of commit 0176ffe.
+
+Start-up and re-arm
+~~~~~~~~~~~~~~~~~~~
+
+The reference starts from a supply ramp of 1 us to 10 ms with no further action. The start-up's own bias comes up with the supply, and its sensor compares a copy of the Q1 branch current against a sink. While the core current is below the sink, two injector legs feed vref and the cascode gate, and a diode copy of the output stage holds out1 one source-gate voltage below vdd, so that the stage conducts as soon as the core asks for current. When the core current passes the sink, the two series switches open and the hold releases out1. If the core current later collapses, for example after a supply dip, the sensor fires again and the same sequence repeats.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 26 8 8 8 8 12
+
+   * - Parameter
+     - Condition
+     - Minimum
+     - Typical
+     - Maximum
+     - Unit
+     - Source
+   * - Start-up time, VREF within 1%
+     - from the 2.2 V crossing, 1 us and 10 ms ramps, -40 and 85 C
+     - 20.7
+     - 36.3
+     - 168.0
+     - us
+     - extraction
+   * - Re-arm time, VREF within 1%
+     - from the return to 2.2 V after a dip that stops the core
+     - 10.1
+     - 19.3
+     - 132.4
+     - us
+     - extraction
+   * - Restart from a dead core
+     - out1 held at vdd and vref at 0 V until released, -40 and 85 C
+     - 53.7
+     - 92.7
+     - 154.6
+     - us
+     - extraction
+   * - Injector current after settling
+     - fast corner, 85 C
+     - --
+     - --
+     - 0.0054
+     - nA
+     - extraction
+   * - Overshoot of VREF at power-up
+     - over its settled value, to the corner supply
+     - 0.08
+     - 0.11
+     - 0.11
+     - %
+     - extraction
+   * - Overshoot of VREF at power-up to 3.6 V
+     - 1 us ramp, code 31
+     - 7.6
+     - 10.7
+     - 12.3
+     - %
+     - extraction
+   * - Closings of the injector switches after they first open
+     - power-up and restart
+     - 0
+     - 0
+     - 0
+     -
+     - extraction
+   * - Largest gate voltage on any sg13_hv device
+     - power-up to 3.6 V
+     - 2.96
+     - 3.04
+     - 3.13
+     - V
+     - extraction
+
+The overshoot of 10.7% and 12.3% at 3.6 V with a 1 us ramp and code 31 misses the project's own 10% row at the typical and fast corners, and it is listed as unmet in ``signoff/pending`` with seven recorded attempts in doc/failures/output_stage_hold.rst. The power-up below is drawn from the startup bench at the typical corner.
+
+.. image:: pigvolt_startup.png
+
+Trim
+----
+
+Each set bit shorts its segment of R2, so VREF falls as the code rises. The step is a quarter of a resistor unit, about 6.5 mV at every code, and the centre code 15 leaves 19 units in R2. VREF at code N follows the trim law::
+
+  VREF(N) = k Vbe + (VREF(15) - k Vbe) (15 + (31 - N)/4) / 19
+
+with k = 1.171875 and Vbe = 0.6046 V. The part of VREF that the trim scales is the drop across R2, which rises in proportion to absolute temperature, so the code that brings VREF to 1.200 V at 27 C also flattens its slope.
+
+Trim procedure
+~~~~~~~~~~~~~~
+
+1. Set code 15 and measure VREF at 27 C with any supply in range.
+2. Compute VREF(N) for every code from the trim law and choose the code nearest 1.200 V. ``pigvolt.measure.trim_code`` does this step.
+3. Fix the code on the trim pins.
+
+The table gives R2 and the VREF that the law predicts for each code from the typical corner's 1.2009 V at code 15. At the typical corner the circuit gave 1.2975 V at code 0 and 1.0978 V at code 31 (trim bench of the same run), against 1.2981 and 1.0972 V from the law.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Code
+     - R2 (units)
+     - VREF (V)
+     - Code
+     - R2 (units)
+     - VREF (V)
+   * - 0
+     - 22.75
+     - 1.2981
+     - 16
+     - 18.75
+     - 1.1944
+   * - 1
+     - 22.50
+     - 1.2916
+     - 17
+     - 18.50
+     - 1.1879
+   * - 2
+     - 22.25
+     - 1.2851
+     - 18
+     - 18.25
+     - 1.1815
+   * - 3
+     - 22.00
+     - 1.2786
+     - 19
+     - 18.00
+     - 1.1750
+   * - 4
+     - 21.75
+     - 1.2722
+     - 20
+     - 17.75
+     - 1.1685
+   * - 5
+     - 21.50
+     - 1.2657
+     - 21
+     - 17.50
+     - 1.1620
+   * - 6
+     - 21.25
+     - 1.2592
+     - 22
+     - 17.25
+     - 1.1555
+   * - 7
+     - 21.00
+     - 1.2527
+     - 23
+     - 17.00
+     - 1.1491
+   * - 8
+     - 20.75
+     - 1.2462
+     - 24
+     - 16.75
+     - 1.1426
+   * - 9
+     - 20.50
+     - 1.2398
+     - 25
+     - 16.50
+     - 1.1361
+   * - 10
+     - 20.25
+     - 1.2333
+     - 26
+     - 16.25
+     - 1.1296
+   * - 11
+     - 20.00
+     - 1.2268
+     - 27
+     - 16.00
+     - 1.1231
+   * - 12
+     - 19.75
+     - 1.2203
+     - 28
+     - 15.75
+     - 1.1167
+   * - 13
+     - 19.50
+     - 1.2138
+     - 29
+     - 15.50
+     - 1.1102
+   * - 14
+     - 19.25
+     - 1.2074
+     - 30
+     - 15.25
+     - 1.1037
+   * - 15
+     - 19.00
+     - 1.2009
+     - 31
+     - 15.00
+     - 1.0972
+
+.. image:: pigvolt_vref_temperature.png
+
+Mismatch
+--------
+
+Twenty fixed-seed mismatch samples at the typical corner and 27 C, each trimmed by the procedure above, gave VREF from 1.1957 to 1.2029 V after trim, against the specification's 1.194 to 1.206 V. The spread before trim was 16.5 mV (one sigma), and the box temperature coefficient after trim ranged from 1.3 to 18.4 ppm/C. These figures come from the same run as the tables above.
+
+A longer run of 300 samples, recorded in doc/mismatch.rst, gave figures for 299 of them. Their VREF before trim has a sigma of 15.4 mV. After trim every one lies from 1.1957 to 1.2050 V, with a mean of 1.19996 V and a sigma of 1.98 mV, which is close to the spread of an error distributed evenly over one trim step. The box temperature coefficient after trim has a mean of 9.8 ppm/C and a worst of 43.8 ppm/C, and two samples exceed 30 ppm/C. The run of sample 168 stopped on a time step too small at -30 C, and the record gives the reason.
+
+.. image:: pigvolt_mismatch.png
+
+Noise
+-----
+
+ngspice has no noise in transient analysis, so the output noise is an estimate from a .noise analysis around the operating point of a 1 ms transient from rest. The slow and fast corners gave 91.9 and 74.1 uVrms from 10 Hz to 10 kHz, within the 150 uVrms stretch row. The typical corner gave 1105 uVrms, which is not trusted. Once the switches are open, some start-up nodes rest on leakage alone, and the small-signal analysis around them differs from the transient behaviour (doc/failures/leakage_nodes.rst).
+
+.. image:: pigvolt_noise.png
+
+Verilog-A model
+---------------
+
+``model/pigvolt.va`` has the ports of the subcircuit and is compiled by OpenVAF (``make model``). Its VREF at code N, temperature T and supply V is::
+
+  VREF = e(V) (VREF0 + tc1 dT + tc2 dT^2 + (r(N) - 1) P (1 + ptc dT) + s (V - Vnom))
+
+where dT is T less 27 C, r(N) is the R2 ratio of the trim law and P = VREF0 - k vbe is the part of VREF that scales with R2 at 27 C. The enable e(V) is a cubic step from zero at the threshold less one width to one at the threshold plus one width. VREF follows this target through a first-order lag of time constant tau and reaches the pin through the output resistance rout. The supply draws the fitted current whenever the model is enabled. The trim pins read as one above half the supply.
+
+The model bench fits every parameter at each corner from runs of the extracted core at code 15: a sweep from -40 to 85 C for VREF0, tc1 and tc2, the drop across R2 over the same sweep for vbe and ptc, a second supply for s, a 1.2 Mohm load for rout, a 1 ms power-up for the threshold and width, and a 1 us power-up for tau, both power-ups at the corner's own temperature. It then compares the compiled model with the circuit at the trimmed code and codes 0 and 31 from -40 to 85 C at the corner supply, and at the same codes at -40, 27 and 85 C at 2.9 V, which no fit uses.
+
+.. list-table:: Fitted parameters (``signoff sim signoff/pigvolt.toml model --samples 0 -j 3`` on commit cecf5cb)
+   :header-rows: 1
+
+   * - Parameter
+     - Typical
+     - Slow
+     - Fast
+     - Unit
+   * - vref0, VREF at code 15, 27 C and 3.3 V
+     - 1.200893
+     - 1.203786
+     - 1.202407
+     - V
+   * - tc1, slope at 27 C
+     - 10.23
+     - 24.53
+     - 14.14
+     - uV/C
+   * - tc2, curvature
+     - 45.8
+     - 60.4
+     - 41.9
+     - nV/C2
+   * - s, supply sensitivity
+     - -0.209
+     - -0.186
+     - -0.179
+     - mV/V
+   * - rout, output resistance
+     - 159.9
+     - 169.5
+     - 159.7
+     - ohm
+   * - vbe, base-emitter voltage of the trim law
+     - 0.60608
+     - 0.60838
+     - 0.60733
+     - V
+   * - ptc, slope of the R2 drop over its value at 27 C
+     - 3493
+     - 3494
+     - 3493
+     - ppm/C
+   * - threshold, start-up threshold
+     - 1.408
+     - 1.673
+     - 1.167
+     - V
+   * - width, start-up width
+     - 0.228
+     - 0.292
+     - 0.249
+     - V
+   * - tau, start-up time constant
+     - 5.17
+     - 36.54
+     - 2.39
+     - us
+   * - current, supply current
+     - 1.492
+     - 1.192
+     - 1.991
+     - uA
+
+.. list-table:: Model against the extracted core (same run)
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - Typical
+     - Slow
+     - Fast
+     - Unit
+   * - model_agreement, largest difference from the circuit
+     - at most 2
+     - 0.35
+     - 0.65
+     - 0.42
+     - mV
+   * - model_tc_box (project), box coefficient at the trimmed code
+     - at most 60
+     - 8.2
+     - 2.2
+     - 11.4
+     - ppm/C
+   * - model_startup_time (project), 1% after the 2.2 V crossing, 1 us ramp
+     - at most 200
+     - 23.6
+     - 168.0
+     - 10.7
+     - us
+
+Layout
+------
+
+The core (pigvolt_core) is drawn by ``layout/pigvolt_core.py`` with the klayout.db module and measures 129.85 by 146.36 um (19,005 um2). The 64 npn13G2 units stand in an 8 by 8 array with Q1 as the centre 2 by 2, Q2 around it and a ring of dummies, so both share the array centre. The unit rhigh strips of R1, R2 and the divider stand side by side with the smaller resistor spread evenly through the larger and a dummy strip at each end. The mirror devices are split into fingers in the order dummy, 1, 2, 2, 1, dummy. Every port is labelled on Metal1 at the top of a spine along the left edge. The kit's KLayout DRC finds no error, its LVS and the sign-off LVS match the schematic, and ``make layout-rules`` measures LU.b and the space beside wide lines. doc/layout.rst gives the rows, the ties and the worst figures.
+
+.. image:: pigvolt_core_layout.png

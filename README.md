@@ -26,7 +26,7 @@ Pigvolt is a 1.200 V Brokaw bandgap reference in IHP SG13G2 for the always-on do
 
 ## Results
 
-Every figure below is from the extracted core of this revision with the other leaves as schematic, from `signoff sim signoff/pigvolt.toml BENCH --samples 0 -j 7` over all benches and corners, and the mismatch rows from `signoff sim signoff/pigvolt.toml trim --corner typical --samples 20`. The core extraction is capacitance only, made by `make extracted` from signoff's own (doc/layout.rst). The typical corner is tt, 3.3 V and 27 C, slow is ss, 2.2 V and -40 C with the wcs resistor, capacitor and HBT corners, and fast is ff, 3.6 V and 85 C with the bcs corners. Where a row sets its own temperature, ramp, load, trim code or supply, the worst of its runs at each corner is given. Rows marked project are the project's own, from the design review. The core is 129.85 by 146.36 um (19,005 um2).
+The datasheet (doc/datasheet.rst) gives the electrical characteristics, the trim procedure, the model and the layout in full. Every figure below is from the extracted core of this revision with the other leaves as schematic, from `signoff sim signoff/pigvolt.toml BENCH --samples 0 -j 7` over all benches and corners, the mismatch rows from `signoff sim signoff/pigvolt.toml trim --corner typical --samples 20`, and the model rows from `signoff sim signoff/pigvolt.toml model --samples 0 -j 3` on commit cecf5cb. The core extraction is capacitance only, made by `make extracted` from signoff's own (doc/layout.rst). The typical corner is tt, 3.3 V and 27 C, slow is ss, 2.2 V and -40 C with the wcs resistor, capacitor and HBT corners, and fast is ff, 3.6 V and 85 C with the bcs corners. Where a row sets its own temperature, ramp, load, trim code or supply, the worst of its runs at each corner is given. Rows marked project are the project's own, from the design review. The core is 129.85 by 146.36 um (19,005 um2).
 
 | Row | Limit | Typical | Slow | Fast | Unit |
 |---|---|---|---|---|---|
@@ -46,7 +46,9 @@ Every figure below is from the extracted core of this revision with the other le
 | psrr_100hz, from a transient tone | at least 45 | 53.8 | 50.6 | 58.1 | dB |
 | phase_margin, worst of 0, 2 and 5 pF | at least 50 | 78.5 | 91.1 | 75.4 | deg |
 | noise_stretch | at most 150 (stretch) | 1105 (see below) | 91.9 | 74.1 | uVrms |
-| model_agreement | at most 2 | not built | not built | not built | mV |
+| model_agreement, Verilog-A model against the circuit | at most 2 | 0.35 | 0.65 | 0.42 | mV |
+| model_tc_box (project), of the model at the trimmed code | at most 60 | 8.2 | 2.2 | 11.4 | ppm/C |
+| model_startup_time (project), of the model, 1 us ramp | at most 200 | 23.6 | 168.0 | 10.7 | us |
 | overshoot_startup (project), as startup_time | at most 10 | 0.11 | 0.08 | 0.09 | % |
 | overshoot_rearm (project), as rearm_time | at most 10 | 1.1 | 2.7 | 6.5 | % |
 | overshoot_dead (project), -40 and 85 C | at most 10 | 0.0003 | 0.00003 | 0.0012 | % |
@@ -62,7 +64,7 @@ Every figure below is from the extracted core of this revision with the other le
 | comparator_margin (project), copy over sink | at least 6 | 38.7 | 42.7 | 36.6 | |
 | second_return (project), from VREF held at 2.4 V | at most 400 | 93.6 | 128.4 | 62.7 | us |
 
-The overshoot at 3.6 V with a 1 us ramp and code 31 misses its project row on the extracted core (8.5% on the schematic) and stands in `signoff/pending` with its attempts in doc/failures/output_stage_hold.rst. The noise figure at the typical corner comes from a small-signal analysis around start-up nodes that rest on leakage once the switches are open, and it is not trusted (doc/failures/leakage_nodes.rst). The crossing corners are recorded in doc/crossings.rst.
+The overshoot at 3.6 V with a 1 us ramp and code 31 misses its project row on the extracted core (8.5% on the schematic) and stands in `signoff/pending` with its attempts in doc/failures/output_stage_hold.rst. The noise figure at the typical corner comes from a small-signal analysis around start-up nodes that rest on leakage once the switches are open, and it is not trusted (doc/failures/leakage_nodes.rst). The crossing corners are recorded in doc/crossings.rst. A 300-sample mismatch run outside CI (`make mismatch300`, doc/mismatch.rst) trimmed 299 samples within 1.1957 to 1.2050 V and under 43.8 ppm/C, and the run of one sample stopped on a time step.
 
 ## Ports
 
@@ -75,7 +77,7 @@ The overshoot at 3.6 V with a 1 us ramp and code 31 misses its project row on th
 
 ## Use
 
-The project needs `signoff`, the sign-off command of this machine, together with ngspice and the IHP SG13G2 kit under `$PDK_ROOT`. Only a last line of SIGNOFF PASS from `signoff run` is signed off. SIGNOFF OPEN means that every failing item is on the pending list.
+The project needs `signoff`, the sign-off command of this machine, together with ngspice, OpenVAF and the IHP SG13G2 kit under `$PDK_ROOT`. Only a last line of SIGNOFF PASS from `signoff run` is signed off. SIGNOFF OPEN means that every failing item is on the pending list.
 
 On a fresh machine, this command sets up what it needs and runs the whole reference at the typical corner, printing VREF, supply current and start-up time on the drawn and extracted core:
 
@@ -91,10 +93,11 @@ This command sets up what it needs and passes the tests, the pytest cases follow
 |---|---|
 | spice | the four leaf blocks and the top, one subcircuit a file |
 | benches | ngspice decks, one per bench of the specification and of the project's own rows |
-| pigvolt | measurement and trim code run by the benches, and the sweep that fixed k |
+| pigvolt | measurement, trim and model-fit code run by the benches, and the sweep that fixed k |
+| model | the Verilog-A model, compiled by `make model` with OpenVAF |
 | tests | pytest cases on known curves and broken inputs |
 | signoff | the configuration, the locked limits and the pending list |
 | layout | the klayout.db script of the core, the project's own rule checks, the extraction step and the layout picture |
 | crossings | the configuration of the crossing corners, run by `make crossings` outside CI (doc/crossings.rst) |
-| plots | the scripts that draw the datasheet plots into doc from named runs, run by `make plots` outside CI in its own environment with matplotlib |
-| doc | the design review table, design notes, the layout and crossing notes, one note per design failure and the datasheet plots |
+| plots | the scripts that draw the datasheet plots into doc from named runs, run by `make plots` and `make mismatch300` outside CI in their own environment with matplotlib |
+| doc | the datasheet and its plots, the design review table, design notes, the layout, crossing and mismatch records and one note per design failure |
