@@ -206,7 +206,7 @@ The model bench rows come from ``signoff sim signoff/pigvolt.toml model --sample
 
 .. image:: pigvolt_loop_gain.png
 
-The supply rejection falls by 20 dB a decade above 10 Hz. Its 74 dB at 10 Hz and the typical corner matches the -0.209 mV/V supply sensitivity of the model bench. Each point is a transient tone of the psrr bench set by ``--at tone_frequency``. The loop gain is drawn at the typical corner for the three loads of the phase margin row. The plots in this datasheet are drawn by ``make plots`` on commit 97dcb1f from its own runs in ``build/sim/plots_*``, with the netlists of commit 0176ffe.
+The supply rejection falls by 20 dB a decade above 10 Hz. Its 74 dB at 10 Hz and the typical corner matches the -0.209 mV/V supply sensitivity of the model bench. Each point is a transient tone of the psrr bench set by ``--at tone_frequency``. The loop gain is drawn at the typical corner for the three loads of the phase margin row. Below about 100 Hz the drawn gain differs with the load (70.2, 80.0 and 74.7 dB at 1 Hz for 0, 2 and 5 pF), which a load capacitor cannot cause. The cause has not been found, so that part of the plot is not trusted, and the item stands in ``signoff/pending``. The plots in this datasheet are drawn by ``make plots`` on commit 97dcb1f from its own runs in ``build/sim/plots_*``, with the netlists of commit 0176ffe.
 
 Start-up and re-arm
 ~~~~~~~~~~~~~~~~~~~
