@@ -130,10 +130,6 @@ def folder():
     return Path(os.environ["SIGNOFF_DIR"])
 
 
-def code_pins(code, high):
-    return [f"rtrim{index} {high if (code >> index) & 1 else '0'} trim{index} 10k" for index in range(5)]
-
-
 def power_up_deck(name, ramp, supply, lines, device, cell):
     return "\n".join([
         f"pigvolt power-up in {ramp:g} s",
@@ -141,7 +137,7 @@ def power_up_deck(name, ramp, supply, lines, device, cell):
         *lines,
         f"vsupply source 0 pwl(0 0 {ramp:g} {supply:g})",
         "rsupply source vdd 10",
-        *code_pins(CENTRE, "vdd"),
+        *trim.code_pins(CENTRE, "vdd"),
         f"{device} vdd 0 vref trim0 trim1 trim2 trim3 trim4 {cell}",
         "cload vref 0 2p",
         ".control",

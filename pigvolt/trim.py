@@ -23,8 +23,11 @@ SWING = re.compile(r"^swing_(\w+) = (\S+)$")
 FAILURE = re.compile(r"error|timestep too small|aborted|interrupted", re.IGNORECASE)
 
 
+def code_pins(code, high):
+    return [f"rtrim{index} {high if (code >> index) & 1 else '0'} trim{index} 10k" for index in range(5)]
+
+
 def deck(code, temperatures, leaves=(), supply="{vdd}", load=0.0, probes=()):
-    bits = [(code >> index) & 1 for index in range(5)]
     lines = [
         f"pigvolt trim code {code}",
         f".include {os.environ['SIGNOFF_HEADER']}",
@@ -37,8 +40,7 @@ def deck(code, temperatures, leaves=(), supply="{vdd}", load=0.0, probes=()):
     # The load is switched in after the reference has started, because it does not start into one.
     if load:
         lines += [f"vload loadend 0 pwl(0 1.2 {LOADED:g} 1.2 {LOADED + 10e-6:g} 0)", f"rload vref loadend {load:g}"]
-    for index, bit in enumerate(bits):
-        lines.append(f"rtrim{index} {'vdd' if bit else '0'} trim{index} 10k")
+    lines += code_pins(code, "vdd")
     lines += [
         "xdut vdd 0 vref trim0 trim1 trim2 trim3 trim4 pigvolt",
         "cload vref 0 2p",
