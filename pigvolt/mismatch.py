@@ -7,7 +7,6 @@ import numpy as np
 SAMPLE = re.compile(r"^typical_sample_(\d+)$")
 FIGURE = re.compile(r"^(\w+) = (\S+)$")
 FAILED = re.compile(r"^trim: (.+)$")
-TARGET = 1.2
 
 # (figure, label, unit scale, unit, lowest, highest)
 ROWS = [
@@ -57,13 +56,12 @@ def read_samples(folder, expected):
     return [samples[index] for index in sorted(samples)]
 
 
-def summary(values, lowest=None, highest=None, centre=None):
+def summary(values, lowest=None, highest=None):
     """Mean, sample sigma, the worst value and the count outside the limits."""
     values = np.asarray(values, dtype=float)
     if values.ndim != 1 or values.size < 2 or not np.all(np.isfinite(values)):
         raise ValueError("a summary needs two or more finite values")
-    if centre is None:
-        centre = values.mean() if lowest is None or highest is None else (lowest + highest) / 2
+    centre = values.mean() if lowest is None or highest is None else (lowest + highest) / 2
     if highest is not None and lowest is None:
         worst = values.max()
     elif lowest is not None and highest is None:
