@@ -102,6 +102,18 @@ xmhr holdgate second low vss sg13_hv_nmos w=1u l=1u
 * at zero bias instead of floating on leakage, which cost 12 dB of supply rejection.
 xmhl holdsource first out1 vdd sg13_hv_pmos w=0.5u l=100u
 
+* ramp feed
+* On a fast supply ramp out1 must charge the Miller capacitor as it follows vdd, and the hold
+* diode would carry that current while the stage copies a quarter of it into vref. A pmos
+* gated from a capacitor behind a diode copy supplies it instead, eight times the
+* capacitor's own current (about 3 uA on a 1 us ramp to 3.6 V), and nothing on a slow ramp.
+xmrd ramp ramp vdd vdd sg13_hv_pmos w=1u l=1u
+xcr ramp vss cap_cmim w=9u l=9u
+xmru out1 ramp vdd vdd sg13_hv_pmos w=8u l=1u
+* Once the hold lets go, the gate is tied to vdd, because on the diode's leakage alone it
+* would take milliseconds to settle.
+xmrr ramp first vdd vdd sg13_hv_pmos w=0.5u l=20u
+
 * estimated wire loads
 * plain capacitors, because the kit's cparasitic needs cap_cpara, which no corner file sets
 cwsense sense vss 5f
@@ -114,5 +126,6 @@ cwheldgate heldgate vss 3f
 cwheldfeed heldfeed vss 3f
 cwhold holdsource vss 3f
 cwholdgate holdgate vss 3f
+cwramp ramp vss 3f
 
 .ends pigvolt_startup
