@@ -1,6 +1,6 @@
 pigvolt output noise
 .include spice/pigvolt.spice
-vsupply source 0 dc {vdd} ac 1
+vsupply source 0 dc {vdd} pwl(0 0 10u {vdd}) ac 1
 rsupply source vdd 10
 rtrim0 vdd trim0 10k
 rtrim1 vdd trim1 10k
@@ -9,17 +9,59 @@ rtrim3 vdd trim3 10k
 rtrim4 0 trim4 10k
 xdut vdd 0 vref trim0 trim1 trim2 trim3 trim4 pigvolt
 cload vref 0 2p
-* The start-up bias and the armed start-up give the DC solver other solutions, so the
-* operating point is taken from a 1 ms transient from rest with the supply at its level,
-* and the post script refuses a point away from 1.2 V. The current tolerance is tightened,
-* because a few start-up nodes rest on picoampere leakage once the switches are open, and
-* at the default tolerance their operating point is too loose for the small-signal model.
-.option abstol=1e-15
+
+* operating point steering
+* The reference is powered up from rest by the supply's ramp and settled, and every start-up node
+* and port is then nodeset to its settled value, so the operating point is the running one. The
+* post script reports the largest difference from the settled transient at these nodes.
+* ngspice's transient operating point (optran) is turned off after the power-up, so an operating
+* point that does not converge stops the run, because optran keeps the companion terms of its
+* last time step in the small-signal model that follows.
+.param ns_sense=0 ns_bias=0 ns_degenerate=0 ns_held=0 ns_heldfeed=0 ns_heldgate=0 ns_heldsource=0
++ ns_kick=0 ns_first=0 ns_second=0 ns_starve=0 ns_jv=0 ns_jc=0 ns_holdfeed=0 ns_holdgate=0 ns_holdsource=0
++ ns_pgate=0 ns_casc=0 ns_low=0 ns_mirror=0 ns_out1=0 ns_vbase=0 ns_vref=0
+.nodeset v(xdut.xstartup.sense)={ns_sense} v(xdut.xstartup.bias)={ns_bias} v(xdut.xstartup.degenerate)={ns_degenerate}
++ v(xdut.xstartup.held)={ns_held} v(xdut.xstartup.heldfeed)={ns_heldfeed} v(xdut.xstartup.heldgate)={ns_heldgate}
++ v(xdut.xstartup.heldsource)={ns_heldsource} v(xdut.xstartup.kick)={ns_kick} v(xdut.xstartup.first)={ns_first}
++ v(xdut.xstartup.second)={ns_second} v(xdut.xstartup.starve)={ns_starve} v(xdut.xstartup.jv)={ns_jv}
++ v(xdut.xstartup.jc)={ns_jc} v(xdut.xstartup.holdfeed)={ns_holdfeed} v(xdut.xstartup.holdgate)={ns_holdgate}
++ v(xdut.xstartup.holdsource)={ns_holdsource}
++ v(xdut.pgate)={ns_pgate} v(xdut.casc)={ns_casc} v(xdut.low)={ns_low} v(xdut.mirror)={ns_mirror}
++ v(xdut.out1)={ns_out1} v(xdut.vbase)={ns_vbase} v(vref)={ns_vref}
+
 .control
-optran 0 0 0 1u 1m 0
+set inner = ( sense bias degenerate held heldfeed heldgate heldsource kick first second starve jv jc holdfeed holdgate holdsource )
+set ports = ( pgate casc low mirror out1 vbase )
+tran 1u 1m uic
+optran 1 1 1 0 1u 0
+let last = length(time) - 1
+foreach node $inner
+  let settled = v(xdut.xstartup.$node)[last]
+  echo "$node = $&settled" >> settled.txt
+  alterparam ns_$node = $&settled
+end
+foreach node $ports
+  let settled = v(xdut.$node)[last]
+  echo "$node = $&settled" >> settled.txt
+  alterparam ns_$node = $&settled
+end
+let settled = v(vref)[last]
+echo "vref = $&settled" >> settled.txt
+alterparam ns_vref = $&settled
+reset
+
 op
-let vref_op = v(vref)
-echo "vref_op = $&vref_op" > operating_point.txt
+foreach node $inner
+  let point = v(xdut.xstartup.$node)
+  echo "$node = $&point" >> operating_point.txt
+end
+foreach node $ports
+  let point = v(xdut.$node)
+  echo "$node = $&point" >> operating_point.txt
+end
+let point = v(vref)
+echo "vref = $&point" >> operating_point.txt
+
 noise v(vref) vsupply dec 20 1 100k
 setplot noise1
 set wr_singlescale

@@ -1,15 +1,14 @@
 pigvolt supply rejection
 .include spice/pigvolt.spice
-* The rejection is taken from a transient with a 100 Hz tone on the supply source, because
-* a few start-up nodes rest on picoampere leakage once the switches are open, and the ac
-* analysis around them differed from the transient by up to 25 dB.
+* The rejection is taken from a transient with a 100 Hz tone on the supply source. An ac analysis
+* once differed from it by up to 25 dB, because its operating point came from optran (see below).
 .param tone_start=4m tone_frequency=100 tone_periods=2
 * The time step is 5 us up to 1 kHz and 1/200 of the tone period above, so that the same
 * bench can be run at higher tones with --at tone_frequency.
 .param tone_step={min(5u, 5m/tone_frequency)}
 * The supply ramps up from 0 V, so that the transient starts from rest rather than from an
 * operating point, and the tone rides on it.
-vsupply ramp 0 pwl(0 0 10u {vdd})
+vsupply ramp 0 dc {vdd} pwl(0 0 10u {vdd})
 vtone source ramp sin(0 0.05 {tone_frequency} {tone_start})
 rsupply source vdd 10
 rtrim0 source trim0 10k
@@ -22,9 +21,28 @@ cload vref 0 2p
 vtonestart tonestartnode 0 {tone_start}
 vtonefrequency tonefrequencynode 0 {tone_frequency}
 vtoneperiods toneperiodsnode 0 {tone_periods}
-.tran {tone_step} {tone_start+tone_periods/tone_frequency} 0 {tone_step}
+.tran {tone_step} {tone_start+tone_periods/tone_frequency} 0 {tone_step} uic
+
+* operating point steering
+* Every start-up node and port is nodeset to its value just before the tone, so the operating
+* point that follows the run is the running one, and the post script reports its largest
+* difference from the transient at these nodes.
+* ngspice's transient operating point (optran) is turned off after the run, so an operating
+* point that does not converge stops the run, because optran keeps the companion terms of its
+* last time step in the small-signal model that follows.
+.param ns_sense=0 ns_bias=0 ns_degenerate=0 ns_held=0 ns_heldfeed=0 ns_heldgate=0 ns_heldsource=0
++ ns_kick=0 ns_first=0 ns_second=0 ns_starve=0 ns_jv=0 ns_jc=0 ns_holdfeed=0 ns_holdgate=0 ns_holdsource=0
++ ns_pgate=0 ns_casc=0 ns_low=0 ns_mirror=0 ns_out1=0 ns_vbase=0 ns_vref=0
+.nodeset v(xdut.xstartup.sense)={ns_sense} v(xdut.xstartup.bias)={ns_bias} v(xdut.xstartup.degenerate)={ns_degenerate}
++ v(xdut.xstartup.held)={ns_held} v(xdut.xstartup.heldfeed)={ns_heldfeed} v(xdut.xstartup.heldgate)={ns_heldgate}
++ v(xdut.xstartup.heldsource)={ns_heldsource} v(xdut.xstartup.kick)={ns_kick} v(xdut.xstartup.first)={ns_first}
++ v(xdut.xstartup.second)={ns_second} v(xdut.xstartup.starve)={ns_starve} v(xdut.xstartup.jv)={ns_jv}
++ v(xdut.xstartup.jc)={ns_jc} v(xdut.xstartup.holdfeed)={ns_holdfeed} v(xdut.xstartup.holdgate)={ns_holdgate}
++ v(xdut.xstartup.holdsource)={ns_holdsource}
++ v(xdut.pgate)={ns_pgate} v(xdut.casc)={ns_casc} v(xdut.low)={ns_low} v(xdut.mirror)={ns_mirror}
++ v(xdut.out1)={ns_out1} v(xdut.vbase)={ns_vbase} v(vref)={ns_vref}
+
 .control
-save v(vref) v(vdd) v(tonestartnode) v(tonefrequencynode) v(toneperiodsnode)
 run
 set wr_singlescale
 set wr_vecnames
@@ -35,5 +53,36 @@ let toneperiods = v(toneperiodsnode)[0]
 echo "tone_start = $&tonestart" > psrr_params.txt
 echo "tone_frequency = $&tonefrequency" >> psrr_params.txt
 echo "tone_periods = $&toneperiods" >> psrr_params.txt
+
+set inner = ( sense bias degenerate held heldfeed heldgate heldsource kick first second starve jv jc holdfeed holdgate holdsource )
+set ports = ( pgate casc low mirror out1 vbase )
+let before = floor(mean(time lt tonestart) * length(time) + 0.5) - 1
+foreach node $inner
+  let settled = v(xdut.xstartup.$node)[before]
+  echo "$node = $&settled" >> settled.txt
+  alterparam ns_$node = $&settled
+end
+foreach node $ports
+  let settled = v(xdut.$node)[before]
+  echo "$node = $&settled" >> settled.txt
+  alterparam ns_$node = $&settled
+end
+let settled = v(vref)[before]
+echo "vref = $&settled" >> settled.txt
+alterparam ns_vref = $&settled
+optran 1 1 1 0 1u 0
+reset
+
+op
+foreach node $inner
+  let point = v(xdut.xstartup.$node)
+  echo "$node = $&point" >> operating_point.txt
+end
+foreach node $ports
+  let point = v(xdut.$node)
+  echo "$node = $&point" >> operating_point.txt
+end
+let point = v(vref)
+echo "vref = $&point" >> operating_point.txt
 .endc
 .end

@@ -50,11 +50,19 @@ def _check_kind(data, complex_names=(), real_names=()):
             raise ValueError(f"{data.path}: column {name} is complex, expected a real column")
 
 
-# ac benches
-def _running_point(folder):
-    vref = read_params(folder / "operating_point.txt", ("vref_op",))["vref_op"]
-    if not abs(vref - VREF_NOMINAL) <= VREF_LIMIT * VREF_NOMINAL:
-        raise ValueError(f"operating point has VREF {vref} V, not a running reference")
+# small-signal benches
+def operating_point_difference(folder):
+    """Largest difference in mV of the operating point from the settled transient, over the nodes
+    that the bench wrote to both files, after checking that the point is a running reference."""
+    settled = read_params(folder / "settled.txt")
+    point = read_params(folder / "operating_point.txt")
+    if set(settled) != set(point):
+        raise ValueError("settled.txt and operating_point.txt name different nodes")
+    if "vref" not in point:
+        raise ValueError("operating_point.txt has no vref")
+    if not abs(point["vref"] - VREF_NOMINAL) <= VREF_LIMIT * VREF_NOMINAL:
+        raise ValueError(f"operating point has VREF {point['vref']} V, not a running reference")
+    return max(abs(point[name] - settled[name]) for name in point) * 1e3
 
 
 def psrr(folder):
@@ -70,11 +78,12 @@ def psrr(folder):
     if not abs(vref - VREF_NOMINAL) <= VREF_LIMIT * VREF_NOMINAL:
         raise ValueError(f"VREF averages {vref} V under the tone, not a running reference")
     return {"psrr_db": tone_rejection_db(data["time"], data["v(vref)"], data["v(vdd)"], frequency,
-                                         begin, int(periods))}
+                                         begin, int(periods)),
+            "op_difference_mv": operating_point_difference(folder)}
 
 
 def loop(folder):
-    _running_point(folder)
+    difference = operating_point_difference(folder)
     names = ("frequency", "v(x)", "i(vprobe)")
     voltage = read_wrdata(folder / "loop_voltage.txt", names)
     current = read_wrdata(folder / "loop_current.txt", names)
@@ -85,19 +94,24 @@ def loop(folder):
         frequency, current["frequency"], rtol=1e-7, atol=0
     ):
         raise ValueError("loop_voltage.txt and loop_current.txt have different sweeps")
+    if not np.isclose(frequency[0], 1.0, rtol=1e-6, atol=0):
+        raise ValueError(f"the sweep starts at {frequency[0]:g} Hz, not 1 Hz")
     gain = tian_loop_gain((voltage["v(x)"], voltage["i(vprobe)"]),
                           (current["v(x)"], current["i(vprobe)"]))
     return {
         "pm_deg": phase_margin_deg(frequency, gain),
         "unity_khz": unity_gain_frequency(frequency, gain) / 1e3,
+        "gain_1hz_db": 20 * np.log10(abs(gain[0])),
+        "op_difference_mv": difference,
     }
 
 
 def noise(folder):
-    _running_point(folder)
+    difference = operating_point_difference(folder)
     data = read_wrdata(folder / "noise.txt", ("frequency", "onoise_spectrum"))
     _check_kind(data, real_names=("frequency", "onoise_spectrum"))
-    return {"noise_uvrms": noise_uvrms(data["frequency"], data["onoise_spectrum"], 10.0, 1e4)}
+    return {"noise_uvrms": noise_uvrms(data["frequency"], data["onoise_spectrum"], 10.0, 1e4),
+            "op_difference_mv": difference}
 
 
 # transient benches

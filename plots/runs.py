@@ -136,9 +136,10 @@ def psrr_point(folder):
 
 def loop_gain(folder):
     """Frequency, complex loop gain and phase margin from one loop simulation folder."""
-    vref = read_params(folder / "operating_point.txt", ("vref_op",))["vref_op"]
-    if not abs(vref - post.VREF_NOMINAL) <= post.VREF_LIMIT * post.VREF_NOMINAL:
-        raise RunError(f"{folder}: operating point has VREF {vref} V, not a running reference")
+    try:
+        post.operating_point_difference(folder)
+    except ValueError as error:
+        raise RunError(f"{folder}: {error}") from error
     names = ("frequency", "v(x)", "i(vprobe)")
     voltage = read_wrdata(folder / "loop_voltage.txt", names)
     current = read_wrdata(folder / "loop_current.txt", names)

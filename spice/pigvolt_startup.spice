@@ -98,9 +98,12 @@ xmhd out1 out1 holdsource vdd sg13_hv_pmos w=20u l=3u ng=2
 * Once the hold lets go, the sink's gate is pulled to the low rail, because the leakage of
 * the open feed switch would otherwise leave the sink loading out1.
 xmhr holdgate second low vss sg13_hv_nmos w=1u l=1u
-* Once the hold lets go, a long pmos ties the diode's source to out1, so that the diode sits
-* at zero bias instead of floating on leakage, which cost 12 dB of supply rejection.
-xmhl holdsource first out1 vdd sg13_hv_pmos w=0.5u l=100u
+* Once the hold lets go, the diode's source is pulled to the low rail, which leaves the diode
+* off with no gate drive. A tie to out1 was used before, but at slow and -40 C its gate drive
+* from the low rail stays below threshold, so the source hung on leakage for tens of milliseconds.
+* With the switch above, this device forms an inverter on second, so it is small to keep the
+* crossing current off the low rail.
+xmhn holdsource second low vss sg13_hv_nmos w=0.5u l=20u
 
 * estimated wire loads
 * plain capacitors, because the kit's cparasitic needs cap_cpara, which no corner file sets

@@ -28,25 +28,36 @@ def test_psrr(monkeypatch, capsys):
     status, figures, _ = run_post(monkeypatch, capsys, "psrr", POST_CASES / "psrr")
     assert status == 0
     expected = 20 * np.log10(0.05 / 1e-4)
-    assert figures == {"psrr_db": pytest.approx(expected, abs=1e-3)}
+    assert figures == {"psrr_db": pytest.approx(expected, abs=1e-3), "op_difference_mv": 0}
 
 
 def test_noise(monkeypatch, capsys):
     status, figures, _ = run_post(monkeypatch, capsys, "noise", POST_CASES / "noise")
     assert status == 0
     expected = np.sqrt(50e-9 ** 2 * 9990 + 1e-12 * np.log(1000)) * 1e6
-    assert figures == {"noise_uvrms": pytest.approx(expected, rel=1e-3)}
+    assert figures == {"noise_uvrms": pytest.approx(expected, rel=1e-3),
+                       "op_difference_mv": pytest.approx(12.3, abs=1e-9)}
 
 
 def test_loop(monkeypatch, capsys, tmp_path):
     result = subprocess.run(["ngspice", "-b", str(CASES / "tian_loop.cir")], cwd=tmp_path,
                             capture_output=True, text=True, timeout=60)
     assert result.returncode == 0, result.stdout + result.stderr
-    (tmp_path / "operating_point.txt").write_text("vref_op = 1.2\n")
+    (tmp_path / "settled.txt").write_text("first = 0.577\nvref = 1.2\n")
+    (tmp_path / "operating_point.txt").write_text("first = 0.579\nvref = 1.2\n")
     status, figures, _ = run_post(monkeypatch, capsys, "loop", tmp_path)
     assert status == 0
+    gain_1hz = 1000 / abs((1 + 1j / 100) * (1 + 1j / 1e5))
     assert figures == {"pm_deg": pytest.approx(51.9002, abs=0.02),
-                       "unity_khz": pytest.approx(78.61509, rel=1e-3)}
+                       "unity_khz": pytest.approx(78.61509, rel=1e-3),
+                       "gain_1hz_db": pytest.approx(20 * np.log10(gain_1hz), abs=1e-3),
+                       "op_difference_mv": pytest.approx(2.0, abs=1e-9)}
+
+    for name in ("loop_voltage.txt", "loop_current.txt"):
+        lines = (tmp_path / name).read_text().splitlines()
+        (tmp_path / name).write_text("\n".join(lines[:1] + lines[2:]) + "\n")
+    status, figures, error = run_post(monkeypatch, capsys, "loop", tmp_path)
+    assert status != 0 and not figures and "not 1 Hz" in error
 
     (tmp_path / "loop_current.txt").unlink()
     status, figures, error = run_post(monkeypatch, capsys, "loop", tmp_path)
@@ -129,10 +140,12 @@ def test_dead_without_rearm(monkeypatch, capsys):
     ("startup_no_inject_column", "startup", "i_inject"),
     ("startup_garbled_params", "startup", "not a number"),
     ("psrr_complex", "psrr", "column v(vref) is complex"),
-    ("psrr", "noise", "operating_point.txt: no such file"),
+    ("psrr", "noise", "noise.txt: no such file"),
+    ("noise_point_dead", "noise", "not a running reference"),
+    ("noise_nodes_differ", "noise", "name different nodes"),
     ("noise", "psrr", "psrr.txt: no such file"),
     ("psrr_dead", "psrr", "not a running reference"),
-    ("startup_ok", "noise", "operating_point.txt: no such file"),
+    ("startup_ok", "noise", "settled.txt: no such file"),
 ])
 def test_broken_inputs_fail(monkeypatch, capsys, case, bench, message):
     status, figures, error = run_post(monkeypatch, capsys, bench, POST_CASES / case)

@@ -58,6 +58,22 @@ def psrr_case(name, vref_level=1.2, complex_vref=False):
                  {"tone_start": "4e-3", "tone_frequency": "100", "tone_periods": "2"})
 
 
+SETTLED = {"first": 0.577, "second": 3.3, "out1": 2.542, "vref": 1.2009}
+
+
+def operating_point_files(folder, shift=None, vref=None):
+    """settled.txt and operating_point.txt as the small-signal benches write them, the point
+    equal to the settled values but for the node and amount in `shift`."""
+    folder.mkdir(parents=True, exist_ok=True)
+    point = dict(SETTLED)
+    if shift:
+        point[shift[0]] += shift[1]
+    if vref is not None:
+        point["vref"] = vref
+    write_params(folder / "settled.txt", SETTLED)
+    write_params(folder / "operating_point.txt", point)
+
+
 def noise_case():
     frequency = 10 ** (np.arange(101) / 20)
     density = np.sqrt(50e-9 ** 2 + 1e-6 ** 2 / frequency)
@@ -184,15 +200,21 @@ def dead_case(name, first_vref=0.0, second_core=0.2e-9, rearm=True, drop=None, p
 
 
 def main():
-    for case in ("psrr", "psrr_complex", "psrr_dead"):
-        (POST / case).mkdir(parents=True, exist_ok=True)
-        (POST / case / "operating_point.txt").unlink(missing_ok=True)
     psrr_case("psrr")
     psrr_case("psrr_complex", complex_vref=True)
     psrr_case("psrr_dead", vref_level=0.0)
+    for case in ("psrr", "psrr_complex", "psrr_dead"):
+        operating_point_files(POST / case)
     noise_case()
-    (POST / "noise").mkdir(parents=True, exist_ok=True)
-    (POST / "noise" / "operating_point.txt").write_text("vref_op = 1.2009\n")
+    operating_point_files(POST / "noise", shift=("first", -0.0123))
+    (POST / "noise_point_dead").mkdir(exist_ok=True)
+    shutil.copy(POST / "noise" / "noise.txt", POST / "noise_point_dead" / "noise.txt")
+    operating_point_files(POST / "noise_point_dead", vref=0.001)
+    (POST / "noise_nodes_differ").mkdir(exist_ok=True)
+    shutil.copy(POST / "noise" / "noise.txt", POST / "noise_nodes_differ" / "noise.txt")
+    operating_point_files(POST / "noise_nodes_differ")
+    (POST / "noise_nodes_differ" / "operating_point.txt").write_text(
+        "first = 0.577\nsecond = 3.3\nvref = 1.2009\n")
     startup_case("startup_ok")
     startup_case("startup_vref_switch_closed", closed_switch="switch_vref")
     startup_case("startup_casc_switch_closed", closed_switch="switch_casc")

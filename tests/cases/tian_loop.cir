@@ -41,14 +41,14 @@ C2r yr 0 {c2}
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-ac dec 20 10 1e7
+ac dec 20 1 1e7
 wrdata loop_voltage.txt v(x) i(vprobe)
 wrdata reversed_voltage.txt v(xr) i(vprober)
 alter vprobe acmag = 0
 alter iprobe acmag = 1
 alter vprober acmag = 0
 alter iprober acmag = 1
-ac dec 20 10 1e7
+ac dec 20 1 1e7
 wrdata loop_current.txt v(x) i(vprobe)
 wrdata reversed_current.txt v(xr) i(vprober)
 quit
