@@ -12,25 +12,32 @@ cload vref 0 2p
 
 * operating point steering
 * The reference is powered up from rest by the supply's ramp and settled, and every start-up node
-* and port is then nodeset to its settled value, so the operating point is the running one. The
-* post script reports the largest difference from the settled transient at these nodes.
+* is then nodeset to its settled value, which selects the running state. The core and the
+* amplifier are left to the solver, since they have one solution once the start-up is set. The
+* post script reports the largest difference from the settled transient at the start-up nodes,
+* the ports and vref. The ramp feed's gate is compared but not nodeset, because with it held the
+* first solve fails at the slow corner.
 * ngspice's transient operating point (optran) is turned off after the power-up, so an operating
 * point that does not converge stops the run, because optran keeps the companion terms of its
 * last time step in the small-signal model that follows.
 .param ns_sense=0 ns_bias=0 ns_degenerate=0 ns_held=0 ns_heldfeed=0 ns_heldgate=0 ns_heldsource=0
-+ ns_kick=0 ns_first=0 ns_second=0 ns_starve=0 ns_jv=0 ns_jc=0 ns_holdfeed=0 ns_holdgate=0 ns_holdsource=0
-+ ns_pgate=0 ns_casc=0 ns_low=0 ns_mirror=0 ns_out1=0 ns_vbase=0 ns_vref=0
-.nodeset v(xdut.xstartup.sense)={ns_sense} v(xdut.xstartup.bias)={ns_bias} v(xdut.xstartup.degenerate)={ns_degenerate}
-+ v(xdut.xstartup.held)={ns_held} v(xdut.xstartup.heldfeed)={ns_heldfeed} v(xdut.xstartup.heldgate)={ns_heldgate}
-+ v(xdut.xstartup.heldsource)={ns_heldsource} v(xdut.xstartup.kick)={ns_kick} v(xdut.xstartup.first)={ns_first}
-+ v(xdut.xstartup.second)={ns_second} v(xdut.xstartup.starve)={ns_starve} v(xdut.xstartup.jv)={ns_jv}
-+ v(xdut.xstartup.jc)={ns_jc} v(xdut.xstartup.holdfeed)={ns_holdfeed} v(xdut.xstartup.holdgate)={ns_holdgate}
++ ns_kick=0 ns_first=0 ns_second=0 ns_starve=0 ns_jv=0 ns_jc=0 ns_holdfeed=0 ns_holdgate=0
++ ns_holdsource=0 ns_stackfeed=0 ns_stack=0 ns_tail=0 ns_pairsource=0 ns_pull=0
+.nodeset v(xdut.xstartup.sense)={ns_sense} v(xdut.xstartup.bias)={ns_bias}
++ v(xdut.xstartup.degenerate)={ns_degenerate} v(xdut.xstartup.held)={ns_held}
++ v(xdut.xstartup.heldfeed)={ns_heldfeed} v(xdut.xstartup.heldgate)={ns_heldgate}
++ v(xdut.xstartup.heldsource)={ns_heldsource} v(xdut.xstartup.kick)={ns_kick}
++ v(xdut.xstartup.first)={ns_first} v(xdut.xstartup.second)={ns_second}
++ v(xdut.xstartup.starve)={ns_starve} v(xdut.xstartup.jv)={ns_jv} v(xdut.xstartup.jc)={ns_jc}
++ v(xdut.xstartup.holdfeed)={ns_holdfeed} v(xdut.xstartup.holdgate)={ns_holdgate}
 + v(xdut.xstartup.holdsource)={ns_holdsource}
-+ v(xdut.pgate)={ns_pgate} v(xdut.casc)={ns_casc} v(xdut.low)={ns_low} v(xdut.mirror)={ns_mirror}
-+ v(xdut.out1)={ns_out1} v(xdut.vbase)={ns_vbase} v(vref)={ns_vref}
++ v(xdut.xstartup.stackfeed)={ns_stackfeed} v(xdut.xstartup.stack)={ns_stack}
++ v(xdut.xstartup.tail)={ns_tail} v(xdut.xstartup.pairsource)={ns_pairsource}
++ v(xdut.xstartup.pull)={ns_pull}
 
 .control
-set inner = ( sense bias degenerate held heldfeed heldgate heldsource kick first second starve jv jc holdfeed holdgate holdsource )
+set inner = ( sense bias degenerate held heldfeed heldgate heldsource kick first second starve jv jc holdfeed holdgate holdsource stackfeed stack tail pairsource pull )
+set free = ( ramp )
 set ports = ( pgate casc low mirror out1 vbase )
 tran 1u 1m uic
 optran 1 1 1 0 1u 0
@@ -40,18 +47,24 @@ foreach node $inner
   echo "$node = $&settled" >> settled.txt
   alterparam ns_$node = $&settled
 end
+foreach node $free
+  let settled = v(xdut.xstartup.$node)[last]
+  echo "$node = $&settled" >> settled.txt
+end
 foreach node $ports
   let settled = v(xdut.$node)[last]
   echo "$node = $&settled" >> settled.txt
-  alterparam ns_$node = $&settled
 end
 let settled = v(vref)[last]
 echo "vref = $&settled" >> settled.txt
-alterparam ns_vref = $&settled
 reset
 
 op
 foreach node $inner
+  let point = v(xdut.xstartup.$node)
+  echo "$node = $&point" >> operating_point.txt
+end
+foreach node $free
   let point = v(xdut.xstartup.$node)
   echo "$node = $&point" >> operating_point.txt
 end

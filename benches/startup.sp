@@ -1,6 +1,8 @@
 pigvolt start-up from a supply ramp
 .include spice/pigvolt.spice
 .param crossing='ramp*2.2/vdd'
+* resistive load on vref, where the default of 1e15 ohm stands for no load
+.param rload=1e15
 vsupply source 0 pwl(0 0 {ramp} {vdd})
 rsupply source vdd 10
 vtrimhigh trimhigh 0 pwl(0 0 {ramp} {vdd})
@@ -11,6 +13,7 @@ rtrim3 trimhigh trim3 10k
 rtrim4 0 trim4 10k
 xdut vdd 0 vref trim0 trim1 trim2 trim3 trim4 pigvolt
 cload vref 0 2p
+rload vref 0 {rload}
 vcrossing crossingnode 0 {crossing}
 .tran 1u {ramp+600u}
 .control

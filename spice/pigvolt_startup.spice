@@ -114,8 +114,35 @@ xmrd ramp ramp vdd vdd sg13_hv_pmos w=1u l=1u
 xcr ramp vss cap_cmim w=9u l=9u
 xmru out1 ramp vdd vdd sg13_hv_pmos w=8u l=1u
 * Once the hold lets go, the gate is tied to vdd, because on the diode's leakage alone it
-* would take milliseconds to settle.
+* would take milliseconds to settle. The tie is long, because first lags a fast ramp and a
+* strong tie would turn the feed off while it is needed.
 xmrr ramp first vdd vdd sg13_hv_pmos w=0.5u l=20u
+
+* pre-charge
+* While the switches are closed, a comparator pulls out1 down until vref reaches a target, so
+* that the held stage lifts vref into a load of up to 1.2 Mohm, which the vref leg alone
+* cannot. The pull ends on vss rather than in vref, so the stage already carries the load when
+* the switches open and the loop takes over without a step.
+* target of five bias currents through 0.55 of rb above the low rail
+xmqs stackfeed bias vdd vdd sg13_hv_pmos w=5u l=8u
+xmqw stack second stackfeed vdd sg13_hv_pmos w=1u l=1u
+xrq stack low vss rhigh w=0.5u l=108u b=5
+* short tail copy of nominally 96 bias currents
+xmqt tail bias vdd vdd sg13_hv_pmos w=12u l=1u
+xmqu pairsource second tail vdd sg13_hv_pmos w=1u l=1u
+* Once the switches open, the pair's sources are pulled to the low rail, so that no node of
+* the comparator floats. With the switch above, this device forms an inverter on second, so
+* it is small.
+xmqr pairsource second low vss sg13_hv_nmos w=0.5u l=4u
+* wide pair near weak inversion, so the pull stops within about 0.15 V of the target
+xmqa pull vref pairsource pairsource sg13_hv_pmos w=20u l=1u ng=2
+xmqb vss stack pairsource pairsource sg13_hv_pmos w=20u l=1u ng=2
+* The mirror has a gain of seven on short devices, and 10 Mohm empties its input, so the pull
+* on out1 ends within a microsecond of the switches opening, before the released stage can
+* lift vref past its final value.
+xmqm pull pull vss vss sg13_hv_nmos w=1u l=0.5u
+xrqp pull vss vss rhigh w=0.5u l=490u b=24
+xmqp out1 pull vss vss sg13_hv_nmos w=7u l=0.5u
 
 * estimated wire loads
 * plain capacitors, because the kit's cparasitic needs cap_cpara, which no corner file sets
@@ -130,5 +157,10 @@ cwheldfeed heldfeed vss 3f
 cwhold holdsource vss 3f
 cwholdgate holdgate vss 3f
 cwramp ramp vss 3f
+cwstackfeed stackfeed vss 3f
+cwstack stack vss 3f
+cwtail tail vss 3f
+cwpairsource pairsource vss 3f
+cwpull pull vss 3f
 
 .ends pigvolt_startup
