@@ -100,5 +100,5 @@ plots: extracted model $(PLOTS_VENV)/installed
 	$(PLOTS_PYTHON) -m plots.vref_temperature build/sim/plots_trim doc/pigvolt_vref_temperature.png
 	$(PLOTS_PYTHON) -m plots.startup build/sim/plots_startup doc/pigvolt_startup.png
 	$(PLOTS_PYTHON) -m plots.loop_gain build/sim/plots_loop doc/pigvolt_loop_gain.png
-	$(PLOTS_PYTHON) -m plots.noise --untrusted typical build/sim/plots_noise doc/pigvolt_noise.png
+	$(PLOTS_PYTHON) -m plots.noise build/sim/plots_noise doc/pigvolt_noise.png
 	$(PLOTS_PYTHON) -m plots.psrr --tones $(PSRR_TONES) build/sim/plots_psrr doc/pigvolt_psrr.png

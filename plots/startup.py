@@ -3,7 +3,7 @@ from plots.runs import RunError, bench_folders, corner_of, settings, startup_wav
 
 
 def draw():
-    parser = figure.arguments("VREF and the supply at power-up, one panel per ramp time", runs=1)
+    parser = figure.arguments("VREF and the supply at power-up with and without a load, one panel per ramp time", runs=1)
     parser.add_argument("--corner", default="typical")
     arguments = parser.parse_args()
 
@@ -14,7 +14,11 @@ def draw():
         values = settings(folder)
         if "ramp" not in values:
             raise RunError(f"{folder}/run.sp: no ramp parameter")
-        waves.setdefault(values["ramp"], {})[values["temp"]] = startup_wave(folder)
+        # the startup bench's default of 1e15 ohm stands for no load
+        load = values.get("rload", 0.0)
+        if load >= 1e12:
+            load = 0.0
+        waves.setdefault(values["ramp"], {})[(values["temp"], load)] = startup_wave(folder)
     if not waves:
         raise RunError(f"{arguments.runs[0]}: no startup simulations at the {arguments.corner} corner")
 
@@ -26,9 +30,13 @@ def draw():
         scale, unit = (1e3, "ms") if end > 2e-3 else (1e6, "µs")
         time, _, supply = by_temperature[min(by_temperature)]
         axes.plot(time * scale, supply, color="0.6", label="supply")
-        for temperature in sorted(by_temperature):
-            time, vref, _ = by_temperature[temperature]
-            axes.plot(time * scale, vref, label=f"VREF, {temperature:g} °C")
+        for temperature, load in sorted(by_temperature):
+            time, vref, _ = by_temperature[(temperature, load)]
+            if load:
+                axes.plot(time * scale, vref, linestyle="--",
+                          label=f"VREF, {temperature:g} °C, {figure.engineering(load, 'Ω')} load")
+            else:
+                axes.plot(time * scale, vref, label=f"VREF, {temperature:g} °C")
         axes.set_title(f"{figure.engineering(ramp, 's')} ramp")
         axes.set_xlabel(f"time ({unit})")
         axes.set_xlim(0, end * scale)
