@@ -135,8 +135,8 @@ xmqu pairsource second tail vdd sg13_hv_pmos w=1u l=1u
 * it is small.
 xmqr pairsource second low vss sg13_hv_nmos w=0.5u l=4u
 * wide pair near weak inversion, so the pull stops within about 0.15 V of the target
-xmqa pull vref pairsource pairsource sg13_hv_pmos w=20u l=1u ng=2
-xmqb vss stack pairsource pairsource sg13_hv_pmos w=20u l=1u ng=2
+xmqa pull vref pairsource vdd sg13_hv_pmos w=20u l=1u ng=2
+xmqb vss stack pairsource vdd sg13_hv_pmos w=20u l=1u ng=2
 * The mirror has a gain of seven on short devices, and 5 Mohm empties its input, so the pull
 * on out1 ends within a microsecond of the switches opening, before the released stage can
 * lift vref past its final value.
