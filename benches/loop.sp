@@ -31,7 +31,7 @@ cload vref 0 {cload}
 * last time step in the small-signal model that follows.
 .param ns_sense=0 ns_bias=0 ns_degenerate=0 ns_held=0 ns_heldfeed=0 ns_heldgate=0 ns_heldsource=0
 + ns_kick=0 ns_first=0 ns_second=0 ns_starve=0 ns_jv=0 ns_jc=0 ns_holdfeed=0 ns_holdgate=0
-+ ns_holdsource=0 ns_stackfeed=0 ns_stack=0 ns_tail=0 ns_pairsource=0 ns_pull=0
++ ns_holdsource=0 ns_stackfeed=0 ns_stack=0 ns_tail=0 ns_pairsource=0 ns_pull=0 ns_pulldrain=0
 .nodeset v(xstartup.sense)={ns_sense} v(xstartup.bias)={ns_bias}
 + v(xstartup.degenerate)={ns_degenerate} v(xstartup.held)={ns_held}
 + v(xstartup.heldfeed)={ns_heldfeed} v(xstartup.heldgate)={ns_heldgate}
@@ -40,11 +40,11 @@ cload vref 0 {cload}
 + v(xstartup.jc)={ns_jc} v(xstartup.holdfeed)={ns_holdfeed} v(xstartup.holdgate)={ns_holdgate}
 + v(xstartup.holdsource)={ns_holdsource}
 + v(xstartup.stackfeed)={ns_stackfeed} v(xstartup.stack)={ns_stack} v(xstartup.tail)={ns_tail}
-+ v(xstartup.pairsource)={ns_pairsource} v(xstartup.pull)={ns_pull}
++ v(xstartup.pairsource)={ns_pairsource} v(xstartup.pull)={ns_pull} v(xstartup.pulldrain)={ns_pulldrain}
 
 * The start-up nodes, the ports and vref are compared.
 .control
-set inner = ( sense bias degenerate held heldfeed heldgate heldsource kick first second starve jv jc holdfeed holdgate holdsource stackfeed stack tail pairsource pull )
+set inner = ( sense bias degenerate held heldfeed heldgate heldsource kick first second starve jv jc holdfeed holdgate holdsource stackfeed stack tail pairsource pull pulldrain )
 set free = ( ramp )
 set ports = ( pgate casc low mirror y vbase )
 tran 1u 1m uic

@@ -34,7 +34,7 @@ vtoneperiods toneperiodsnode 0 {tone_periods}
 * last time step in the small-signal model that follows.
 .param ns_sense=0 ns_bias=0 ns_degenerate=0 ns_held=0 ns_heldfeed=0 ns_heldgate=0 ns_heldsource=0
 + ns_kick=0 ns_first=0 ns_second=0 ns_starve=0 ns_jv=0 ns_jc=0 ns_holdfeed=0 ns_holdgate=0
-+ ns_holdsource=0 ns_stackfeed=0 ns_stack=0 ns_tail=0 ns_pairsource=0 ns_pull=0
++ ns_holdsource=0 ns_stackfeed=0 ns_stack=0 ns_tail=0 ns_pairsource=0 ns_pull=0 ns_pulldrain=0
 .nodeset v(xdut.xstartup.sense)={ns_sense} v(xdut.xstartup.bias)={ns_bias}
 + v(xdut.xstartup.degenerate)={ns_degenerate} v(xdut.xstartup.held)={ns_held}
 + v(xdut.xstartup.heldfeed)={ns_heldfeed} v(xdut.xstartup.heldgate)={ns_heldgate}
@@ -45,7 +45,7 @@ vtoneperiods toneperiodsnode 0 {tone_periods}
 + v(xdut.xstartup.holdsource)={ns_holdsource}
 + v(xdut.xstartup.stackfeed)={ns_stackfeed} v(xdut.xstartup.stack)={ns_stack}
 + v(xdut.xstartup.tail)={ns_tail} v(xdut.xstartup.pairsource)={ns_pairsource}
-+ v(xdut.xstartup.pull)={ns_pull}
++ v(xdut.xstartup.pull)={ns_pull} v(xdut.xstartup.pulldrain)={ns_pulldrain}
 
 .control
 run
@@ -59,7 +59,7 @@ echo "tone_start = $&tonestart" > psrr_params.txt
 echo "tone_frequency = $&tonefrequency" >> psrr_params.txt
 echo "tone_periods = $&toneperiods" >> psrr_params.txt
 
-set inner = ( sense bias degenerate held heldfeed heldgate heldsource kick first second starve jv jc holdfeed holdgate holdsource stackfeed stack tail pairsource pull )
+set inner = ( sense bias degenerate held heldfeed heldgate heldsource kick first second starve jv jc holdfeed holdgate holdsource stackfeed stack tail pairsource pull pulldrain )
 set free = ( ramp )
 set ports = ( pgate casc low mirror out1 vbase )
 let before = floor(mean(time lt tonestart) * length(time) + 0.5) - 1

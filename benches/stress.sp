@@ -43,7 +43,7 @@ save v(xdut.pgate) v(vdd) v(xdut.out1) v(xdut.casc) v(xdut.xcore.c1) v(xdut.xcor
 + v(xdut.xstartup.second) v(xdut.xstartup.first) v(xdut.xstartup.starve) v(xdut.xstartup.jv)
 + v(xdut.xstartup.jc) v(xdut.xstartup.holdfeed) v(xdut.xstartup.holdgate)
 + v(xdut.xstartup.holdsource) v(xdut.xstartup.ramp) v(xdut.xstartup.stackfeed) v(xdut.xstartup.stack) v(xdut.xstartup.tail)
-+ v(xdut.xstartup.pairsource) v(xdut.xstartup.pull) v(rampvalue) v(codevalue) v(supplyvalue)
++ v(xdut.xstartup.pairsource) v(xdut.xstartup.pull) v(xdut.xstartup.pulldrain) v(rampvalue) v(codevalue) v(supplyvalue)
 run
 set wr_singlescale
 set wr_vecnames
@@ -57,7 +57,7 @@ wrdata stress.txt v(xdut.pgate) v(vdd) v(xdut.out1) v(xdut.casc) v(xdut.xcore.c1
 + v(xdut.xstartup.kick) v(xdut.xstartup.second) v(xdut.xstartup.first) v(xdut.xstartup.starve)
 + v(xdut.xstartup.jv) v(xdut.xstartup.jc) v(xdut.xstartup.holdfeed) v(xdut.xstartup.holdgate)
 + v(xdut.xstartup.holdsource) v(xdut.xstartup.ramp) v(xdut.xstartup.stackfeed) v(xdut.xstartup.stack) v(xdut.xstartup.tail)
-+ v(xdut.xstartup.pairsource) v(xdut.xstartup.pull)
++ v(xdut.xstartup.pairsource) v(xdut.xstartup.pull) v(xdut.xstartup.pulldrain)
 let ramp_value = v(rampvalue)[0]
 let code_value = v(codevalue)[0]
 let supply_value = v(supplyvalue)[0]

@@ -142,7 +142,14 @@ xmqb vss stack pairsource vdd sg13_hv_pmos w=20u l=1u ng=2
 * lift vref past its final value.
 xmqm pull pull vss vss sg13_hv_nmos w=1u l=0.5u
 xrqp pull vss vss rhigh w=0.5u l=245u b=12
-xmqp out1 pull vss vss sg13_hv_nmos w=7u l=0.5u
+xmqp pulldrain pull vss vss sg13_hv_nmos w=7u l=0.5u
+* The mirror reaches out1 through a cascode gated by the hold diode's source, which keeps its
+* gate-drain voltage under 3.3 V while out1 follows a fast ramp to 3.6 V, and cuts the pull
+* off at the same instant as the hold.
+xmqc out1 holdsource pulldrain vss sg13_hv_nmos w=7u l=0.5u
+* Once the hold lets go, the node between the two is pulled to the low rail, so that it does
+* not rest on leakage.
+xmqz pulldrain second low vss sg13_hv_nmos w=0.5u l=4u
 
 * estimated wire loads
 * plain capacitors, because the kit's cparasitic needs cap_cpara, which no corner file sets
@@ -162,5 +169,6 @@ cwstack stack vss 3f
 cwtail tail vss 3f
 cwpairsource pairsource vss 3f
 cwpull pull vss 3f
+cwpulldrain pulldrain vss 3f
 
 .ends pigvolt_startup
