@@ -147,9 +147,11 @@ xmqp pulldrain pull vss vss sg13_hv_nmos w=7u l=0.5u
 * gate-drain voltage under 3.3 V while out1 follows a fast ramp to 3.6 V, and cuts the pull
 * off at the same instant as the hold.
 xmqc out1 holdsource pulldrain vss sg13_hv_nmos w=7u l=0.5u
-* Once the hold lets go, the node between the two is pulled to the low rail, so that it does
-* not rest on leakage.
-xmqz pulldrain second low vss sg13_hv_nmos w=0.5u l=4u
+* Once the hold lets go, the node between the two is tied to the hold diode's source, so that
+* it does not rest on leakage. The tie turns on only as that source falls to the low rail,
+* after the cascode is off. A switch to the low rail pulled out1 down through the cascode
+* before the source had fallen, and a bias sink pulled it while the bias overshot.
+xmqz pulldrain second holdsource vss sg13_hv_nmos w=0.5u l=4u
 
 * estimated wire loads
 * plain capacitors, because the kit's cparasitic needs cap_cpara, which no corner file sets
