@@ -3,7 +3,7 @@ Pigvolt 1.2 V bandgap reference
 
 Pigvolt is a 1.200 V Brokaw bandgap reference in IHP SG13G2 for the always-on domain of a battery microcontroller. It draws 1.5 uA at 3.3 V, works from 2.2 to 3.6 V and -40 to 85 C, and drives the 2 pF input of an ADC reference buffer. A 5-bit code on static pins trims VREF once at 27 C, which restores both its level and its slope.
 
-The start-up senses zero current in the core and then injects into the core and the amplifier bias while it holds the output stage ready to conduct. Once the core current is up, series switches disconnect the injectors, so no biased-off device is left on a high-impedance node. The start-up re-arms whenever the core current collapses.
+The start-up senses zero current in the core and then injects into the core and the amplifier bias while it holds the output stage ready to conduct, and it drives that stage to lift VREF into a load of up to 1.2 Mohm. Once the core current is up, series switches disconnect the injectors, so no biased-off device is left on a high-impedance node. The start-up re-arms whenever the core current collapses.
 
 Block diagram
 -------------
@@ -28,6 +28,7 @@ Block diagram
                   +--- pigvolt_startup ---------------------------------------------+
                   | own bias, copy of pgate against a sink, two inverters           |---> injector leg into vref
                   | two series switches, output stage hold on out1                  |---> injector leg into casc
+                  | pre-charge comparator pulling out1, ramp feed into out1         |<--- vref
                   +------------------------------------------------------------------+
 
 Q1 and Q2 run at equal collector currents set by the PMOS mirror, with Q2 eight times the emitter area of Q1. The difference of their base-emitter voltages lies across R1, and twice the emitter current flows in R2, so the base node holds a base-emitter voltage plus a drop that rises in proportion to absolute temperature. The divider sets VREF at k = 1 + 16.5/96 times the base node. The trim switches short segments of R2.
@@ -49,7 +50,7 @@ Ports
      - ground
    * - vref
      - output
-     - 1.200 V after trim, for a capacitive load of up to 5 pF
+     - 1.200 V after trim, for a capacitive load of up to 5 pF, and starts into up to 1.2 Mohm to ground
    * - trim0 to trim4
      - input
      - static trim code at vdd or vss levels, trim0 the least significant bit
@@ -76,16 +77,16 @@ Operating conditions
      - 0
      - 5
      - pF
-   * - DC load current at vref while the supply comes up
-     - 0
-     - 0
-     - uA
+   * - Resistance from vref to ground while the supply comes up
+     - 1.2
+     - --
+     - Mohm
    * - Supply ramp from 0 V
      - 1 us
      - 10 ms
      -
 
-VREF does not start with a resistor of 4 Mohm or less from vref to ground in place during power-up, and a single run with 12 Mohm started normally (doc/failures/dc_load_start.rst). Once running, VREF can carry a DC load through its output resistance, which the model states.
+VREF starts with 1.2 Mohm or more from vref to ground in place from the start of the supply ramp (row startup_load_time), since the start-up lifts vref through the output stage until the core runs (doc/failures/dc_load_start.rst). Once running, VREF carries a DC load through its output resistance, which the model states. The phase margin is given for capacitive loads alone.
 
 Electrical characteristics
 --------------------------
@@ -95,7 +96,7 @@ Normal operation
 
 The corners are typical (tt, 3.3 V, 27 C), slow (ss, 2.2 V, -40 C, with the worst-case resistor, capacitor and HBT models) and fast (ff, 3.6 V, 85 C, with the best-case models). Where a row sets its own temperature, load or ramp, the figure is the worst of those runs at each corner. Minimum and maximum are taken over the three corners, and a dash marks a figure that is held at one corner alone.
 
-Every figure in the tables below comes from one run, ``signoff run signoff/pigvolt.toml`` on commit 0176ffe in a clean clone, unless the row says otherwise. The netlists have not changed since that commit, and the one later bench change, a psrr time step that follows the tone, leaves the 100 Hz run at its 5 us step. In that run the core is simulated from its extracted layout (capacitance only) and the trim, amplifier and start-up leaves from their schematics, which the source column marks as extraction.
+Every figure in the tables below comes from one run, ``signoff run signoff/pigvolt.toml`` on commit 4bc4a5d, unless the row says otherwise. In that run the core is simulated from its extracted layout (capacitance only) and the trim, amplifier and start-up leaves from their schematics, which the source column marks as extraction.
 
 .. list-table::
    :header-rows: 1
@@ -119,7 +120,7 @@ Every figure in the tables below comes from one run, ``signoff run signoff/pigvo
      - -40 to 85 C after the 27 C trim
      - 1.5
      - 8.5
-     - 11.8
+     - 11.7
      - ppm/C
      - extraction
    * - Trim reach, smaller side
@@ -153,29 +154,29 @@ Every figure in the tables below comes from one run, ``signoff run signoff/pigvo
    * - PSRR at 100 Hz
      - transient tone on the supply
      - 50.6
-     - 53.8
-     - 58.1
+     - 54.6
+     - 59.0
      - dB
      - extraction
    * - Loop phase margin
      - 0, 2 and 5 pF load
-     - 75.4
-     - 78.5
-     - 91.1
+     - 63.7
+     - 78.6
+     - 91.5
      - deg
      - extraction
    * - Output noise, 10 Hz to 10 kHz
      - estimate from .noise
-     - 74.1
-     - see below
-     - 91.9
+     - 69.7
+     - 78.6
+     - 82.9
      - uVrms
      - extraction
    * - Supply sensitivity
      - 27 C, code 15, fitted between two supplies
      - -0.209
      - -0.209
-     - -0.179
+     - -0.171
      - mV/V
      - model bench
    * - Output resistance
@@ -200,18 +201,18 @@ Every figure in the tables below comes from one run, ``signoff run signoff/pigvo
      - V
      - extraction
 
-The model bench rows come from ``signoff sim signoff/pigvolt.toml model --samples 0 -j 3`` on commit cecf5cb, which measures them on the same extracted core before it fits the model. The trim reach is the smaller of the two sides of the code range. The phase margin is that of the amplifier loop from a Tian probe, with its operating point taken from a 1 ms transient from rest.
+The model bench rows come from the model bench of the same run, which measures them on the same extracted core before it fits the model. The trim reach is the smaller of the two sides of the code range. The phase margin is that of the amplifier loop from a Tian probe, at an operating point whose start-up nodes are set to the end of a 1 ms power-up from rest.
 
 .. image:: pigvolt_psrr.png
 
 .. image:: pigvolt_loop_gain.png
 
-The supply rejection falls by 20 dB a decade above 10 Hz. Its 74 dB at 10 Hz and the typical corner matches the -0.209 mV/V supply sensitivity of the model bench. Each point is a transient tone of the psrr bench set by ``--at tone_frequency``. The loop gain is drawn at the typical corner for the three loads of the phase margin row. Below about 100 Hz the drawn gain differs with the load (70.2, 80.0 and 74.7 dB at 1 Hz for 0, 2 and 5 pF), which a load capacitor cannot cause. The cause has not been found, so that part of the plot is not trusted, and the item stands in ``signoff/pending``. The plots in this datasheet are drawn by ``make plots`` on commit 97dcb1f from its own runs in ``build/sim/plots_*``, with the netlists of commit 0176ffe.
+The supply rejection falls by 20 dB a decade above 10 Hz. Its 74 dB at 10 Hz and the typical corner matches the -0.209 mV/V supply sensitivity of the model bench. Each point is a transient tone of the psrr bench set by ``--at tone_frequency``. The loop gain is drawn at the typical corner for the three loads of the phase margin row, and below 100 Hz it is the same for all three (80.23 dB at 1 Hz). The plots in this datasheet are drawn by ``make plots`` from its own runs in ``build/sim/plots_*``, with the netlists of commit 4bc4a5d.
 
 Start-up and re-arm
 ~~~~~~~~~~~~~~~~~~~
 
-The reference starts from a supply ramp of 1 us to 10 ms with no further action. The start-up's own bias comes up with the supply, and its sensor compares a copy of the Q1 branch current against a sink. While the core current is below the sink, two injector legs feed vref and the cascode gate, and a diode copy of the output stage holds out1 one source-gate voltage below vdd, so that the stage conducts as soon as the core asks for current. When the core current passes the sink, the two series switches open and the hold releases out1. If the core current later collapses, for example after a supply dip, the sensor fires again and the same sequence repeats.
+The reference starts from a supply ramp of 1 us to 10 ms with no further action. The start-up's own bias comes up with the supply, and its sensor compares a copy of the Q1 branch current against a sink. While the core current is below the sink, two injector legs feed vref and the cascode gate, and a diode copy of the output stage holds out1 one source-gate voltage below vdd, so that the stage conducts as soon as the core asks for current. A pre-charge comparator pulls out1 down through a cascode while vref is below a target of 0.85 to 0.93 V, so that the held stage lifts vref into a resistive load, and on a fast ramp a ramp feed supplies the charging current of the Miller capacitor to out1. When the core current passes the sink, the two series switches open, the hold releases out1 and the comparator stops. If the core current later collapses, for example after a supply dip, the sensor fires again and the same sequence repeats.
 
 .. list-table::
    :header-rows: 1
@@ -226,23 +227,30 @@ The reference starts from a supply ramp of 1 us to 10 ms with no further action.
      - Source
    * - Start-up time, VREF within 1%
      - from the 2.2 V crossing, 1 us and 10 ms ramps, -40 and 85 C
-     - 20.7
-     - 36.3
-     - 168.0
+     - 18.0
+     - 27.3
+     - 74.4
+     - us
+     - extraction
+   * - Start-up time into a load, VREF within 1%
+     - as above, 1.2 Mohm and 2 pF on vref from the start
+     - 27.1
+     - 46.1
+     - 96.1
      - us
      - extraction
    * - Re-arm time, VREF within 1%
      - from the return to 2.2 V after a dip that stops the core
-     - 10.1
-     - 19.3
-     - 132.4
+     - 9.8
+     - 17.0
+     - 44.5
      - us
      - extraction
    * - Restart from a dead core
      - out1 held at vdd and vref at 0 V until released, -40 and 85 C
-     - 53.7
-     - 92.7
-     - 154.6
+     - 17.2
+     - 25.9
+     - 36.2
      - us
      - extraction
    * - Injector current after settling
@@ -255,15 +263,15 @@ The reference starts from a supply ramp of 1 us to 10 ms with no further action.
    * - Overshoot of VREF at power-up
      - over its settled value, to the corner supply
      - 0.08
-     - 0.11
-     - 0.11
+     - 0.10
+     - 0.10
      - %
      - extraction
    * - Overshoot of VREF at power-up to 3.6 V
      - 1 us ramp, code 31
-     - 7.6
-     - 10.7
-     - 12.3
+     - 5.4
+     - 5.4
+     - 6.1
      - %
      - extraction
    * - Closings of the injector switches after they first open
@@ -275,13 +283,13 @@ The reference starts from a supply ramp of 1 us to 10 ms with no further action.
      - extraction
    * - Largest gate voltage on any sg13_hv device
      - power-up to 3.6 V
-     - 2.96
+     - 3.04
      - 3.04
      - 3.13
      - V
      - extraction
 
-The overshoot of 10.7% and 12.3% at 3.6 V with a 1 us ramp and code 31 misses the project's own 10% row at the typical and fast corners, and it is listed as unmet in ``signoff/pending`` with seven recorded attempts in doc/failures/output_stage_hold.rst. The power-up below is drawn from the startup bench at the typical corner.
+The overshoot at 3.6 V with a 1 us ramp comes from the output stage while the supply rises, and the ramp feed keeps it within the project's 10% row (doc/failures/output_stage_hold.rst). The power-up below is drawn from the startup bench at the typical corner.
 
 .. image:: pigvolt_startup.png
 
@@ -416,14 +424,14 @@ Mismatch
 
 Twenty fixed-seed mismatch samples at the typical corner and 27 C, each trimmed by the procedure above, gave VREF from 1.1957 to 1.2029 V after trim, against the specification's 1.194 to 1.206 V. The spread before trim was 16.5 mV (one sigma), and the box temperature coefficient after trim ranged from 1.3 to 18.4 ppm/C. These figures come from the same run as the tables above.
 
-A longer run of 300 samples, recorded in doc/mismatch.rst, gave figures for 299 of them. Their VREF before trim has a sigma of 15.4 mV. After trim every one lies from 1.1957 to 1.2050 V, with a mean of 1.19996 V and a sigma of 1.98 mV, which is close to the spread of an error distributed evenly over one trim step. The box temperature coefficient after trim has a mean of 9.8 ppm/C and a worst of 43.8 ppm/C, and two samples exceed 30 ppm/C. The run of sample 168 stopped on a time step too small at -30 C, and the record gives the reason.
+A longer run of 300 samples on commit 0176ffe, recorded in doc/mismatch.rst and not repeated after the start-up change, gave figures for 299 of them. Their VREF before trim has a sigma of 15.4 mV. After trim every one lies from 1.1957 to 1.2050 V, with a mean of 1.19996 V and a sigma of 1.98 mV, which is close to the spread of an error distributed evenly over one trim step. The box temperature coefficient after trim has a mean of 9.8 ppm/C and a worst of 43.8 ppm/C, and two samples exceed 30 ppm/C. The run of sample 168 stopped on a time step too small at -30 C, and the record gives the reason.
 
 .. image:: pigvolt_mismatch.png
 
 Noise
 -----
 
-ngspice has no noise in transient analysis, so the output noise is an estimate from a .noise analysis around the operating point of a 1 ms transient from rest. The slow and fast corners gave 91.9 and 74.1 uVrms from 10 Hz to 10 kHz, within the 150 uVrms stretch row. The typical corner gave 1105 uVrms, which is not trusted. Once the switches are open, some start-up nodes rest on leakage alone, and the small-signal analysis around them differs from the transient behaviour (doc/failures/leakage_nodes.rst).
+ngspice has no noise in transient analysis, so the output noise is an estimate from a .noise analysis. Its operating point has the start-up nodes set to the end of a 1 ms power-up from rest, and the bench checks it against that transient (doc/failures/transient_operating_point.rst). The three corners gave 78.6, 82.9 and 69.7 uVrms from 10 Hz to 10 kHz at typical, slow and fast, within the 150 uVrms stretch row.
 
 .. image:: pigvolt_noise.png
 
@@ -438,7 +446,7 @@ where dT is T less 27 C, r(N) is the R2 ratio of the trim law and P = VREF0 - k 
 
 The model bench fits every parameter at each corner from runs of the extracted core at code 15: a sweep from -40 to 85 C for VREF0, tc1 and tc2, the drop across R2 over the same sweep for vbe and ptc, a second supply for s, a 1.2 Mohm load for rout, a 1 ms power-up for the threshold and width, and a 1 us power-up for tau, both power-ups at the corner's own temperature. It then compares the compiled model with the circuit at the trimmed code and codes 0 and 31 from -40 to 85 C at the corner supply, and at the same codes at -40, 27 and 85 C at 2.9 V, which no fit uses.
 
-.. list-table:: Fitted parameters (``signoff sim signoff/pigvolt.toml model --samples 0 -j 3`` on commit cecf5cb)
+.. list-table:: Fitted parameters (model bench of the same run, commit 4bc4a5d)
    :header-rows: 1
 
    * - Parameter
@@ -449,22 +457,22 @@ The model bench fits every parameter at each corner from runs of the extracted c
    * - vref0, VREF at code 15, 27 C and 3.3 V
      - 1.200893
      - 1.203786
-     - 1.202407
+     - 1.202403
      - V
    * - tc1, slope at 27 C
      - 10.23
      - 24.53
-     - 14.14
+     - 14.03
      - uV/C
    * - tc2, curvature
      - 45.8
      - 60.4
-     - 41.9
+     - 40.7
      - nV/C2
    * - s, supply sensitivity
      - -0.209
      - -0.186
-     - -0.179
+     - -0.171
      - mV/V
    * - rout, output resistance
      - 159.9
@@ -482,23 +490,23 @@ The model bench fits every parameter at each corner from runs of the extracted c
      - 3493
      - ppm/C
    * - threshold, start-up threshold
-     - 1.408
-     - 1.673
-     - 1.167
+     - 1.347
+     - 1.588
+     - 1.104
      - V
    * - width, start-up width
-     - 0.228
-     - 0.292
-     - 0.249
+     - 0.131
+     - 0.148
+     - 0.168
      - V
    * - tau, start-up time constant
-     - 5.17
-     - 36.54
-     - 2.39
+     - 4.76
+     - 16.21
+     - 2.53
      - us
    * - current, supply current
      - 1.492
-     - 1.192
+     - 1.193
      - 1.991
      - uA
 
@@ -525,9 +533,9 @@ The model bench fits every parameter at each corner from runs of the extracted c
      - ppm/C
    * - model_startup_time (project), 1% after the 2.2 V crossing, 1 us ramp
      - at most 200
-     - 23.6
-     - 168.0
-     - 10.7
+     - 21.7
+     - 74.4
+     - 11.4
      - us
 
 Layout

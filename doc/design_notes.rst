@@ -58,7 +58,13 @@ Output stage and its hold
 
 The common-source stage has the w/l of a mirror device and draws straight from vdd. A 900 kohm nulling resistor in series with the 2 pF Miller capacitor puts the zero in the left half plane near the output pole at 5 pF.
 
-While the start-up is armed, out1 is held by a diode copy of the stage with four times its w/l. Its source is switched to vdd by the second inverter and its current is sixteen bias currents, mirrored onto out1 from a PMOS copy of the bias. The stage then sources four bias currents and a quarter of what the core pulls from out1, which lifts the bases together with the vref leg without letting vref follow the supply, and it is ready to conduct when the switches open. The hold current is switched off with the legs, its sink gate is reset to the low rail and the diode source is tied to out1 by a long PMOS, so that no node of the hold rests on leakage in operation. The table gives the largest overshoot of each run kind, from the rows of ``signoff sim signoff/pigvolt.toml startup rearm dead stress`` on the schematic at the three corners.
+While the start-up is armed, out1 is held by a diode copy of the stage with four times its w/l. Its source is switched to vdd by the second inverter and its current is sixteen bias currents, mirrored onto out1 from a PMOS copy of the bias. The stage then sources four bias currents and a quarter of what the core pulls from out1, which lifts the bases together with the vref leg without letting vref follow the supply, and it is ready to conduct when the switches open. The hold current is switched off with the legs, and its sink gate and the diode source are pulled to the low rail, so that no node of the hold rests on leakage in operation.
+
+On a fast supply ramp out1 must follow vdd, and the Miller capacitor's charging current would flow through the hold diode and be copied into vref. A ramp feed supplies it instead, a PMOS on out1 gated from a capacitor behind a diode copy, which carries eight times the capacitor's current on a 1 us ramp and nothing on a slow one (doc/failures/output_stage_hold.rst).
+
+The vref leg and the held stage together source about 0.4 uA at the typical corner, which a load of 1.2 Mohm absorbs with the core still off. While the switches are closed, a pre-charge comparator therefore compares vref with a target of five bias currents through 0.55 of rb above the low rail, 0.85 to 0.93 V, and pulls out1 towards vss through a mirror of gain seven from a tail of 96 bias currents while vref is below it. The held stage copies a quarter of that pull into vref. The pull ends on vss, so the stage carries the load when the switches open. The mirror reaches out1 through a cascode gated by the hold diode's source, which keeps its gate-drain voltage within 3.3 V while out1 follows a fast ramp and ends the pull at the same instant as the hold, and the mirror's input is drained by 5 Mohm (doc/failures/dc_load_start.rst).
+
+The table gives the largest overshoot of each run kind, from the full ``signoff run signoff/pigvolt.toml`` on commit 4bc4a5d with the core extracted.
 
 .. list-table::
    :header-rows: 1
@@ -67,16 +73,16 @@ While the start-up is armed, out1 is held by a diode copy of the stage with four
      - Largest VREF over its settled value
      - Case
    * - startup
-     - 0.11%
-     - typical, 10 ms ramp, 85 C
+     - 0.10%
+     - typical, 10 ms ramp, -40 C
    * - rearm
-     - 8.3%
-     - fast, 1 us return, 85 C
+     - 5.43%
+     - slow, 10 ms return, -40 C
    * - dead
-     - 0.001%
+     - 0.0007%
      - fast, 85 C
    * - stress
-     - 8.5%
+     - 6.14%
      - fast, 1 us ramp to 3.6 V, code 31
 
 Second DC solution
@@ -98,33 +104,33 @@ The ``second`` bench therefore starts from the level of that state rather than f
      - -40
      - 2.4
      - 2.80
-     - 93.6
+     - 32.5
    * - typical
      - 85
      - 2.4
      - 4.00
-     - 17.7
+     - 16.6
    * - slow
      - -40
      - 2.1
      - 1.30
-     - 128.4
+     - 49.2
    * - slow
      - 85
      - 2.1
      - 2.06
-     - 22.3
+     - 20.8
    * - fast
      - -40
      - 2.4
      - 4.04
-     - 62.7
+     - 25.2
    * - fast
      - 85
      - 2.4
      - 5.74
-     - 12.2
+     - 11.4
 
-The figures come from ``signoff sim signoff/pigvolt.toml second --samples 0`` at the three corners, with the core extracted. The supply current while held is the current drawn from vdd, without what the hold source delivers into vref.
+The figures come from the full ``signoff run signoff/pigvolt.toml`` on commit 4bc4a5d, with the core extracted. The supply current while held is the current drawn from vdd, without what the hold source delivers into vref.
 
-The loop and noise benches take their operating point from a 1 ms transient from rest with the supply at its level, and refuse a VREF away from 1.2 V. The psrr bench measures a 100 Hz supply tone in a transient, so it needs no operating point.
+The loop and noise benches power the reference up from rest over 1 ms, nodeset the start-up nodes to their settled values and take an ordinary operating point, which the post script compares with the settled transient (doc/failures/transient_operating_point.rst). The psrr bench measures a 100 Hz supply tone in a transient, and takes the same kind of operating point after it only for that comparison.

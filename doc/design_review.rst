@@ -1,7 +1,7 @@
 Design review
 =============
 
-The table holds the faults found in the plan before design and the cases of a second reading of the plan. Each row names the fix as built and the bench or run that covers it. Rows whose run does not exist yet are listed in ``signoff/pending``. The figures of rows R4, R6 and R12 come from ``signoff sim signoff/pigvolt.toml BENCH --corner NAME -j 2`` at each corner, and those of R9 from ``signoff sim signoff/pigvolt.toml trim --samples 20 -j 2``, all on the schematic.
+The table holds the faults found in the plan before design and the cases of a second reading of the plan. Each row names the fix as built and the bench or run that covers it. Rows whose run does not exist yet are listed in ``signoff/pending``. The figures of rows R4, R6 and R12 come from ``signoff sim signoff/pigvolt.toml BENCH --corner NAME -j 2`` at each corner, and those of R9 from ``signoff sim signoff/pigvolt.toml trim --samples 20 -j 2``, all on the schematic. The figures of rows R18 to R21 come from ``signoff run signoff/pigvolt.toml`` on commit 4bc4a5d, with the core extracted.
 
 .. list-table::
    :header-rows: 1
@@ -97,6 +97,26 @@ The table holds the faults found in the plan before design and the cases of a se
      - high
      - The model takes the trim code through the design's trim law, with the drop across R2 and its slope measured at the centre code. It is fitted at the centre code from -40 to 85 C and at two supplies, and compared at the trimmed code and codes 0 and 31 from -40 to 85 C, and at 2.9 V, which no fit uses.
      - model_agreement at every corner, and the planted fault ``tests/faults/trim_pins_crossed.patch`` (the pins of trim bits 3 and 4 crossed), which leaves every fitted run valid and must fail model_agreement.
+   * - R18
+     - An armed state is stable under a small load. At the typical corner with a 1 us ramp, VREF stays at 0.34 V with 1.2 Mohm from vref to ground and at 0.73 V with 4 Mohm, the switches closed.
+     - high
+     - A pre-charge in the start-up. While the switches are closed, a comparator pulls out1 to vss until vref reaches a target of five bias currents through 0.55 of rb above the low rail, 0.85 to 0.93 V, and the held stage lifts vref into the load. The pull ends on vss through a cascode gated by the hold diode's source, so the stage already carries the load when the switches open and the pull ends with the hold (doc/failures/dc_load_start.rst).
+     - Project row startup_load_time, 1.2 Mohm and 2 pF from the start at every corner, -40 and 85 C, 1 us and 10 ms ramps, within 200 us, where a run that ends armed is a miss: 46.1, 96.1 and 27.1 us at typical, slow and fast, with an overshoot of at most 0.10% (project row overshoot_load). Every start-up, re-arm, dead-state, stress and overshoot row in the same run.
+   * - R19
+     - The noise bench printed 1105 uVrms at typical, twenty times the slow and fast figures.
+     - medium
+     - The cause was ngspice's transient operating point, whose last time step left its companion terms in the small-signal model. The noise, loop and psrr benches power up from rest, nodeset the start-up nodes to their settled values and take an ordinary operating point with optran off (doc/failures/transient_operating_point.rst).
+     - Rows noise_operating_point, loop_operating_point and psrr_operating_point, at most 10 mV between the operating point and the settled transient at the start-up nodes, the ports and vref: 0.01 mV at most. noise_stretch from that point: 78.6, 82.9 and 69.7 uVrms.
+   * - R20
+     - The loop gain below 100 Hz changed with the load capacitor.
+     - medium
+     - As R19.
+     - The loop bench prints the gain at 1 Hz: 80.23, 85.16 and 74.90 dB at typical, slow and fast, the same within 0.01 dB for 0, 2 and 5 pF. The pending row is removed.
+   * - R21
+     - The overshoot at 3.6 V, code 31 and a 1 us ramp was 12.3% at the fast corner, while the hold diode carried 2.7 uA 1 us into the ramp.
+     - medium
+     - The hold's sink carried no current at that instant, so the diode's current was the charging current of the Miller capacitor as out1 follows the supply, not a copy of the bias. A ramp feed on out1, gated from a capacitor behind a diode copy, now supplies it on a fast ramp (doc/failures/output_stage_hold.rst).
+     - overshoot_stress at every corner: 5.4, 5.8 and 6.1% at typical, slow and fast.
    * - C1
      - Every start-up begins with out1 near 0 V, so the common-source stage lifts vref without the vref leg, and no run shows a restart from out1 at vdd and vref at 0 V.
      - high

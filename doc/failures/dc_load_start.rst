@@ -33,4 +33,16 @@ The pre-charge took several attempts. Each was run with ``signoff sim signoff/pi
    * - The target moved onto the low rail through a resistor, the pair's sources reset to the low rail, a 10 Mohm drain on the pull-down's input, mirror of gain 14
      - Every row was met, but the overshoot at the slow corner and 85 C was 8.4%, again from the pull that outlasted the hold.
    * - Mirror of gain seven on short devices, tail of 96 bias currents
-     - Met, as built.
+     - Every row was met, but into 1.2 Mohm with a 1 us ramp VREF overshot by up to 23% at the slow corner and 85 C. Under a load, vref sits below the target when the switches open, so the pull is still large, and it outlasted the hold diode that balanced it on out1, which then fell by 0.26 V.
+   * - A 5 Mohm drain on the pull-down's input in place of 10 Mohm
+     - Every row was met, and the pull ends before the hold diode lets go. But with the pair's wells on its sources, the model bench's run of the trimmed code of the crossed-pin fault (code 7 at the slow corner, -40 C and 2.9 V) stopped on a time step too small 18 us into the ramp, so the planted fault could not be judged. The same deck runs through with the wells on vdd.
+   * - The pair in the vdd well
+     - The mirror's output device on out1 saw 3.40 V from gate to drain at the slow corner, code 31 and a 1 us ramp to 3.6 V, since out1 follows the ramp while the pull node stays at 0 V. The small-signal operating points of the noise, loop and psrr benches also failed to converge at the slow corner.
+   * - A cascode between the mirror and out1, gated by the hold diode's source
+     - The transient rows were met, but the node between mirror and cascode rested on leakage once the hold let go, and the operating points differed from the settled transients by 1.2 V there.
+   * - That node switched to the low rail once the hold lets go
+     - The switch closed while the cascode still conducted and pulled out1 down, and VREF overshot by 162% at the typical corner and -40 C.
+   * - That node sunk to the low rail by half a bias current
+     - The sink pulled out1 while the start-up bias overshot, and the stress overshoot rose to 13.5% at the slow corner and code 31.
+   * - That node tied to the hold diode's source, which reaches the low rail once the cascode is off
+     - Met, as built. The cascode also ends the pull at the same instant as the hold. The overshoot into 1.2 Mohm is held by a project row (overshoot_load).

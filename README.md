@@ -1,6 +1,6 @@
 # Pigvolt
 
-Pigvolt is a 1.200 V Brokaw bandgap reference in IHP SG13G2 for the always-on domain of a battery microcontroller. It draws at most 4 uA from a 2.2 to 3.6 V supply and works from -40 to 85 C. Its start-up senses zero core current, injects into the core and the amplifier bias while holding the output stage ready to conduct, disconnects the injectors with series switches once the core runs, and re-arms if the core current collapses.
+Pigvolt is a 1.200 V Brokaw bandgap reference in IHP SG13G2 for the always-on domain of a battery microcontroller. It draws at most 4 uA from a 2.2 to 3.6 V supply and works from -40 to 85 C. Its start-up senses zero core current, injects into the core and the amplifier bias while holding the output stage ready to conduct, lifts VREF through that stage into a load of up to 1.2 Mohm, disconnects the injectors with series switches once the core runs, and re-arms if the core current collapses.
 
 ```
                +---------------------------- pigvolt_core (drawn) -------------------------+
@@ -21,50 +21,54 @@ Pigvolt is a 1.200 V Brokaw bandgap reference in IHP SG13G2 for the always-on do
                +--- pigvolt_startup ---------------------------------------------+
                | own bias, copy of pgate against a sink, two inverters           |---> injector leg into vref
                | two series switches, output stage hold on out1                  |---> injector leg into casc
+               | pre-charge comparator pulling out1, ramp feed into out1         |<--- vref
                +------------------------------------------------------------------+
 ```
 
 ## Results
 
-The datasheet (doc/datasheet.rst) gives the electrical characteristics, the trim procedure, the model and the layout in full. Every figure below is from the extracted core of this revision with the other leaves as schematic, from `signoff sim signoff/pigvolt.toml BENCH --samples 0 -j 7` over all benches and corners, the mismatch rows from `signoff sim signoff/pigvolt.toml trim --corner typical --samples 20`, and the model rows from `signoff sim signoff/pigvolt.toml model --samples 0 -j 3` on commit cecf5cb. The core extraction is capacitance only, made by `make extracted` from signoff's own (doc/layout.rst). The typical corner is tt, 3.3 V and 27 C, slow is ss, 2.2 V and -40 C with the wcs resistor, capacitor and HBT corners, and fast is ff, 3.6 V and 85 C with the bcs corners. Where a row sets its own temperature, ramp, load, trim code or supply, the worst of its runs at each corner is given. Rows marked project are the project's own, from the design review. The core is 129.85 by 146.36 um (19,005 um2).
+The datasheet (doc/datasheet.rst) gives the electrical characteristics, the trim procedure, the model and the layout in full. Every figure below is from one run, `signoff run signoff/pigvolt.toml` on commit 4bc4a5d, with the core extracted and the other leaves as schematic. Its mismatch rows use twenty samples at the typical corner. The core extraction is capacitance only, made by `make extracted` from signoff's own (doc/layout.rst). The typical corner is tt, 3.3 V and 27 C, slow is ss, 2.2 V and -40 C with the wcs resistor, capacitor and HBT corners, and fast is ff, 3.6 V and 85 C with the bcs corners. Where a row sets its own temperature, ramp, load, trim code or supply, the worst of its runs at each corner is given. Rows marked project are the project's own, from the design review. The core is 129.85 by 146.36 um (19,005 um2).
 
 | Row | Limit | Typical | Slow | Fast | Unit |
 |---|---|---|---|---|---|
 | vref_trimmed_typical | 1.194 to 1.206 | 1.2009 | not held | not held | V |
 | vref_trimmed | 1.194 to 1.206 | 1.2009 | 1.1973 | 1.2024 | V |
 | trim_span | at least 6 | 8.04 | 8.00 | 8.03 | % |
-| tc_box | at most 60 | 8.5 | 1.5 | 11.8 | ppm/C |
-| tc_box_stretch | at most 30 (stretch) | 8.5 | 1.5 | 11.8 | ppm/C |
+| tc_box | at most 60 | 8.5 | 1.5 | 11.7 | ppm/C |
+| tc_box_stretch | at most 30 (stretch) | 8.5 | 1.5 | 11.7 | ppm/C |
 | vref_trimmed_mismatch, twenty samples | 1.194 to 1.206 | 1.1957 to 1.2029 | not held | not held | V |
 | vref_untrimmed_sigma, twenty samples | reported (stretch) | 0.0165 | not held | not held | V |
 | tc_box_mismatch (project), twenty samples | at most 60 | 1.3 to 18.4 | not held | not held | ppm/C |
 | supply_current, pins included | at most 4 | 1.49 | not held | not held | uA |
 | trim_pin_current (project) | at most 20 | 5.3 | 2.7 | 10.1 | nA |
-| startup_time, worst of -40 and 85 C, 1 us and 10 ms ramps | at most 200 | 36.3 | 168.0 | 20.7 | us |
-| rearm_time, same runs | at most 200 | 19.3 | 132.4 | 10.1 | us |
+| startup_time, worst of -40 and 85 C, 1 us and 10 ms ramps | at most 200 | 27.3 | 74.4 | 18.0 | us |
+| startup_load_time (project), as startup_time with 1.2 Mohm and 2 pF on vref | at most 200 | 46.1 | 96.1 | 27.1 | us |
+| rearm_time, same runs | at most 200 | 17.0 | 44.5 | 9.8 | us |
 | injector_current | at most 10 | not held | not held | 0.0054 | nA |
-| psrr_100hz, from a transient tone | at least 45 | 53.8 | 50.6 | 58.1 | dB |
-| phase_margin, worst of 0, 2 and 5 pF | at least 50 | 78.5 | 91.1 | 75.4 | deg |
-| noise_stretch | at most 150 (stretch) | 1105 (see below) | 91.9 | 74.1 | uVrms |
+| psrr_100hz, from a transient tone | at least 45 | 54.6 | 50.6 | 59.0 | dB |
+| phase_margin, worst of 0, 2 and 5 pF | at least 50 | 78.6 | 91.5 | 63.7 | deg |
+| noise_stretch | at most 150 (stretch) | 78.6 | 82.9 | 69.7 | uVrms |
+| noise_operating_point, loop_operating_point and psrr_operating_point (project) | at most 10 | 0.01 | 0.00 | 0.00 | mV |
 | model_agreement, Verilog-A model against the circuit | at most 2 | 0.35 | 0.65 | 0.42 | mV |
 | model_tc_box (project), of the model at the trimmed code | at most 60 | 8.2 | 2.2 | 11.4 | ppm/C |
-| model_startup_time (project), of the model, 1 us ramp | at most 200 | 23.6 | 168.0 | 10.7 | us |
-| overshoot_startup (project), as startup_time | at most 10 | 0.11 | 0.08 | 0.09 | % |
-| overshoot_rearm (project), as rearm_time | at most 10 | 1.1 | 2.7 | 6.5 | % |
-| overshoot_dead (project), -40 and 85 C | at most 10 | 0.0003 | 0.00003 | 0.0012 | % |
-| overshoot_stress (project), 3.6 V, codes 0 and 31, both ramps | at most 10 | 10.7 (missed) | 7.6 | 12.3 (missed) | % |
+| model_startup_time (project), of the model, 1 us ramp | at most 200 | 21.7 | 74.4 | 11.4 | us |
+| overshoot_startup (project), as startup_time | at most 10 | 0.10 | 0.08 | 0.09 | % |
+| overshoot_load (project), as startup_load_time | at most 10 | 0.10 | 0.08 | 0.09 | % |
+| overshoot_rearm (project), as rearm_time | at most 10 | 1.8 | 5.4 | 1.9 | % |
+| overshoot_dead (project), -40 and 85 C | at most 10 | 0.0002 | 0.0003 | 0.0007 | % |
+| overshoot_stress (project), 3.6 V, codes 0 and 31, both ramps | at most 10 | 5.4 | 5.8 | 6.1 | % |
 | startup_reclosures and dead_reclosures (project) | 0 | 0 | 0 | 0 | |
 | rearm_firings (project) | exactly 1 | 1 | 1 | 1 | |
-| dead_start_time (project), worst of -40 and 85 C | at most 200 | 92.7 | 154.6 | 53.7 | us |
-| dead_rearm_time (project), worst of -40 and 85 C | at most 200 | 87.3 | 148.0 | 50.3 | us |
-| gate_stress_source and gate_stress_drain (project), 3.6 V | at most 3.3 | 3.04 | 2.96 | 3.13 | V |
-| vce_stress (project), 3.6 V | at most 1.0 | 0.75 | 0.79 | 0.73 | V |
+| dead_start_time (project), worst of -40 and 85 C | at most 200 | 25.9 | 36.2 | 17.2 | us |
+| dead_rearm_time (project), worst of -40 and 85 C | at most 200 | 20.3 | 29.0 | 13.6 | us |
+| gate_stress_source and gate_stress_drain (project), 3.6 V | at most 3.3 | 3.04 | 3.09 | 3.13 | V |
+| vce_stress (project), 3.6 V | at most 1.0 | 0.73 | 0.76 | 0.72 | V |
 | vce_low and vce_high (project), in operation at -40 and 85 C | 0.4 to 1.0 | 0.56 to 0.73 | 0.53 to 0.71 | 0.60 to 0.75 | V |
 | lowest_supply (project), VREF within 1% of its 3.3 V value | at most 2.2 | not held | 1.66 | not held | V |
 | comparator_margin (project), copy over sink | at least 6 | 38.7 | 42.7 | 36.6 | |
-| second_return (project), from VREF held at 2.4 V | at most 400 | 93.6 | 128.4 | 62.7 | us |
+| second_return (project), from VREF held at 2.4 V | at most 400 | 32.5 | 49.2 | 25.2 | us |
 
-The overshoot at 3.6 V with a 1 us ramp and code 31 misses its project row on the extracted core (8.5% on the schematic) and stands in `signoff/pending` with its attempts in doc/failures/output_stage_hold.rst. The noise figure at the typical corner comes from a small-signal analysis around start-up nodes that rest on leakage once the switches are open, and it is not trusted (doc/failures/leakage_nodes.rst). The crossing corners are recorded in doc/crossings.rst. A 300-sample mismatch run outside CI (`make mismatch300`, doc/mismatch.rst) trimmed 299 samples within 1.1957 to 1.2050 V and under 43.8 ppm/C, and the run of one sample stopped on a time step.
+Every row is met. `signoff/pending` lists only the sample-and-hold top, which is not built yet. The crossing corners are recorded in doc/crossings.rst. A 300-sample mismatch run outside CI (`make mismatch300`, doc/mismatch.rst) on commit 0176ffe trimmed 299 samples within 1.1957 to 1.2050 V and under 43.8 ppm/C, and the run of one sample stopped on a time step. It was not repeated after the start-up change, which is idle in operation, because it takes about three and a half hours, and the twenty-sample rows above are unchanged by it.
 
 ## Ports
 
@@ -72,7 +76,7 @@ The overshoot at 3.6 V with a 1 us ramp and code 31 misses its project row on th
 |---|---|---|
 | vdd | supply | 2.2 to 3.6 V |
 | vss | supply | ground |
-| vref | output | 1.200 V after trim, for a load of up to 5 pF and no DC current |
+| vref | output | 1.200 V after trim, for a load of up to 5 pF, and starts into up to 1.2 Mohm to ground |
 | trim0 to trim4 | input | static CMOS levels of vdd, trim0 the least significant bit; the centre code is 15 and VREF falls as the code rises |
 
 ## Use
