@@ -1,5 +1,6 @@
-PYTHON ?= python3
-KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
+VENV := build/venv
+PYTHON := $(VENV)/bin/python
+KLAYOUT_PYTHON := $(PYTHON)
 KIT_KLAYOUT = $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 TYPICAL := --corner typical --samples 0 -j 8
@@ -8,6 +9,11 @@ PLOTS_VENV := build/plots-venv
 PLOTS_PYTHON := $(PLOTS_VENV)/bin/python
 PLOTS_RUN := --samples 0 -j 2
 PSRR_TONES := 10,100,1000,10000,100000
+
+# The project's packages go into a virtual environment, because a distribution's own python3
+# refuses a system-wide install. Its bin comes first on the PATH, so that signoff's post
+# commands (python3 -m ...) run in it too.
+export PATH := $(abspath $(VENV))/bin:$(PATH)
 
 .PHONY: sim check test signoff model mismatch300 plots ksweep crossings layout extracted klayout-lvs layout-rules layout-plot
 
@@ -18,10 +24,10 @@ sim: extracted model
 
 check: test layout-rules klayout-lvs signoff
 
-test:
+test: $(VENV)/installed
 	$(PYTHON) -m pytest -q tests
 
-signoff: extracted model
+signoff: extracted model $(VENV)/installed
 	@echo "open items in signoff/pending:"
 	@cat signoff/pending
 	@for config in $(CONFIGS); do signoff run $$config || exit 1; done
@@ -39,16 +45,21 @@ mismatch300: extracted model $(PLOTS_VENV)/installed
 	$(PYTHON) -m pigvolt.mismatch build/sim/mismatch300 300 doc/mismatch_results.rst
 	$(PLOTS_PYTHON) -m plots.mismatch build/sim/mismatch300 doc/pigvolt_mismatch.png
 
-ksweep:
+ksweep: $(VENV)/installed
 	signoff sim signoff/pigvolt.toml trim $(TYPICAL)
 	$(PYTHON) -m pigvolt.ksweep build/signoff/pigvolt.sim.trim build/ksweep
 
-crossings:
+crossings: $(VENV)/installed
 	signoff run crossings/crossings.toml -j 2; status=$$?; \
 	$(PYTHON) crossings/table.py build/signoff/crossings doc/crossings_results.rst || exit 1; \
 	exit $$status
 
-layout:
+$(VENV)/installed: requirements.txt
+	python3 -m venv $(VENV)
+	$(VENV)/bin/pip install --quiet -r requirements.txt
+	touch $@
+
+layout: $(VENV)/installed
 	$(KLAYOUT_PYTHON) layout/pigvolt_core.py $(CORE_GDS)
 
 # selft=0 and the schematic's unit names on the npn13G2, strip bodies folded away; see doc/layout.rst
@@ -83,9 +94,9 @@ layout-plot: layout
 	$(KLAYOUT_PYTHON) layout/plot.py $(CORE_GDS) doc/pigvolt_core_layout.png $(KIT_KLAYOUT)/tech/sg13g2.lyp
 
 # the plot scripts need matplotlib, which the project does not otherwise use, so it is kept in its own environment
-$(PLOTS_VENV)/installed: plots/requirements.txt
-	$(PYTHON) -m venv --system-site-packages $(PLOTS_VENV)
-	$(PLOTS_VENV)/bin/pip install --quiet -r plots/requirements.txt
+$(PLOTS_VENV)/installed: requirements.txt plots/requirements.txt
+	python3 -m venv $(PLOTS_VENV)
+	$(PLOTS_VENV)/bin/pip install --quiet -r requirements.txt -r plots/requirements.txt
 	touch $@
 
 # the psrr row misses its 100 Hz limit at the higher tones, so signoff's status is ignored there
