@@ -1,6 +1,7 @@
 pigvolt amplifier loop gain
-* The leaves are wired here as in the top, except that out1 is broken by the probe
-* between the core, which drives it, and the amplifier.
+* The leaves are wired here as in the top, except for two probes in series. One breaks out1
+* between the core, which drives it, and the amplifier. The other breaks the stage's gate
+* from out1, which every loop through the stage crosses, that of the Miller capacitor too.
 .include spice/pigvolt_core.spice
 .include spice/pigvolt_amp.spice
 .include spice/pigvolt_startup.spice
@@ -13,10 +14,12 @@ rtrim3 vdd trim3 10k
 rtrim4 0 trim4 10k
 xcore vdd 0 vref vbase casc x pgate emitter t3 t2 t1 t0 r2top pigvolt_core
 xtrim 0 low mirror emitter t3 t2 t1 t0 r2top trim0 trim1 trim2 trim3 trim4 pigvolt_trim
-vprobe x y dc 0 ac 1
+vprobe x out1 dc 0 ac 0
 iprobe 0 x dc 0 ac 0
-xamp vdd 0 y vref vbase pgate casc pigvolt_amp
-xstartup vdd 0 pgate vref casc low mirror y pigvolt_startup
+vgate out1 gate dc 0 ac 0
+igate 0 out1 dc 0 ac 0
+xamp vdd 0 out1 gate vref vbase pgate casc pigvolt_amp
+xstartup vdd 0 pgate vref casc low mirror out1 pigvolt_startup
 cload vref 0 {cload}
 
 * operating point steering
@@ -46,7 +49,7 @@ cload vref 0 {cload}
 .control
 set inner = ( sense bias degenerate held heldfeed heldgate heldsource kick first second starve jv jc holdfeed holdgate holdsource stackfeed stack tail pairsource pull pulldrain )
 set free = ( ramp )
-set ports = ( pgate casc low mirror y vbase )
+set ports = ( pgate casc low mirror out1 vbase )
 tran 1u 1m uic
 optran 1 1 1 0 1u 0
 let last = length(time) - 1
@@ -85,11 +88,20 @@ echo "vref = $&point" >> operating_point.txt
 
 set wr_singlescale
 set wr_vecnames
+alter vprobe acmag=1
 ac dec 20 1 100meg
 wrdata loop_voltage.txt v(x) i(vprobe)
 alter vprobe acmag=0
 alter iprobe acmag=1
 ac dec 20 1 100meg
 wrdata loop_current.txt v(x) i(vprobe)
+alter iprobe acmag=0
+alter vgate acmag=1
+ac dec 20 1 100meg
+wrdata stage_voltage.txt v(out1) i(vgate)
+alter vgate acmag=0
+alter igate acmag=1
+ac dec 20 1 100meg
+wrdata stage_current.txt v(out1) i(vgate)
 .endc
 .end

@@ -169,49 +169,71 @@ def tian_loop_gain(voltage_run, current_run):
     return gain
 
 
-def _unity_crossings(frequency, loop_gain):
+@dataclass(frozen=True)
+class Margins:
+    phase_deg: float
+    gain_db: float
+    least_return: float
+    unity_hz: float
+
+
+def loop_margins(frequency, loop_gain, highest=1e8):
+    """Margins of T read by its distance from -1, up to `highest` Hz.
+
+    The phase margin is the least angle between T and -1 at any unity crossing of |T|, and
+    the gain margin the least distance in dB of |T| from 1 at any crossing of the negative
+    real axis, above or below unity. T may start at any phase, because a loop broken where
+    its opened circuit has a right-half-plane pole starts near +180 degrees. Where T never
+    meets the negative real axis below `highest`, the gain margin is infinite.
+    """
     frequency = _frequency(frequency)
     loop_gain = checked_array("loop_gain", loop_gain, dtype=complex, minimum=2)
     same_length(frequency, loop_gain)
     if np.any(loop_gain == 0):
         raise ValueError("loop gain is zero")
+    if not highest > frequency[0]:
+        raise ValueError(f"highest frequency {highest:g} Hz is below the sweep")
+    inside = frequency <= highest * (1 + 1e-9)
+    frequency, loop_gain = frequency[inside], loop_gain[inside]
+    if frequency.size < 2:
+        raise ValueError("fewer than two points below the highest frequency")
 
     magnitude = np.log10(np.abs(loop_gain))
-    if magnitude[0] <= 0:
-        raise ValueError(f"|T| is {abs(loop_gain[0]):g} at the first frequency, not above 1")
-
-    # the margin is measured against a phase that starts near 0 at low frequency
-    start_phase = np.degrees(np.angle(loop_gain[0]))
-    if abs(start_phase) >= 90:
-        raise ValueError(
-            f"T has phase {start_phase:.1f} deg at the first frequency, "
-            "expected a negative-feedback loop gain below its dominant pole"
-        )
     phase = np.degrees(np.unwrap(np.angle(loop_gain)))
     log_frequency = np.log10(frequency)
 
-    crossings = []
+    def distance_from_minus_one(angle):
+        return abs(abs((angle + 180) % 360 - 180) - 180)
+
+    unity = []
     for index in range(len(frequency) - 1):
         here, there = magnitude[index], magnitude[index + 1]
         if (here > 0 >= there) or (here <= 0 < there):
             fraction = here / (here - there)
-            step = log_frequency[index + 1] - log_frequency[index]
-            crossing = 10 ** (log_frequency[index] + fraction * step)
-            crossing_phase = phase[index] + fraction * (phase[index + 1] - phase[index])
-            crossings.append((crossing, crossing_phase))
-    if not crossings:
+            angle = phase[index] + fraction * (phase[index + 1] - phase[index])
+            where = log_frequency[index] + fraction * (log_frequency[index + 1] - log_frequency[index])
+            unity.append((distance_from_minus_one(angle), 10 ** where))
+    if not unity:
         raise ValueError("|T| never crosses 1 in the sweep")
-    return crossings
 
+    # odd multiples of 180 degrees between two samples of the unwrapped phase
+    gains = []
+    for index in range(len(frequency) - 1):
+        low, high = sorted((phase[index], phase[index + 1]))
+        first = np.ceil((low - 180) / 360)
+        last = np.floor((high - 180) / 360)
+        for turn in np.arange(first, last + 1):
+            axis = 180 + 360 * turn
+            if phase[index + 1] == phase[index]:
+                continue
+            fraction = (axis - phase[index]) / (phase[index + 1] - phase[index])
+            level = magnitude[index] + fraction * (magnitude[index + 1] - magnitude[index])
+            gains.append(abs(20 * level))
 
-def unity_gain_frequency(frequency, loop_gain):
-    """Frequency in Hz at which |T| first falls through 1."""
-    return float(_unity_crossings(frequency, loop_gain)[0][0])
-
-
-def phase_margin_deg(frequency, loop_gain):
-    """Phase margin in degrees, 180 + phase(T), the smallest over all unity crossings."""
-    return float(min(180 + phase for _, phase in _unity_crossings(frequency, loop_gain)))
+    return Margins(phase_deg=float(min(angle for angle, _ in unity)),
+                   gain_db=float(min(gains)) if gains else float("inf"),
+                   least_return=float(np.min(np.abs(1 + loop_gain))),
+                   unity_hz=float(unity[0][1]))
 
 
 # noise

@@ -4,8 +4,8 @@ from pathlib import Path
 
 import numpy as np
 
-from pigvolt.measure import (noise_uvrms, phase_margin_deg, settle_time, tian_loop_gain,
-                             tone_rejection_db, unity_gain_frequency)
+from pigvolt.measure import (loop_margins, noise_uvrms, settle_time, tian_loop_gain,
+                             tone_rejection_db)
 from pigvolt.ngspice_data import read_params, read_wrdata
 
 VREF_NOMINAL = 1.2
@@ -82,26 +82,42 @@ def psrr(folder):
             "op_difference_mv": operating_point_difference(folder)}
 
 
-def loop(folder):
-    difference = operating_point_difference(folder)
-    names = ("frequency", "v(x)", "i(vprobe)")
-    voltage = read_wrdata(folder / "loop_voltage.txt", names)
-    current = read_wrdata(folder / "loop_current.txt", names)
+def probe_loop_gain(folder, stem, node, source):
+    """Frequency and loop gain of one Tian break, from its two AC runs in `stem`_voltage.txt and
+    `stem`_current.txt."""
+    names = ("frequency", node, source)
+    voltage = read_wrdata(folder / f"{stem}_voltage.txt", names)
+    current = read_wrdata(folder / f"{stem}_current.txt", names)
     for data in (voltage, current):
         _check_kind(data, names[1:], names[:1])
     frequency = voltage["frequency"]
     if frequency.shape != current["frequency"].shape or not np.allclose(
         frequency, current["frequency"], rtol=1e-7, atol=0
     ):
-        raise ValueError("loop_voltage.txt and loop_current.txt have different sweeps")
+        raise ValueError(f"{stem}_voltage.txt and {stem}_current.txt have different sweeps")
     if not np.isclose(frequency[0], 1.0, rtol=1e-6, atol=0):
-        raise ValueError(f"the sweep starts at {frequency[0]:g} Hz, not 1 Hz")
-    gain = tian_loop_gain((voltage["v(x)"], voltage["i(vprobe)"]),
-                          (current["v(x)"], current["i(vprobe)"]))
+        raise ValueError(f"{stem}: the sweep starts at {frequency[0]:g} Hz, not 1 Hz")
+    return frequency, tian_loop_gain((voltage[node], voltage[source]),
+                                      (current[node], current[source]))
+
+
+LOOP_BREAKS = {"loop": ("v(x)", "i(vprobe)"), "stage": ("v(out1)", "i(vgate)")}
+
+
+def loop(folder):
+    difference = operating_point_difference(folder)
+    frequency, gain = probe_loop_gain(folder, "loop", *LOOP_BREAKS["loop"])
+    main = loop_margins(frequency, gain)
+    stage = loop_margins(*probe_loop_gain(folder, "stage", *LOOP_BREAKS["stage"]))
     return {
-        "pm_deg": phase_margin_deg(frequency, gain),
-        "unity_khz": unity_gain_frequency(frequency, gain) / 1e3,
+        "pm_deg": main.phase_deg,
+        "gm_db": main.gain_db,
+        "least_return": main.least_return,
+        "unity_khz": main.unity_hz / 1e3,
         "gain_1hz_db": 20 * np.log10(abs(gain[0])),
+        "stage_pm_deg": stage.phase_deg,
+        "stage_gm_db": stage.gain_db,
+        "stage_least_return": stage.least_return,
         "op_difference_mv": difference,
     }
 

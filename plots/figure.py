@@ -15,7 +15,8 @@ LIMIT_BYTES = 150_000
 
 
 def new(rows=1, columns=1, **keywords):
-    return plt.subplots(rows, columns, figsize=SIZE, dpi=DPI, **keywords)
+    keywords.setdefault("figsize", SIZE)
+    return plt.subplots(rows, columns, dpi=DPI, **keywords)
 
 
 def frequency_axis(axes, label=True):

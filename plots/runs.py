@@ -4,7 +4,7 @@ from pathlib import Path
 import numpy as np
 
 from pigvolt import post
-from pigvolt.measure import noise_uvrms, phase_margin_deg, tian_loop_gain
+from pigvolt.measure import loop_margins, noise_uvrms
 from pigvolt.ngspice_data import read_params, read_wrdata
 from pigvolt.trim import TEMPERATURES
 
@@ -135,21 +135,17 @@ def psrr_point(folder):
 
 
 def loop_gain(folder):
-    """Frequency, complex loop gain and phase margin from one loop simulation folder."""
+    """Frequency, and the complex loop gain and margins of each break, from one loop simulation
+    folder, as {break: (gain, margins)}."""
     try:
         post.operating_point_difference(folder)
+        breaks = {}
+        for stem, (node, source) in post.LOOP_BREAKS.items():
+            frequency, gain = post.probe_loop_gain(folder, stem, node, source)
+            breaks[stem] = (gain, loop_margins(frequency, gain))
     except ValueError as error:
         raise RunError(f"{folder}: {error}") from error
-    names = ("frequency", "v(x)", "i(vprobe)")
-    voltage = read_wrdata(folder / "loop_voltage.txt", names)
-    current = read_wrdata(folder / "loop_current.txt", names)
-    frequency = voltage["frequency"]
-    if frequency.shape != current["frequency"].shape or not np.allclose(
-            frequency, current["frequency"], rtol=1e-7, atol=0):
-        raise RunError(f"{folder}: loop_voltage.txt and loop_current.txt have different sweeps")
-    gain = tian_loop_gain((voltage["v(x)"], voltage["i(vprobe)"]),
-                          (current["v(x)"], current["i(vprobe)"]))
-    return frequency, gain, phase_margin_deg(frequency, gain)
+    return frequency, breaks
 
 
 def noise_density(folder):

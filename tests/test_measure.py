@@ -1,9 +1,8 @@
 import numpy as np
 import pytest
 
-from pigvolt.measure import (box_tc_ppm, noise_uvrms, phase_margin_deg, settle_time, tone_amplitude,
-                             tone_rejection_db,
-                             unity_gain_frequency)
+from pigvolt.measure import (box_tc_ppm, loop_margins, noise_uvrms, settle_time, tone_amplitude,
+                             tone_rejection_db)
 
 
 # box temperature coefficient
@@ -158,7 +157,7 @@ def test_tone_rejects_garbled_input():
         tone_rejection_db(time[::-1], supply, supply, 100.0, 5e-3, 2)
 
 
-# phase margin
+# loop margins
 
 def _poles(frequency, gain, *poles):
     loop = gain * np.ones_like(frequency, dtype=complex)
@@ -167,18 +166,71 @@ def _poles(frequency, gain, *poles):
     return loop
 
 
-def test_phase_margin_two_pole_loop():
+def test_margins_two_pole_loop():
     frequency = np.logspace(1, 7, 301)
-    loop = _poles(frequency, 1000, 100, 1e5)
-    assert phase_margin_deg(frequency, loop) == pytest.approx(51.9002, abs=0.02)
-    assert unity_gain_frequency(frequency, loop) == pytest.approx(78615.09, rel=1e-3)
+    margins = loop_margins(frequency, _poles(frequency, 1000, 100, 1e5))
+    assert margins.phase_deg == pytest.approx(51.9002, abs=0.02)
+    assert margins.unity_hz == pytest.approx(78615.09, rel=1e-3)
+    assert margins.gain_db == float("inf")
 
 
-def test_phase_margin_unwraps_past_minus_180():
-    frequency = np.logspace(1, 7, 301)
-    loop = _poles(frequency, 1000, 100, 1e4, 2e4)
-    assert phase_margin_deg(frequency, loop) == pytest.approx(-27.845, abs=0.05)
-    assert unity_gain_frequency(frequency, loop) == pytest.approx(24252.47, rel=1e-3)
+def test_margins_three_pole_loop():
+    # T = 1000 / ((1 + s/100)(1 + s/1e4)(1 + s/2e4)) crosses -180 degrees at 14248 Hz, where |T|
+    # is 3.284 (10.33 dB), and unity at 24252 Hz, 27.8 degrees past -1
+    frequency = np.logspace(1, 7, 601)
+    margins = loop_margins(frequency, _poles(frequency, 1000, 100, 1e4, 2e4))
+    assert margins.phase_deg == pytest.approx(27.845, abs=0.05)
+    assert margins.gain_db == pytest.approx(10.33, abs=0.05)
+    assert margins.unity_hz == pytest.approx(24252.47, rel=1e-3)
+
+
+def test_margins_gain_margin_below_unity():
+    # four poles at 1e4 Hz: -180 degrees at 1e4, where |T| is 20 / 4 = 5 (13.98 dB) above unity
+    frequency = np.logspace(1, 7, 601)
+    loop = _poles(frequency, 20, 1e4, 1e4, 1e4, 1e4)
+    assert loop_margins(frequency, loop).gain_db == pytest.approx(13.98, abs=0.05)
+    # the same poles with a gain of 1: -180 degrees at |T| of 0.25, 12.04 dB below unity
+    loop = _poles(frequency, 2, 1e4, 1e4, 1e4, 1e4)
+    margins = loop_margins(frequency, loop)
+    assert margins.gain_db == pytest.approx(-20 * np.log10(0.5), abs=0.05)
+
+
+def _bisect(function, low, high):
+    for _ in range(200):
+        middle = np.sqrt(low * high)
+        if np.sign(function(middle)) == np.sign(function(low)):
+            low = middle
+        else:
+            high = middle
+    return np.sqrt(low * high)
+
+
+def _right_half_plane_loop(frequency):
+    s = 1j * np.asarray(frequency)
+    return 10 * (1 + s / 150) ** 2 / ((1 - s / 30) * (1 + s / 2e3) * (1 + s / 1e4) ** 2)
+
+
+def test_margins_loop_with_right_half_plane_pole():
+    # The phase of T rises from 0 through +180 degrees twice before falling to 0, as in a loop
+    # broken where the opened circuit has a right-half-plane pole. The expected margins come from
+    # bisection on the expression itself, at the roots of Im T (with Re T < 0) and of |T| - 1.
+    frequency = np.logspace(0, 8, 801)
+    loop = _right_half_plane_loop(frequency)
+    dense = np.logspace(0, 8, 20001)
+    values = _right_half_plane_loop(dense)
+    axis, unity = [], []
+    for index in range(dense.size - 1):
+        if np.sign(values[index].imag) != np.sign(values[index + 1].imag) and values[index].real < 0:
+            root = _bisect(lambda f: _right_half_plane_loop(f).imag, dense[index], dense[index + 1])
+            axis.append(abs(20 * np.log10(abs(_right_half_plane_loop(root)))))
+        if (abs(values[index]) > 1) != (abs(values[index + 1]) > 1):
+            root = _bisect(lambda f: abs(_right_half_plane_loop(f)) - 1, dense[index], dense[index + 1])
+            unity.append(180 - abs(np.degrees(np.angle(_right_half_plane_loop(root)))))
+    assert len(axis) == 2 and len(unity) == 1
+    margins = loop_margins(frequency, loop)
+    assert margins.gain_db == pytest.approx(min(axis), abs=0.05)
+    assert margins.phase_deg == pytest.approx(unity[0], abs=0.2)
+    assert margins.least_return == pytest.approx(np.min(np.abs(1 + loop)))
 
 
 def _hand_curve(phase_deg):
@@ -191,25 +243,61 @@ def _hand_curve(phase_deg):
     ([0, -90, -120, -150, -100, -170], 45.0),
     ([0, -150, -170, -100, -60, -90], 180 - 150 - 20 / 1.30103),
     ([0, -60, -80, -90, -170, -175], 50.0),
+    ([0, -90, -240, -210, -200, -200], 25.0),
 ])
-def test_phase_margin_smallest_of_several_crossings(phase, expected):
+def test_margins_smallest_of_several_crossings(phase, expected):
     frequency, loop = _hand_curve(phase)
-    assert phase_margin_deg(frequency, loop) == pytest.approx(expected, abs=1e-4)
-    assert unity_gain_frequency(frequency, loop) == pytest.approx(10 ** (1 + 1 / 1.30103), rel=1e-5)
+    margins = loop_margins(frequency, loop)
+    assert margins.phase_deg == pytest.approx(expected, abs=1e-4)
+    assert margins.unity_hz == pytest.approx(10 ** (1 + 1 / 1.30103), rel=1e-5)
+
+
+@pytest.mark.parametrize("magnitude, expected", [
+    # -180 degrees is crossed at log |T| of 0.801, -0.667 and -1.5, so 16.02, 13.33 and 30 dB
+    ([100, 10, 4, 1, 0.1, 0.01], 20 * 2 / 3),
+    # the same crossings at log |T| of 0.1, -1.667 and -2, so 2, 33.3 and 40 dB, the nearest first
+    ([100, 1.585, 1, 0.1, 0.01, 0.01], 20 * np.log10(1.585) / 2),
+])
+def test_margins_gain_margin_is_the_nearest_crossing(magnitude, expected):
+    frequency = np.array([1, 10, 100, 1e3, 1e4, 1e5])
+    phase = np.array([0, -170, -190, -200, -170, -190])
+    loop = np.array(magnitude) * np.exp(1j * np.radians(phase))
+    assert loop_margins(frequency, loop).gain_db == pytest.approx(expected, abs=1e-3)
+
+
+def test_margins_stop_at_the_highest_frequency():
+    frequency = np.array([1e3, 1e4, 1e5, 1e7, 1e8, 1e9])
+    magnitude = np.array([100, 1, 0.01, 0.001, 0.1, 0.5])
+    phase = np.array([0, -90, -170, -190, -170, -190])
+    loop = magnitude * np.exp(1j * np.radians(phase))
+    # -180 degrees is crossed half way between each pair of samples from 1e5 Hz on, at 50 dB,
+    # 40 dB and, above 1e8 Hz, 13.01 dB below unity
+    assert loop_margins(frequency, loop).gain_db == pytest.approx(40.0, abs=1e-6)
+    assert loop_margins(frequency, loop, highest=1e8).gain_db == pytest.approx(40.0, abs=1e-6)
+    assert loop_margins(frequency, loop, highest=1e9).gain_db == pytest.approx(13.0103, abs=1e-4)
 
 
 @pytest.mark.parametrize("loop", [
     _poles(np.logspace(1, 3, 21), 1000, 1e6),
     _poles(np.logspace(1, 3, 21), 0.5, 100),
-    -_poles(np.logspace(1, 7, 61), 1000, 100, 1e5),
     np.where(np.arange(61) == 5, np.nan, _poles(np.logspace(1, 7, 61), 1000, 100, 1e5)),
+    np.zeros(61, dtype=complex),
 ])
-def test_phase_margin_rejects_bad_loop(loop):
+def test_margins_reject_bad_loop(loop):
     frequency = np.logspace(1, 7, loop.size)
     with pytest.raises(ValueError):
-        phase_margin_deg(frequency, loop)
+        loop_margins(frequency, loop)
+
+
+def test_margins_reject_bad_frequency():
+    frequency = np.logspace(1, 7, 61)
+    loop = _poles(frequency, 1000, 100, 1e5)
     with pytest.raises(ValueError):
-        unity_gain_frequency(frequency, loop)
+        loop_margins(frequency[::-1], loop)
+    with pytest.raises(ValueError):
+        loop_margins(frequency[:-1], loop)
+    with pytest.raises(ValueError):
+        loop_margins(frequency, loop, highest=1)
 
 
 # integrated noise

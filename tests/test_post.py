@@ -48,10 +48,23 @@ def test_loop(monkeypatch, capsys, tmp_path):
     status, figures, _ = run_post(monkeypatch, capsys, "loop", tmp_path)
     assert status == 0
     gain_1hz = 1000 / abs((1 + 1j / 100) * (1 + 1j / 1e5))
+    frequency = np.logspace(0, 7, 141)
+    two_pole = 1000 / ((1 + 1j * frequency / 100) * (1 + 1j * frequency / 1e5))
+    three_pole = 1000 / ((1 + 1j * frequency / 100) * (1 + 1j * frequency / 1e4) * (1 + 1j * frequency / 2e4))
     assert figures == {"pm_deg": pytest.approx(51.9002, abs=0.02),
+                       "gm_db": math.inf,
+                       "least_return": pytest.approx(np.min(np.abs(1 + two_pole)), rel=1e-3),
                        "unity_khz": pytest.approx(78.61509, rel=1e-3),
                        "gain_1hz_db": pytest.approx(20 * np.log10(gain_1hz), abs=1e-3),
+                       "stage_pm_deg": pytest.approx(27.845, abs=0.1),
+                       "stage_gm_db": pytest.approx(10.33, abs=0.05),
+                       "stage_least_return": pytest.approx(np.min(np.abs(1 + three_pole)), rel=1e-3),
                        "op_difference_mv": pytest.approx(2.0, abs=1e-9)}
+
+    (tmp_path / "stage_voltage.txt").rename(tmp_path / "stage_held.txt")
+    status, figures, error = run_post(monkeypatch, capsys, "loop", tmp_path)
+    assert status != 0 and not figures and "stage_voltage.txt" in error
+    (tmp_path / "stage_held.txt").rename(tmp_path / "stage_voltage.txt")
 
     for name in ("loop_voltage.txt", "loop_current.txt"):
         lines = (tmp_path / name).read_text().splitlines()

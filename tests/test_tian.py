@@ -4,7 +4,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from pigvolt.measure import phase_margin_deg, tian_loop_gain, unity_gain_frequency
+from pigvolt.measure import loop_margins, tian_loop_gain
 from pigvolt.ngspice_data import read_wrdata
 
 DECK = Path(__file__).parent / "cases" / "tian_loop.cir"
@@ -48,8 +48,9 @@ def test_tian_matches_analytic_loop(bench, stem, node, source):
 def test_tian_margin_and_unity(bench):
     frequency, voltage_run, current_run = probe_runs(bench, "loop", "v(x)", "i(vprobe)")
     loop = tian_loop_gain(voltage_run, current_run)
-    assert phase_margin_deg(frequency, loop) == pytest.approx(51.9002, abs=0.02)
-    assert unity_gain_frequency(frequency, loop) == pytest.approx(78615.09, rel=1e-3)
+    margins = loop_margins(frequency, loop)
+    assert margins.phase_deg == pytest.approx(51.9002, abs=0.02)
+    assert margins.unity_hz == pytest.approx(78615.09, rel=1e-3)
 
 
 def test_tian_rejects_garbled_runs():
