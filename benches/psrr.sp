@@ -29,6 +29,8 @@ vtoneperiods toneperiodsnode 0 {tone_periods}
 * largest difference of the operating point that follows the run from the transient at the
 * start-up nodes, the ports and vref. The ramp feed's gate is compared but not nodeset, because
 * with it held the first solve fails at the slow corner.
+* The ramp sink's gate is neither, because it decays on its diode's subthreshold current and
+* still sits near 0.2 V when the run ends, where the sink draws about 14 pA from vref at the typical corner.
 * ngspice's transient operating point (optran) is turned off after the run, so an operating
 * point that does not converge stops the run, because optran keeps the companion terms of its
 * last time step in the small-signal model that follows.

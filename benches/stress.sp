@@ -42,7 +42,7 @@ save v(xdut.pgate) v(vdd) v(xdut.out1) v(xdut.casc) v(xdut.xcore.c1) v(xdut.xcor
 + v(xdut.xstartup.heldgate) v(xdut.xstartup.heldsource) v(xdut.xstartup.kick)
 + v(xdut.xstartup.second) v(xdut.xstartup.first) v(xdut.xstartup.starve) v(xdut.xstartup.jv)
 + v(xdut.xstartup.jc) v(xdut.xstartup.holdfeed) v(xdut.xstartup.holdgate)
-+ v(xdut.xstartup.holdsource) v(xdut.xstartup.ramp) v(xdut.xstartup.stackfeed) v(xdut.xstartup.stack) v(xdut.xstartup.tail)
++ v(xdut.xstartup.holdsource) v(xdut.xstartup.ramp) v(xdut.xstartup.sinkgate) v(xdut.xstartup.stackfeed) v(xdut.xstartup.stack) v(xdut.xstartup.tail)
 + v(xdut.xstartup.pairsource) v(xdut.xstartup.pull) v(xdut.xstartup.pulldrain) v(rampvalue) v(codevalue) v(supplyvalue)
 run
 set wr_singlescale
@@ -56,7 +56,7 @@ wrdata stress.txt v(xdut.pgate) v(vdd) v(xdut.out1) v(xdut.casc) v(xdut.xcore.c1
 + v(xdut.xstartup.heldfeed) v(xdut.xstartup.heldgate) v(xdut.xstartup.heldsource)
 + v(xdut.xstartup.kick) v(xdut.xstartup.second) v(xdut.xstartup.first) v(xdut.xstartup.starve)
 + v(xdut.xstartup.jv) v(xdut.xstartup.jc) v(xdut.xstartup.holdfeed) v(xdut.xstartup.holdgate)
-+ v(xdut.xstartup.holdsource) v(xdut.xstartup.ramp) v(xdut.xstartup.stackfeed) v(xdut.xstartup.stack) v(xdut.xstartup.tail)
++ v(xdut.xstartup.holdsource) v(xdut.xstartup.ramp) v(xdut.xstartup.sinkgate) v(xdut.xstartup.stackfeed) v(xdut.xstartup.stack) v(xdut.xstartup.tail)
 + v(xdut.xstartup.pairsource) v(xdut.xstartup.pull) v(xdut.xstartup.pulldrain)
 let ramp_value = v(rampvalue)[0]
 let code_value = v(codevalue)[0]

@@ -109,14 +109,25 @@ xmhn holdsource second low vss sg13_hv_nmos w=0.5u l=20u
 * On a fast supply ramp out1 must charge the Miller capacitor as it follows vdd, and the hold
 * diode would carry that current while the stage copies a quarter of it into vref. A pmos
 * gated from a capacitor behind a diode copy supplies it instead, eight times the
-* capacitor's own current (about 3 uA on a 1 us ramp to 3.6 V), and nothing on a slow ramp.
+* capacitor's own current (about 5 uA on a 1 us ramp to 3.6 V), and nothing on a slow ramp.
 xmrd ramp ramp vdd vdd sg13_hv_pmos w=1u l=1u
-xcr ramp vss cap_cmim w=9u l=9u
+xcr ramp vss cap_cmim w=11u l=11u
 xmru out1 ramp vdd vdd sg13_hv_pmos w=8u l=1u
 * Once the hold lets go, the gate is tied to vdd, because on the diode's leakage alone it
 * would take milliseconds to settle. The tie is long, because first lags a fast ramp and a
 * strong tie would turn the feed off while it is needed.
 xmrr ramp first vdd vdd sg13_hv_pmos w=0.5u l=20u
+
+* ramp sink
+* The Miller capacitor charges from out1 through the nulling resistor, and on a fast ramp its
+* other plate drives the same current into vref, which the divider alone drains too slowly.
+* A copy of the ramp's rate, from a capacitor on vdd into an nmos diode, sinks ten times
+* the capacitor's own current from vref (about 6 uA on a 1 us ramp to 3.6 V). Its gate then
+* decays on the diode, so the sink falls with the Miller capacitor's current and needs no tie,
+* which could not switch it off with its gate-drain voltage within 3.3 V.
+xcs vdd sinkgate cap_cmim w=11u l=11u
+xmsd sinkgate sinkgate vss vss sg13_hv_nmos w=1u l=1u
+xmsk vref sinkgate vss vss sg13_hv_nmos w=10u l=1u
 
 * pre-charge
 * While the switches are closed, a comparator pulls out1 down until vref reaches a target, so
@@ -166,6 +177,7 @@ cwheldfeed heldfeed vss 3f
 cwhold holdsource vss 3f
 cwholdgate holdgate vss 3f
 cwramp ramp vss 3f
+cwsinkgate sinkgate vss 3f
 cwstackfeed stackfeed vss 3f
 cwstack stack vss 3f
 cwtail tail vss 3f
