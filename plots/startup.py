@@ -42,7 +42,8 @@ def draw():
         axes.set_xlim(0, end * scale)
         axes.grid(True, alpha=0.3)
     panels[0][0].set_ylabel("voltage (V)")
-    panels[0][-1].legend(loc="lower right")
+    # the first panel has room between VREF and the supply once the start-up is over
+    panels[0][0].legend(loc="center right", fontsize=7)
     figure.save(plot, arguments.png)
 
 

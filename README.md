@@ -83,9 +83,9 @@ Every row is met. `signoff/pending` lists only the sample-and-hold top, which is
 
 The project needs `signoff`, the sign-off command of this machine, together with ngspice, OpenVAF and the IHP SG13G2 kit under `$PDK_ROOT`. Only a last line of SIGNOFF PASS from `signoff run` is signed off. SIGNOFF OPEN means that every failing item is on the pending list.
 
-On a fresh machine, this command sets up what it needs and runs the whole reference at the typical corner, printing VREF, supply current and start-up time on the drawn and extracted core:
+The Makefile installs the Python packages of requirements.txt into a virtual environment under build/venv, made with the first python3 on the PATH, and puts its bin first on the PATH of every command it runs, signoff's post scripts included. On a fresh machine, this command sets up what it needs and runs the whole reference at the typical corner, printing VREF, supply current and start-up time on the drawn and extracted core:
 
-    python3 -m pip install -r requirements.txt && make sim
+    make sim
 
 This command sets up what it needs and passes the tests, the pytest cases followed by `signoff run` on every configuration in `signoff/`:
 
