@@ -56,11 +56,15 @@ While the switches are closed, the injector legs carry twenty-four bias currents
 Output stage and its hold
 -------------------------
 
-The common-source stage has the w/l of a mirror device and draws straight from vdd. A 900 kohm nulling resistor in series with the 2 pF Miller capacitor puts the zero in the left half plane near the output pole at 5 pF.
+The common-source stage has the w/l of a mirror device and draws straight from vdd. Its Miller capacitor is one 44.7 um square cap_cmim of about 3 pF, in series with a nulling resistor of ten rhigh strips, about 375 kohm.
+
+Above the nulling zero the loop gain does not keep falling. It flattens at Gm1 (Rz - 1/gm_o)/k, where Gm1 is the core's transconductance into out1, gm_o that of the stage and k the divider ratio. This floor is a ratio of resistors, so no corner escapes it, and it also sets the zero's phase lead at crossover. The earlier 900 kohm and 2 pF put the floor near 0.69, which left gain margins of 2.4 to 5.4 dB with no load while the phase margin read 64 degrees or more. Rz is now chosen for a floor near 0.25, and the larger capacitor lowers the crossover against the output pole, which restores the phase margin at the fast corner with 5 pF. The cost is about 3.5 dB of supply rejection at 100 Hz, where the rejection follows the loop gain's slope.
+
+The loop is broken at two places. The out1 break lies between the core and the amplifier. The stage's gate is a port of pigvolt_amp, joined to out1 in the top, and the second break lies in series with it, so that it sees the stage's own loop through vref, the Miller capacitor and the nulling resistor. The circuit opened at the gate has a right-half-plane pole near 40 Hz, so its phase rises towards +180 degrees and a margin read from the phase alone means nothing there. Both breaks are therefore read by distance from -1. The phase margin is the least angle between T and -1 at any unity crossing, and the gain margin the least distance of \|T\| from unity at any crossing of the negative real axis, above or below unity. The loop bench also prints the least value of \|1+T\| at each break.
 
 While the start-up is armed, out1 is held by a diode copy of the stage with four times its w/l. Its source is switched to vdd by the second inverter and its current is sixteen bias currents, mirrored onto out1 from a PMOS copy of the bias. The stage then sources four bias currents and a quarter of what the core pulls from out1, which lifts the bases together with the vref leg without letting vref follow the supply, and it is ready to conduct when the switches open. The hold current is switched off with the legs, and its sink gate and the diode source are pulled to the low rail, so that no node of the hold rests on leakage in operation.
 
-On a fast supply ramp out1 must follow vdd, and the Miller capacitor's charging current would flow through the hold diode and be copied into vref. A ramp feed supplies it instead, a PMOS on out1 gated from a capacitor behind a diode copy, which carries eight times the capacitor's current on a 1 us ramp and nothing on a slow one (doc/failures/output_stage_hold.rst).
+On a fast supply ramp out1 must follow vdd, and the Miller capacitor's charging current would flow through the hold diode and be copied into vref. A ramp feed supplies it instead, a PMOS on out1 gated from an 11 um square capacitor behind a diode copy, which carries eight times the capacitor's current on a 1 us ramp and nothing on a slow one (doc/failures/output_stage_hold.rst). The same charging current leaves the capacitor's other plate into vref. A ramp sink takes it out, an NMOS on vref whose gate sits on a diode fed by a second 11 um square capacitor from vdd, so that it sinks about ten times that capacitor's current while the supply rises (doc/failures/miller_ramp_overshoot.rst). Its gate then decays on the diode's subthreshold current and rests near 0.2 V for milliseconds, where the sink draws about 14 pA at the typical corner.
 
 The vref leg and the held stage together source about 0.4 uA at the typical corner, which a load of 1.2 Mohm absorbs with the core still off. While the switches are closed, a pre-charge comparator therefore compares vref with a target of five bias currents through 0.55 of rb above the low rail, 0.85 to 0.93 V, and pulls out1 towards vss through a mirror of gain seven from a tail of 96 bias currents while vref is below it. The held stage copies a quarter of that pull into vref. The pull ends on vss, so the stage carries the load when the switches open. The mirror reaches out1 through a cascode gated by the hold diode's source, which keeps its gate-drain voltage within 3.3 V while out1 follows a fast ramp and ends the pull at the same instant as the hold, and the mirror's input is drained by 5 Mohm (doc/failures/dc_load_start.rst).
 
