@@ -107,6 +107,85 @@ def settle_time(time, signal, start, final, tolerance=0.01):
     return float(crossing - start)
 
 
+
+# load steps
+
+def settled_level(time, values, begin, end, band):
+    """Mean of `values` from `begin` to `end`, which must stay within half of `band` of it."""
+    band = finite_scalar("band", band)
+    if band <= 0:
+        raise ValueError("band must be positive")
+    level, samples = window_mean(time, values, begin, end)
+    worst = float(np.max(np.abs(samples - level)))
+    if worst > band / 2:
+        raise ValueError(f"signal moves {worst:.3g} from its mean of {level:.6g} between "
+                         f"{begin:g} and {end:g} s, more than half the band of {band:g}")
+    return level
+
+
+@dataclass(frozen=True)
+class StepResponse:
+    final: float
+    excursion: float
+    ring: float
+    settle: float
+
+
+def step_response(time, signal, step, end, band, tail):
+    """Response of `signal` to an edge at `step`, up to `end`.
+
+    The final value is the mean over the last `tail` seconds before `end`, and the deviation from
+    it must stay within half of `band` there, or else the window is too short to settle. The
+    deviation is split into lobes where it changes sign. The excursion is the signed extreme of
+    the first lobe to leave the band, or of the largest lobe if none does, so the small offset
+    at the edge left by the change of the final value does not count. The ring is the ratio to
+    it of the extreme of the next lobe on the same side, and 0 where there is none. The settling
+    time is the time after `step` at which the deviation last came within the band.
+    """
+    time = checked_array("time", time, minimum=2)
+    signal = checked_array("signal", signal, minimum=2)
+    same_length(time, signal)
+    step = finite_scalar("step", step)
+    end = finite_scalar("end", end)
+    band = finite_scalar("band", band)
+    tail = finite_scalar("tail", tail)
+    if not time[0] <= step < end <= time[-1]:
+        raise ValueError(f"window {step:g} to {end:g} s is outside the record "
+                         f"{time[0]:g} to {time[-1]:g} s")
+    if not 0 < tail < end - step:
+        raise ValueError(f"tail {tail:g} s must be positive and shorter than the window "
+                         f"{step:g} to {end:g} s")
+    final = settled_level(time, signal, end - tail, end, band)
+
+    inside = (time > step) & (time < end)
+    times = np.concatenate(([step], time[inside], [end]))
+    deviation = np.interp(times, time, signal) - final
+
+    # zero samples join the lobe before them, or the first lobe at the start
+    sign = np.sign(deviation)
+    nonzero = np.flatnonzero(sign)
+    if nonzero.size == 0:
+        return StepResponse(final, 0.0, 0.0, 0.0)
+    sign[:nonzero[0]] = sign[nonzero[0]]
+    sign = sign[np.maximum.accumulate(np.where(sign != 0, np.arange(sign.size), 0))]
+    bounds = np.concatenate(([0], np.flatnonzero(np.diff(sign)) + 1, [sign.size]))
+    peaks = [begin + int(np.argmax(np.abs(deviation[begin:stop])))
+             for begin, stop in zip(bounds[:-1], bounds[1:])]
+    magnitudes = np.abs(deviation[peaks])
+    leaving = np.flatnonzero(magnitudes > band)
+    first = int(leaving[0]) if leaving.size else int(np.argmax(magnitudes))
+    excursion = float(deviation[peaks[first]])
+    ring = float(magnitudes[first + 2] / magnitudes[first]) if first + 2 < len(peaks) else 0.0
+
+    outside = np.flatnonzero(np.abs(deviation) > band)
+    if outside.size == 0:
+        return StepResponse(final, excursion, ring, 0.0)
+    index = outside[-1]
+    edge = band if deviation[index] > 0 else -band
+    fraction = (edge - deviation[index]) / (deviation[index + 1] - deviation[index])
+    crossing = times[index] + fraction * (times[index + 1] - times[index])
+    return StepResponse(final, excursion, ring, float(crossing - step))
+
 # supply rejection
 
 def tone_amplitude(time, signal, frequency, begin, periods):

@@ -4,8 +4,8 @@ from pathlib import Path
 
 import numpy as np
 
-from pigvolt.measure import (loop_margins, noise_uvrms, settle_time, tian_loop_gain,
-                             tone_rejection_db)
+from pigvolt.measure import (loop_margins, noise_uvrms, settle_time, settled_level,
+                             step_response, tian_loop_gain, tone_rejection_db)
 from pigvolt.ngspice_data import read_params, read_wrdata
 
 VREF_NOMINAL = 1.2
@@ -21,6 +21,8 @@ SWITCH_CLOSED_V = 0.8
 INJECTING_A = 20e-9
 SUPPLY_UP = 2.2
 OVERSHOOT_FAILED_PCT = 1e3
+LOAD_BAND = 0.1e-3
+LOAD_TAIL = 50e-6
 
 
 def format_figure(value):
@@ -317,8 +319,43 @@ def dead(folder):
     return figures
 
 
+# load step
+
+def load_step(folder):
+    data = read_wrdata(folder / "load_step.txt", ("time", "v(vref)"))
+    params = read_params(folder / "load_step_params.txt", ("step_on", "step_off"))
+    _check_kind(data, real_names=("time", "v(vref)"))
+    time, vref = data["time"], data["v(vref)"]
+    step_on, step_off = params["step_on"], params["step_off"]
+    if not time[0] + LOAD_TAIL <= step_on < step_off < time[-1]:
+        raise ValueError(f"step_on {step_on:g} s and step_off {step_off:g} s must follow "
+                         f"{LOAD_TAIL * 1e6:g} us of record and lie in it, in that order")
+
+    try:
+        before = settled_level(time, vref, step_on - LOAD_TAIL, step_on, LOAD_BAND)
+    except ValueError as error:
+        raise ValueError(f"before step_on: {error}") from error
+    if not abs(before - VREF_NOMINAL) <= VREF_LIMIT * VREF_NOMINAL:
+        raise ValueError(f"VREF is {before:.4g} V before the step, not a running reference")
+
+    figures = {}
+    for edge, begin, end in (("on", step_on, step_off), ("off", step_off, time[-1])):
+        try:
+            response = step_response(time, vref, begin, end, LOAD_BAND, LOAD_TAIL)
+        except ValueError as error:
+            raise ValueError(f"{edge} edge: {error}") from error
+        if not abs(response.excursion) > LOAD_BAND:
+            raise ValueError(f"{edge} edge: VREF stays within {LOAD_BAND * 1e3:g} mV of its final "
+                             f"value, so the load did not step")
+        figures[f"{edge}_excursion_mv"] = response.excursion * 1e3
+        figures[f"{edge}_settle_us"] = response.settle * 1e6
+        figures[f"{edge}_ring"] = response.ring
+    figures["ring"] = max(figures["on_ring"], figures["off_ring"])
+    return figures
+
+
 BENCHES = {"psrr": psrr, "loop": loop, "noise": noise, "startup": startup, "rearm": rearm,
-           "dead": dead}
+           "dead": dead, "load_step": load_step}
 
 
 def run_bench(program, benches, argv):

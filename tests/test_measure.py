@@ -1,8 +1,9 @@
 import numpy as np
 import pytest
 
-from pigvolt.measure import (box_tc_ppm, loop_margins, noise_uvrms, settle_time, tone_amplitude,
-                             tone_rejection_db)
+from pigvolt.measure import (box_tc_ppm, loop_margins, noise_uvrms, settle_time, settled_level,
+                             step_response, tone_amplitude, tone_rejection_db)
+from conftest import damped_peak, damped_settle
 
 
 # box temperature coefficient
@@ -102,6 +103,146 @@ def test_settle_start_inside_an_excursion():
 def test_settle_rejects_bad_input(time, signal, start, final):
     with pytest.raises(ValueError):
         settle_time(time, signal, start, final)
+
+
+# load steps
+
+BAND = 0.1e-3
+STEP = 20e-6
+END = 220e-6
+TAIL = 50e-6
+
+
+def step_record(deviation, final=1.2):
+    """A 10 ns grid with `final` plus `deviation`, a function of the time since STEP, after STEP."""
+    time = np.arange(22001) * 10e-9
+    after = np.maximum(time - STEP, 0.0)
+    return time, final + np.where(time >= STEP, deviation(after), 0.0)
+
+
+def pwl_record(points_us_mv):
+    """final of 1.2 V plus a deviation through (us after STEP, mV) points, then 0 to END."""
+    times = [STEP + point[0] * 1e-6 for point in points_us_mv] + [END]
+    levels = [point[1] * 1e-3 for point in points_us_mv] + [points_us_mv[-1][1] * 1e-3]
+    time = np.arange(22001) * 10e-9
+    return time, 1.2 + np.interp(time, times, levels, left=levels[0])
+
+
+@pytest.mark.parametrize("amplitude, tau, frequency", [
+    (-3e-3, 10e-6, 40e3),
+    (2e-3, 6e-6, 70e3),
+])
+def test_step_response_damped_sinusoid(amplitude, tau, frequency):
+    time, signal = step_record(
+        lambda after: amplitude * np.exp(-after / tau) * np.sin(2 * np.pi * frequency * after))
+    response = step_response(time, signal, STEP, END, BAND, TAIL)
+    assert response.final == pytest.approx(1.2, abs=1e-9)
+    assert response.excursion == pytest.approx(damped_peak(amplitude, tau, frequency), rel=1e-5)
+    assert response.ring == pytest.approx(np.exp(-1 / (frequency * tau)), rel=1e-4)
+    assert response.settle == pytest.approx(damped_settle(amplitude, tau, frequency, BAND),
+                                            abs=0.01e-6)
+
+
+@pytest.mark.parametrize("old, new", [(1.2, 1.203), (1.2, 1.197)])
+def test_step_response_first_order(old, new):
+    tau = 5e-6
+    time, signal = step_record(lambda after: (old - new) * np.exp(-after / tau), final=new)
+    signal[time < STEP] = old
+    response = step_response(time, signal, STEP, END, BAND, TAIL)
+    assert response.final == pytest.approx(new, abs=1e-12)
+    assert response.excursion == pytest.approx(old - new, rel=1e-9)
+    assert response.ring == pytest.approx(0, abs=1e-9)
+    assert response.settle == pytest.approx(tau * np.log(abs(new - old) / BAND), abs=0.01e-6)
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_step_response_first_lobe_out_of_band(sign):
+    # a lobe of 5 uV at the edge, within the band, then -2, +3 and -1 mV
+    points = [(0, 0.005), (1, -2), (3, 3), (5, -1), (7, 0)]
+    time, signal = pwl_record([(at, sign * level) for at, level in points])
+    response = step_response(time, signal, STEP, END, BAND, TAIL)
+    assert response.excursion == pytest.approx(sign * -2e-3, rel=1e-9)
+    assert response.ring == pytest.approx(0.5, rel=1e-9)
+    assert response.settle == pytest.approx(6.8e-6, abs=1e-12)
+
+
+@pytest.mark.parametrize("points", [
+    [(0, 0), (1, -0.06), (2, 0.03), (3, -0.015), (4, 0)],
+    [(0, 0), (1, 0.03), (2, -0.06), (3, 0.015), (4, -0.015), (5, 0)],
+])
+def test_step_response_within_band_takes_the_largest_lobe(points):
+    response = step_response(*pwl_record(points), STEP, END, BAND, TAIL)
+    assert response.excursion == pytest.approx(-0.06e-3, rel=1e-9)
+    assert response.ring == pytest.approx(0.25, rel=1e-9)
+    assert response.settle == 0.0
+
+
+def test_step_response_without_a_return_has_no_ring():
+    time, signal = pwl_record([(0, 0), (1, -2), (3, 0.5), (10, 0)])
+    response = step_response(time, signal, STEP, END, BAND, TAIL)
+    assert response.excursion == pytest.approx(-2e-3, rel=1e-9)
+    assert response.ring == pytest.approx(0, abs=1e-9)
+    assert response.settle == pytest.approx(8.6e-6, abs=1e-12)
+
+
+def test_step_response_flat_signal():
+    time = np.linspace(0, 100e-6, 101)
+    response = step_response(time, np.full(time.size, 1.2), 10e-6, 100e-6, BAND, 20e-6)
+    assert response.excursion == pytest.approx(0, abs=1e-12)
+    assert (response.ring, response.settle) == (0.0, 0.0)
+
+
+def _slow_step(tau=60e-6):
+    return step_record(lambda after: 2.5e-3 * np.exp(-after / tau))
+
+
+@pytest.mark.parametrize("change", [
+    lambda time, signal, arguments: (time, np.where(time > 50e-6, signal, np.nan), arguments),
+    lambda time, signal, arguments: (time[:-1], signal, arguments),
+    lambda time, signal, arguments: (time[::-1], signal[::-1], arguments),
+    lambda time, signal, arguments: (time, signal, {**arguments, "step": -1e-6}),
+    lambda time, signal, arguments: (time, signal, {**arguments, "end": 230e-6}),
+    lambda time, signal, arguments: (time, signal, {**arguments, "step": 220e-6}),
+    lambda time, signal, arguments: (time, signal, {**arguments, "tail": 200e-6}),
+    lambda time, signal, arguments: (time, signal, {**arguments, "tail": 0.0}),
+    lambda time, signal, arguments: (time, signal, {**arguments, "band": 0.0}),
+    lambda time, signal, arguments: (time, signal, {**arguments, "band": np.nan}),
+    lambda time, signal, arguments: (time, signal, {**arguments, "end": 50e-6, "tail": 10e-6}),
+])
+def test_step_response_rejects_bad_input(change):
+    time, signal = step_record(lambda after: -3e-3 * np.exp(-after / 10e-6)
+                               * np.sin(2 * np.pi * 40e3 * after))
+    arguments = {"step": STEP, "end": END, "band": BAND, "tail": TAIL}
+    step_response(time, signal, **arguments)
+    time, signal, arguments = change(time, signal, arguments)
+    with pytest.raises(ValueError):
+        step_response(time, signal, **arguments)
+
+
+def test_step_response_window_too_short_to_settle():
+    time, signal = _slow_step()
+    with pytest.raises(ValueError, match="half the band"):
+        step_response(time, signal, STEP, END, BAND, TAIL)
+    # the same step settles in a window three times as long
+    time = np.arange(60001) * 10e-9
+    signal = 1.2 + np.where(time >= STEP, 2.5e-3 * np.exp(-np.maximum(time - STEP, 0) / 60e-6), 0)
+    response = step_response(time, signal, STEP, time[-1], BAND, TAIL)
+    # the tail still holds 0.25 uV of the step, and the band is taken about it
+    offset = response.final - 1.2
+    assert offset == pytest.approx(2.5e-3 * 60 / 50 * (np.exp(-530 / 60) - np.exp(-580 / 60)), rel=1e-3)
+    assert response.settle == pytest.approx(60e-6 * np.log(2.5e-3 / (BAND + offset)), abs=0.01e-6)
+
+
+def test_settled_level():
+    time = np.linspace(0, 100e-6, 101)
+    ramp = 1.2 + 1e-6 * np.arange(101)
+    assert settled_level(time, ramp, 50e-6, 100e-6, BAND) == pytest.approx(1.200075, abs=1e-12)
+    with pytest.raises(ValueError, match="half the band"):
+        settled_level(time, ramp, 0.0, 100e-6, BAND)
+    with pytest.raises(ValueError):
+        settled_level(time, ramp, 50e-6, 100e-6, 0.0)
+    with pytest.raises(ValueError):
+        settled_level(time, ramp, 50e-6, 120e-6, BAND)
 
 
 # supply rejection

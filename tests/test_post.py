@@ -9,7 +9,7 @@ import numpy as np
 import pytest
 
 from pigvolt import post
-from conftest import parse_figures
+from conftest import damped_peak, damped_settle, parse_figures
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = Path(__file__).parent / "cases"
@@ -194,6 +194,97 @@ def test_command_line():
     result = subprocess.run([sys.executable, "-m", "pigvolt.post", "startup"], cwd=ROOT,
                             env=environment, capture_output=True, text=True, timeout=60)
     assert result.returncode != 0 and result.stdout == "" and "post:" in result.stderr
+
+
+# load step
+
+LOAD_BAND = 0.1e-3
+LOAD_EDGE_US = 0.05
+
+
+def damped_figures(amplitude, tau, frequency):
+    """Excursion in mV, settling time in us and ring of a damped sine that starts 50 ns late."""
+    settle = damped_settle(amplitude, tau, frequency, LOAD_BAND) * 1e6 + LOAD_EDGE_US
+    return (pytest.approx(damped_peak(amplitude, tau, frequency) * 1e3, rel=1e-4),
+            pytest.approx(settle, abs=0.01),
+            pytest.approx(math.exp(-1 / (frequency * tau)), rel=1e-3))
+
+
+def first_order_figures(amplitude, tau):
+    settle = tau * math.log(abs(amplitude) / LOAD_BAND) * 1e6 + LOAD_EDGE_US
+    return (pytest.approx(amplitude * 1e3, rel=1e-5), pytest.approx(settle, abs=0.01),
+            pytest.approx(0, abs=1e-6))
+
+
+def load_step_expected(on, off):
+    figures = {}
+    for edge, (excursion, settle, ring) in (("on", on), ("off", off)):
+        figures |= {f"{edge}_excursion_mv": excursion, f"{edge}_settle_us": settle,
+                    f"{edge}_ring": ring}
+    return figures
+
+
+def test_load_step_ok(monkeypatch, capsys):
+    status, figures, _ = run_post(monkeypatch, capsys, "load_step", POST_CASES / "load_step_ok")
+    assert status == 0
+    on = damped_figures(-4e-3, 8e-6, 50e3)
+    assert figures == {**load_step_expected(on, first_order_figures(2.5e-3, 6e-6)), "ring": on[2]}
+
+
+def test_load_step_ring_after_release(monkeypatch, capsys):
+    status, figures, _ = run_post(monkeypatch, capsys, "load_step",
+                                  POST_CASES / "load_step_off_rings")
+    assert status == 0
+    off = damped_figures(2e-3, 12e-6, 40e3)
+    assert figures == {**load_step_expected(first_order_figures(-3e-3, 5e-6), off), "ring": off[2]}
+
+
+def test_load_step_ring_at_1mhz(monkeypatch, capsys):
+    status, figures, _ = run_post(monkeypatch, capsys, "load_step",
+                                  POST_CASES / "load_step_ring_1mhz")
+    assert status == 0
+    # a 100 ns grid misses the first peak by 21 ns, and the later peaks alike
+    excursion, settle, ring = damped_figures(-8e-3, 1.2e-6, 1e6)
+    assert figures["on_excursion_mv"] == pytest.approx(excursion.expected, rel=0.01)
+    assert figures["on_excursion_mv"] > excursion.expected
+    assert figures["on_settle_us"] == pytest.approx(settle.expected, abs=0.02)
+    assert figures["on_ring"] == ring
+    assert figures["ring"] == figures["on_ring"]
+
+
+@pytest.mark.xfail(strict=True, reason="a change of the final value larger than the band leaves "
+                   "a lobe at the edge, which is taken as the first excursion")
+def test_load_step_large_shift(monkeypatch, capsys):
+    status, figures, _ = run_post(monkeypatch, capsys, "load_step",
+                                  POST_CASES / "load_step_large_shift")
+    assert status == 0
+    excursion, _, ring = damped_figures(-4e-3, 8e-6, 50e3)
+    assert figures["on_excursion_mv"] == pytest.approx(excursion.expected, rel=1e-3)
+    assert figures["on_ring"] == ring
+    assert figures["off_excursion_mv"] == pytest.approx(2.5, rel=1e-3)
+
+
+@pytest.mark.parametrize("case, message", [
+    ("load_step_dead", "VREF is 0.3 V before the step, not a running reference"),
+    ("load_step_nan", "non-finite value"),
+    ("load_step_garbled_params", "not a number"),
+    ("load_step_edges_reversed", "in that order"),
+    ("load_step_rising_before", "before step_on: signal moves"),
+    ("load_step_off_unsettled", "off edge: signal moves"),
+    ("load_step_no_step", "on edge: VREF stays within 0.1 mV"),
+    ("startup_ok", "load_step.txt: no such file"),
+])
+def test_load_step_broken_inputs_fail(monkeypatch, capsys, case, message):
+    status, figures, error = run_post(monkeypatch, capsys, "load_step", POST_CASES / case)
+    assert status != 0 and not figures and message in error
+
+
+def test_load_step_record_too_short_fails(monkeypatch, capsys, tmp_path):
+    lines = (POST_CASES / "load_step_ok" / "load_step.txt").read_text().splitlines()
+    (tmp_path / "load_step.txt").write_text("\n".join(lines[:-1]) + "\n")
+    (tmp_path / "load_step_params.txt").write_text("step_on = 1.0e-4\nstep_off = 5.0e-4\n")
+    status, figures, error = run_post(monkeypatch, capsys, "load_step", tmp_path)
+    assert status != 0 and not figures and "in that order" in error
 
 
 # overshoot and switch closures

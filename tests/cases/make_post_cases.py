@@ -1,4 +1,5 @@
 import shutil
+from functools import partial
 from pathlib import Path
 
 import numpy as np
@@ -199,6 +200,63 @@ def dead_case(name, first_vref=0.0, second_core=0.2e-9, rearm=True, drop=None, p
         (folder / "settle_params.txt").write_text(params_text)
 
 
+# load-step cases
+
+LOAD_STEP = {"step_on": 100e-6, "step_off": 300e-6}
+LOAD_END = 500e-6
+LOAD_SHIFT = 5e-6
+LOAD_EDGE = 50e-9
+
+
+def load_step_time(fine_ns=50, span_ns=50_000):
+    """Time in whole nanoseconds, 1 us apart, and `fine_ns` apart for `span_ns` after each edge,
+    so that no two samples print alike."""
+    coarse = np.arange(0, round(LOAD_END * 1e9) + 1, 1000)
+    fine = [round(edge * 1e9) + np.arange(0, span_ns, fine_ns) for edge in LOAD_STEP.values()]
+    return np.unique(np.concatenate([coarse, *fine])) * 1e-9
+
+
+def first_order(time, edge, amplitude, tau):
+    after = np.maximum(time - edge, 0.0)
+    return np.where(time >= edge, amplitude * np.exp(-after / tau), 0.0)
+
+
+def damped(time, edge, amplitude, tau, frequency):
+    after = np.maximum(time - edge, 0.0)
+    return np.where(time >= edge,
+                    amplitude * np.exp(-after / tau) * np.sin(2 * np.pi * frequency * after), 0.0)
+
+
+def load_step_case(name, on, off, before=None, level=VREF_FINAL, params=None, nan=False,
+                   shift=LOAD_SHIFT, fine_ns=50):
+    """vref at `level`, and `shift` lower under the load, plus the deviations `on` and `off`,
+    functions of time and of a start `LOAD_EDGE` after their edge."""
+    time = load_step_time(fine_ns)
+    step_on, step_off = LOAD_STEP.values()
+    vref = np.full_like(time, level)
+    if before is not None:
+        vref += before(time)
+
+    # the shift is spread over 5 ns, so each edge starts from the level before it
+    edge_shift = partial(first_order, amplitude=shift, tau=5e-9)
+    loaded = (time >= step_on) & (time < step_off)
+    on_part = level - shift + on(time, step_on + LOAD_EDGE) + edge_shift(time, step_on)
+    vref[loaded] = on_part[loaded]
+    released = time >= step_off
+    off_part = level + off(time, step_off + LOAD_EDGE) - edge_shift(time, step_off)
+    vref[released] = off_part[released]
+    if nan:
+        vref[len(time) // 2] = np.nan
+
+    folder = POST / name
+    write_wrdata(folder / "load_step.txt", [("time", time), ("v(vref)", vref)])
+    if params is None:
+        write_params(folder / "load_step_params.txt",
+                     {key: f"{value:.9e}" for key, value in LOAD_STEP.items()})
+    else:
+        (folder / "load_step_params.txt").write_text(params)
+
+
 def main():
     psrr_case("psrr")
     psrr_case("psrr_complex", complex_vref=True)
@@ -233,6 +291,29 @@ def main():
     dead_case("dead_no_core_column", drop="i_core")
     dead_case("dead_garbled_params", params_text=(
         "release_first = 1.0e-4\ndip_start = 4.0e-4\ndip_end = 5.01e-4\nrelease_second = 6.0e-4 s\n"))
+
+    ringing_on = partial(damped, amplitude=-4e-3, tau=8e-6, frequency=50e3)
+    quiet_off = partial(first_order, amplitude=2.5e-3, tau=6e-6)
+    load_step_case("load_step_ok", ringing_on, quiet_off)
+    load_step_case("load_step_off_rings", partial(first_order, amplitude=-3e-3, tau=5e-6),
+                   partial(damped, amplitude=2e-3, tau=12e-6, frequency=40e3))
+    load_step_case("load_step_off_unsettled", ringing_on,
+                   partial(first_order, amplitude=2.5e-3, tau=60e-6))
+    load_step_case("load_step_rising_before", ringing_on, quiet_off,
+                   before=partial(first_order, edge=0.0, amplitude=-1e-3, tau=30e-6))
+    load_step_case("load_step_dead", ringing_on, quiet_off, level=0.3)
+    load_step_case("load_step_nan", ringing_on, quiet_off, nan=True)
+    load_step_case("load_step_garbled_params", ringing_on, quiet_off,
+                   params="step_on = 1.0e-4\nstep_off = 3.0e-4 s\n")
+    load_step_case("load_step_edges_reversed", ringing_on, quiet_off,
+                   params="step_on = 3.0e-4\nstep_off = 1.0e-4\n")
+    load_step_case("load_step_no_step", partial(first_order, amplitude=0.0, tau=1e-6),
+                   partial(first_order, amplitude=0.0, tau=1e-6), shift=0.0)
+
+    # a 1 MHz ring sampled every 100 ns, as the bench's largest time step
+    load_step_case("load_step_ring_1mhz", partial(damped, amplitude=-8e-3, tau=1.2e-6, frequency=1e6),
+                   quiet_off, fine_ns=100)
+    load_step_case("load_step_large_shift", ringing_on, quiet_off, shift=0.3e-3)
 
 
 if __name__ == "__main__":
