@@ -4,7 +4,7 @@ KLAYOUT_PYTHON := $(PYTHON)
 KIT_KLAYOUT = $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 TYPICAL := --corner typical --samples 0 -j 8
-CORE_GDS := build/gds/pigvolt_core.gds
+DRAWN := pigvolt_core pigvolt_amp
 PLOTS_VENV := build/plots-venv
 PLOTS_PYTHON := $(PLOTS_VENV)/bin/python
 PLOTS_RUN := --samples 0 -j 2
@@ -60,38 +60,50 @@ $(VENV)/installed: requirements.txt
 	touch $@
 
 layout: $(VENV)/installed
-	$(KLAYOUT_PYTHON) layout/pigvolt_core.py $(CORE_GDS)
+	for cell in $(DRAWN); do $(KLAYOUT_PYTHON) layout/$$cell.py build/gds/$$cell.gds || exit 1; done
 
 # selft=0 and the schematic's unit names on the npn13G2, strip bodies folded away; see doc/layout.rst
-# core_netlist is emptied so that signoff extracts with Magic instead of reading the file made here
+# the netlist keys are emptied so that signoff extracts with Magic instead of reading the files made here
 extracted: layout
 	signoff extract signoff/pigvolt_core.toml pigvolt_core -D core_netlist=
-	$(PYTHON) layout/extracted.py build/extracted/pigvolt_core.spice spice/pigvolt_core.spice \
-	    build/extracted/pigvolt_core.annotated.spice
+	signoff extract signoff/pigvolt_amp.toml pigvolt_amp -D amp_netlist=
+	for cell in $(DRAWN); do \
+	    $(PYTHON) layout/extracted.py build/extracted/$$cell.spice spice/$$cell.spice \
+	        build/extracted/$$cell.annotated.spice || exit 1; \
+	done
 
-# the kit's LVS reader takes devices as M, Q and R elements, and compares the npn13G2 emitter size
-build/lvs/pigvolt_core.spice: spice/pigvolt_core.spice
+# the kit's LVS reader takes devices as M, Q, R and C elements, and compares the npn13G2 emitter size
+build/lvs/%.spice: spice/%.spice
 	mkdir -p build/lvs
 	sed -E -e 's/^(x\S+ .* sg13_hv_[np]mos )/M\1/' \
 	       -e 's/^(x\S+ .* npn13G2) selft=0/Q\1 we=0.07u le=0.9u/' \
-	       -e 's/^(x\S+ .* rhigh )/R\1/' $< > $@
+	       -e 's/^(x\S+ .* rhigh )/R\1/' \
+	       -e 's/^(x\S+ .* cap_cmim )/C\1/' $< > $@
+
+klayout-lvs: $(DRAWN:%=klayout-lvs-%)
+
+.PRECIOUS: build/lvs/%.spice
 
 # run_lvs.py exits 0 on a mismatch, so the verdict is read from its log
-klayout-lvs: layout build/lvs/pigvolt_core.spice
-	rm -rf build/lvs/pigvolt_core
-	$(KLAYOUT_PYTHON) $(KIT_KLAYOUT)/tech/lvs/run_lvs.py --layout=$(CORE_GDS) \
-	    --netlist=build/lvs/pigvolt_core.spice --topcell=pigvolt_core \
-	    --run_dir=build/lvs/pigvolt_core --run_mode=deep > build/lvs/pigvolt_core.log 2>&1 \
-	    || { tail -20 build/lvs/pigvolt_core.log; exit 1; }
-	@grep -q "Comparison mode: PASS (netlists match)" build/lvs/pigvolt_core.log \
-	    || { grep -E "Status|Outcome|ERROR" build/lvs/pigvolt_core.log; exit 1; }
-	@echo "klayout lvs: pigvolt_core matches spice/pigvolt_core.spice"
+klayout-lvs-%: layout build/lvs/%.spice
+	rm -rf build/lvs/$*
+	$(KLAYOUT_PYTHON) $(KIT_KLAYOUT)/tech/lvs/run_lvs.py --layout=build/gds/$*.gds \
+	    --netlist=build/lvs/$*.spice --topcell=$* \
+	    --run_dir=build/lvs/$* --run_mode=deep > build/lvs/$*.log 2>&1 \
+	    || { tail -20 build/lvs/$*.log; exit 1; }
+	@grep -q "Comparison mode: PASS (netlists match)" build/lvs/$*.log \
+	    || { grep -E "Status|Outcome|ERROR" build/lvs/$*.log; exit 1; }
+	@echo "klayout lvs: $* matches spice/$*.spice"
 
+# every cell is checked before the target fails
 layout-rules: layout
-	$(KLAYOUT_PYTHON) layout/rules.py $(CORE_GDS)
+	@status=0; for cell in $(DRAWN); do \
+	    echo "build/gds/$$cell.gds"; $(KLAYOUT_PYTHON) layout/rules.py build/gds/$$cell.gds || status=1; \
+	done; exit $$status
 
 layout-plot: layout
-	$(KLAYOUT_PYTHON) layout/plot.py $(CORE_GDS) doc/pigvolt_core_layout.png $(KIT_KLAYOUT)/tech/sg13g2.lyp
+	$(KLAYOUT_PYTHON) layout/plot.py doc/pigvolt_layout.png $(KIT_KLAYOUT)/tech/sg13g2.lyp \
+	    $(DRAWN:%=build/gds/%.gds)
 
 # the plot scripts need matplotlib, which the project does not otherwise use, so it is kept in its own environment
 $(PLOTS_VENV)/installed: requirements.txt plots/requirements.txt

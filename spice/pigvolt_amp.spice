@@ -23,6 +23,11 @@ xrz8 rz7 rz8 vss rhigh w=1u l=26.25u
 xrz9 rz8 rz9 vss rhigh w=1u l=26.25u
 xrz10 rz9 nulling vss rhigh w=1u l=26.25u
 
+* dummy strips
+* one at each end of the Rz row, both ends on vss
+xrzd1 vss vss vss rhigh w=1u l=26.25u
+xrzd2 vss vss vss rhigh w=1u l=26.25u
+
 * cascode bias
 * A copy of pgate feeds a pmos follower whose gate senses vbase, so casc tracks the
 * bases without drawing current from the divider tap.
@@ -31,9 +36,5 @@ xmpb casc pgate vdd vdd sg13_hv_pmos w=8u l=12u
 * the collectors 30 mV above the bases when cold and 110 mV above when hot, which keeps
 * VCE of Q2 above 0.4 V at 85 C.
 xmpf vss vbase casc casc sg13_hv_pmos w=1u l=8u
-
-* estimated wire loads
-* plain capacitors, because the kit's cparasitic needs cap_cpara, which no corner file sets
-cwvref vref vss 10f
 
 .ends pigvolt_amp
