@@ -1,8 +1,9 @@
-"""Turns signoff's extraction of the core into the netlist that the benches simulate.
+"""Turns signoff's extraction of a drawn cell into the netlist that the benches simulate.
 
 Three changes, none of which touches a device's connections or size:
 
-- every npn13G2 unit gets selft=0, which the extraction drops, so that it simulates as the schematic does;
+- every npn13G2 unit gets selft=0, which the extraction drops, so that it simulates as the schematic does
+  (a cell without npn13G2 units, such as the amplifier, passes through this step unchanged);
 - every unit takes the name of a schematic unit on the same four nets, so that probes such as
   @q.xdut.xcore.xq1a.qnpn13g2[ic] work on the extracted core as on the schematic;
 - the body of each rhigh strip, which the extraction gives as a net of its own with capacitors only and

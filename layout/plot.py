@@ -24,7 +24,7 @@ def side_by_side(paths):
     return layout
 
 
-def main(png, layers, paths, width=900):
+def main(png, layers, paths, width=1200):
     view = lay.LayoutView()
     view.show_layout(side_by_side(paths), True)
     view.load_layer_props(str(layers))

@@ -28,6 +28,24 @@ Cw2 c1 vss 2e-15
 .ends core
 """
 
+AMPLIFIER_SCHEMATIC = """.subckt amp out1 nulling vref vss
+xrz1 out1 nulling vss rhigh w=1u l=26.25u
+xcm nulling vref cap_cmim w=44.7u l=44.7u
+.ends amp
+"""
+
+AMPLIFIER_EXTRACTED = """* amp, extracted by Magic
+.subckt amp out1 nulling vref vss
+X0 out1 nulling vss rhigh l=26.25u w=1u b=0
+X1 nulling vref cap_cmim l=44.7u w=44.7u
+Rfloat0 body 0 1e15
+Cw0 body vss 4e-15
+Cw1 body out1 1e-15
+Cw2 out1 vss 5e-15
+Cw3 nulling vref 3e-15
+.ends amp
+"""
+
 
 def capacitors(text):
     found = {}
@@ -60,3 +78,16 @@ def test_missing_unit_is_refused():
 def test_body_reaching_a_device_is_refused():
     with pytest.raises(ValueError):
         extracted.convert(EXTRACTED.replace("X1 c1 emitter", "X1 c1 body"), SCHEMATIC)
+
+
+def test_cell_without_units_keeps_its_devices():
+    text = extracted.convert(AMPLIFIER_EXTRACTED, AMPLIFIER_SCHEMATIC)
+    devices = [line for line in text.splitlines() if line.startswith("X")]
+    assert devices == ["X0 out1 nulling vss rhigh l=26.25u w=1u b=0", "X1 nulling vref cap_cmim l=44.7u w=44.7u"]
+
+
+def test_cell_without_units_folds_its_strip_bodies():
+    text = extracted.convert(AMPLIFIER_EXTRACTED, AMPLIFIER_SCHEMATIC)
+    assert "body" not in text
+    assert capacitors(text) == {("out1", "vss"): pytest.approx(5e-15 + 4e-15 * 1e-15 / 5e-15, rel=1e-5, abs=0),
+                                ("nulling", "vref"): pytest.approx(3e-15, rel=1e-5, abs=0)}
