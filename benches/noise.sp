@@ -21,7 +21,9 @@ cload vref 0 2p
 * still sits near 0.2 V when the run ends, where the sink draws about 14 pA from vref at the typical corner.
 * ngspice's transient operating point (optran) is turned off after the power-up, so an operating
 * point that does not converge stops the run, because optran keeps the companion terms of its
-* last time step in the small-signal model that follows.
+* last time step in the small-signal model that follows. The operating point may take up to
+* 1000 Newton iterations at each gmin step instead of 100, because with 100 the gmin stepping of
+* the supply rejection bench failed at the slow corner with the drawn amplifier.
 .param ns_sense=0 ns_bias=0 ns_degenerate=0 ns_held=0 ns_heldfeed=0 ns_heldgate=0 ns_heldsource=0
 + ns_kick=0 ns_first=0 ns_second=0 ns_starve=0 ns_jv=0 ns_jc=0 ns_holdfeed=0 ns_holdgate=0
 + ns_holdsource=0 ns_stackfeed=0 ns_stack=0 ns_tail=0 ns_pairsource=0 ns_pull=0 ns_pulldrain=0
@@ -60,6 +62,7 @@ end
 let settled = v(vref)[last]
 echo "vref = $&settled" >> settled.txt
 reset
+option itl1=1000
 
 op
 foreach node $inner
