@@ -254,6 +254,8 @@ class Margins:
     gain_db: float
     least_return: float
     unity_hz: float
+    phase_hz: float
+    gain_hz: float
 
 
 def loop_margins(frequency, loop_gain, highest=1e8):
@@ -263,7 +265,9 @@ def loop_margins(frequency, loop_gain, highest=1e8):
     the gain margin the least distance in dB of |T| from 1 at any crossing of the negative
     real axis, above or below unity. T may start at any phase, because a loop broken where
     its opened circuit has a right-half-plane pole starts near +180 degrees. Where T never
-    meets the negative real axis below `highest`, the gain margin is infinite.
+    meets the negative real axis below `highest`, the gain margin is infinite and its
+    frequency is NaN. unity_hz is the first unity crossing, and phase_hz and gain_hz are the
+    crossings that set the two margins.
     """
     frequency = _frequency(frequency)
     loop_gain = checked_array("loop_gain", loop_gain, dtype=complex, minimum=2)
@@ -307,12 +311,14 @@ def loop_margins(frequency, loop_gain, highest=1e8):
                 continue
             fraction = (axis - phase[index]) / (phase[index + 1] - phase[index])
             level = magnitude[index] + fraction * (magnitude[index + 1] - magnitude[index])
-            gains.append(abs(20 * level))
+            where = log_frequency[index] + fraction * (log_frequency[index + 1] - log_frequency[index])
+            gains.append((abs(20 * level), 10 ** where))
 
-    return Margins(phase_deg=float(min(angle for angle, _ in unity)),
-                   gain_db=float(min(gains)) if gains else float("inf"),
+    phase_deg, phase_hz = min(unity)
+    gain_db, gain_hz = min(gains) if gains else (float("inf"), float("nan"))
+    return Margins(phase_deg=float(phase_deg), gain_db=float(gain_db),
                    least_return=float(np.min(np.abs(1 + loop_gain))),
-                   unity_hz=float(unity[0][1]))
+                   unity_hz=float(unity[0][1]), phase_hz=float(phase_hz), gain_hz=float(gain_hz))
 
 
 # noise

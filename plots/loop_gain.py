@@ -28,10 +28,15 @@ def draw():
             magnitude.plot(frequency, 20 * np.log10(np.abs(gain)), style, color=f"C{colour}", label=label)
             # phase folded into (-360, 0] for the out1 break and [0, 360) for the gate break,
             # so that -1 sits on one line for both
-            angle = np.degrees(np.angle(gain)) % 360
-            phase.plot(frequency, angle - 360 * (stem == "loop"), style, color=f"C{colour}")
-            unity = margins.unity_hz
-            magnitude.plot([unity], [0], "o", color=f"C{colour}", markersize=3)
+            folded = np.degrees(np.angle(gain)) % 360 - 360 * (stem == "loop")
+            phase.plot(frequency, folded, style, color=f"C{colour}")
+            # phase margin marked on the phase curve, gain margin on the magnitude curve
+            at_phase = np.interp(np.log10(margins.phase_hz), np.log10(frequency), folded)
+            phase.plot([margins.phase_hz], [at_phase], "o", color=f"C{colour}", markersize=4)
+            if np.isfinite(margins.gain_hz):
+                level = np.interp(np.log10(margins.gain_hz), np.log10(frequency),
+                                  20 * np.log10(np.abs(gain)))
+                magnitude.plot([margins.gain_hz], [level], "s", color=f"C{colour}", markersize=4)
     figure.frequency_axis(phase)
     magnitude.set_ylabel("|T| (dB)")
     phase.set_ylabel("phase of T (°)")

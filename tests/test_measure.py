@@ -312,7 +312,9 @@ def test_margins_two_pole_loop():
     margins = loop_margins(frequency, _poles(frequency, 1000, 100, 1e5))
     assert margins.phase_deg == pytest.approx(51.9002, abs=0.02)
     assert margins.unity_hz == pytest.approx(78615.09, rel=1e-3)
+    assert margins.phase_hz == margins.unity_hz
     assert margins.gain_db == float("inf")
+    assert np.isnan(margins.gain_hz)
 
 
 def test_margins_three_pole_loop():
@@ -322,6 +324,7 @@ def test_margins_three_pole_loop():
     margins = loop_margins(frequency, _poles(frequency, 1000, 100, 1e4, 2e4))
     assert margins.phase_deg == pytest.approx(27.845, abs=0.05)
     assert margins.gain_db == pytest.approx(10.33, abs=0.05)
+    assert margins.gain_hz == pytest.approx(14248, rel=2e-3)
     assert margins.unity_hz == pytest.approx(24252.47, rel=1e-3)
 
 
@@ -380,17 +383,19 @@ def _hand_curve(phase_deg):
     return frequency, magnitude * np.exp(1j * np.radians(phase_deg))
 
 
-@pytest.mark.parametrize("phase, expected", [
-    ([0, -90, -120, -150, -100, -170], 45.0),
-    ([0, -150, -170, -100, -60, -90], 180 - 150 - 20 / 1.30103),
-    ([0, -60, -80, -90, -170, -175], 50.0),
-    ([0, -90, -240, -210, -200, -200], 25.0),
+# |T| crosses unity at 10 ** (1 + 1 / 1.30103), 10 ** 2.5 and 10 ** 3.5 Hz
+@pytest.mark.parametrize("phase, expected, decade", [
+    ([0, -90, -120, -150, -100, -170], 45.0, 2.5),
+    ([0, -150, -170, -100, -60, -90], 180 - 150 - 20 / 1.30103, 1 + 1 / 1.30103),
+    ([0, -60, -80, -90, -170, -175], 50.0, 3.5),
+    ([0, -90, -240, -210, -200, -200], 25.0, 3.5),
 ])
-def test_margins_smallest_of_several_crossings(phase, expected):
+def test_margins_smallest_of_several_crossings(phase, expected, decade):
     frequency, loop = _hand_curve(phase)
     margins = loop_margins(frequency, loop)
     assert margins.phase_deg == pytest.approx(expected, abs=1e-4)
     assert margins.unity_hz == pytest.approx(10 ** (1 + 1 / 1.30103), rel=1e-5)
+    assert margins.phase_hz == pytest.approx(10 ** decade, rel=1e-5)
 
 
 @pytest.mark.parametrize("magnitude, expected", [
