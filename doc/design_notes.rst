@@ -58,9 +58,9 @@ Output stage and its hold
 
 The common-source stage has the w/l of a mirror device and draws straight from vdd. Its Miller capacitor is one 44.7 um square cap_cmim of about 3 pF, in series with a nulling resistor of ten rhigh strips, about 375 kohm.
 
-Above the nulling zero the loop gain does not keep falling. It flattens at Gm1 (Rz - 1/gm_o)/k, where Gm1 is the core's transconductance into out1, gm_o that of the stage and k the divider ratio. This floor is a ratio of resistors, so no corner escapes it, and it also sets the zero's phase lead at crossover. The earlier 900 kohm and 2 pF put the floor near 0.69, which left gain margins of 2.4 to 5.4 dB with no load while the phase margin read 64 degrees or more. Rz is now chosen for a floor near 0.25, and the larger capacitor lowers the crossover against the output pole, which restores the phase margin at the fast corner with 5 pF. The cost is about 3.5 dB of supply rejection at 100 Hz, where the rejection follows the loop gain's slope.
+Above the nulling zero the loop gain does not keep falling. It flattens at Gm1 (Rz - 1/gm_o)/k, where Gm1 is the core's transconductance into out1, gm_o that of the stage and k the divider ratio. This floor is a ratio of resistors, so no corner escapes it, and it also sets the zero's phase lead at crossover. The earlier 900 kohm and 2 pF put the floor near 0.69, which left gain margins of 2.4 to 5.4 dB with no load while the phase margin read 64 degrees or more. Rz is now chosen for a floor near 0.25, and the larger capacitor lowers the crossover against the output pole, which restores the phase margin at the fast corner with 5 pF. The cost is about 3 dB of supply rejection at 100 Hz, where the rejection follows the loop gain's slope (51.6 dB at the typical corner in the full run on commit a47ce82, against 54.6 dB on commit 4bc4a5d).
 
-The loop is broken at two places. The out1 break lies between the core and the amplifier. The stage's gate is a port of pigvolt_amp, joined to out1 in the top, and the second break lies in series with it, so that it sees the stage's own loop through vref, the Miller capacitor and the nulling resistor. The circuit opened at the gate has a right-half-plane pole near 40 Hz, so its phase rises towards +180 degrees and a margin read from the phase alone means nothing there. Both breaks are therefore read by distance from -1. The phase margin is the least angle between T and -1 at any unity crossing, and the gain margin the least distance of \|T\| from unity at any crossing of the negative real axis, above or below unity. The loop bench also prints the least value of \|1+T\| at each break.
+The loop is broken at two places. The out1 break lies between the core and the amplifier. The stage's gate is a port of pigvolt_amp, joined to out1 in the top, and the second break lies in series with it, so that it sees the stage's own loop through vref, the Miller capacitor and the nulling resistor. The circuit opened at the gate has a right-half-plane pole, near 50 Hz at the typical corner, where the phase of T at that break passes +45 degrees, so its phase rises towards +180 degrees and a margin read from the phase alone means nothing there. Both breaks are therefore read by distance from -1. The phase margin is the least angle between T and -1 at any unity crossing, and the gain margin the least distance of \|T\| from unity at any crossing of the negative real axis, above or below unity. The loop bench also prints the least value of \|1+T\| at each break.
 
 While the start-up is armed, out1 is held by a diode copy of the stage with four times its w/l. Its source is switched to vdd by the second inverter and its current is sixteen bias currents, mirrored onto out1 from a PMOS copy of the bias. The stage then sources four bias currents and a quarter of what the core pulls from out1, which lifts the bases together with the vref leg without letting vref follow the supply, and it is ready to conduct when the switches open. The hold current is switched off with the legs, and its sink gate and the diode source are pulled to the low rail, so that no node of the hold rests on leakage in operation.
 
@@ -68,7 +68,7 @@ On a fast supply ramp out1 must follow vdd, and the Miller capacitor's charging 
 
 The vref leg and the held stage together source about 0.4 uA at the typical corner, which a load of 1.2 Mohm absorbs with the core still off. While the switches are closed, a pre-charge comparator therefore compares vref with a target of five bias currents through 0.55 of rb above the low rail, 0.85 to 0.93 V, and pulls out1 towards vss through a mirror of gain seven from a tail of 96 bias currents while vref is below it. The held stage copies a quarter of that pull into vref. The pull ends on vss, so the stage carries the load when the switches open. The mirror reaches out1 through a cascode gated by the hold diode's source, which keeps its gate-drain voltage within 3.3 V while out1 follows a fast ramp and ends the pull at the same instant as the hold, and the mirror's input is drained by 5 Mohm (doc/failures/dc_load_start.rst).
 
-The table gives the largest overshoot of each run kind, from the full ``signoff run signoff/pigvolt.toml`` on commit 4bc4a5d with the core extracted.
+The table gives the largest overshoot of each run kind, from the full ``signoff run signoff/pigvolt.toml`` on commit a47ce82 with the core and the amplifier extracted.
 
 .. list-table::
    :header-rows: 1
@@ -77,17 +77,17 @@ The table gives the largest overshoot of each run kind, from the full ``signoff 
      - Largest VREF over its settled value
      - Case
    * - startup
-     - 0.10%
+     - 0.14%
      - typical, 10 ms ramp, -40 C
    * - rearm
-     - 5.43%
+     - 5.38%
      - slow, 10 ms return, -40 C
    * - dead
-     - 0.0007%
+     - 0.0010%
      - fast, 85 C
    * - stress
-     - 6.14%
-     - fast, 1 us ramp to 3.6 V, code 31
+     - 5.62%
+     - slow, 1 us ramp to 3.6 V, code 31
 
 Second DC solution
 ------------------
@@ -108,33 +108,33 @@ The ``second`` bench therefore starts from the level of that state rather than f
      - -40
      - 2.4
      - 2.80
-     - 32.5
+     - 50.8
    * - typical
      - 85
      - 2.4
      - 4.00
-     - 16.6
+     - 20.3
    * - slow
      - -40
      - 2.1
      - 1.30
-     - 49.2
+     - 62.5
    * - slow
      - 85
      - 2.1
      - 2.06
-     - 20.8
+     - 25.6
    * - fast
      - -40
      - 2.4
      - 4.04
-     - 25.2
+     - 34.4
    * - fast
      - 85
      - 2.4
      - 5.74
-     - 11.4
+     - 13.5
 
-The figures come from the full ``signoff run signoff/pigvolt.toml`` on commit 4bc4a5d, with the core extracted. The supply current while held is the current drawn from vdd, without what the hold source delivers into vref.
+The figures come from the full ``signoff run signoff/pigvolt.toml`` on commit a47ce82, with the core and the amplifier extracted. The return is 2 to 18 us longer than in the run on commit 4bc4a5d, before the compensation and the start-up's ramp sink changed. The supply current while held is the current drawn from vdd, without what the hold source delivers into vref.
 
 The loop and noise benches power the reference up from rest over 1 ms, nodeset the start-up nodes to their settled values and take an ordinary operating point, which the post script compares with the settled transient (doc/failures/transient_operating_point.rst). The psrr bench measures a 100 Hz supply tone in a transient, and takes the same kind of operating point after it only for that comparison.

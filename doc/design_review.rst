@@ -1,7 +1,7 @@
 Design review
 =============
 
-The table holds the faults found in the plan before design and the cases of a second reading of the plan. Each row names the fix as built and the bench or run that covers it. Rows whose run does not exist yet are listed in ``signoff/pending``. The figures of rows R4, R6 and R12 come from ``signoff sim signoff/pigvolt.toml BENCH --corner NAME -j 2`` at each corner, and those of R9 from ``signoff sim signoff/pigvolt.toml trim --samples 20 -j 2``, all on the schematic. The figures of rows R18 to R21 come from ``signoff run signoff/pigvolt.toml`` on commit 4bc4a5d, with the core extracted.
+The table holds the faults found in the plan before design and the cases of a second reading of the plan. Each row names the fix as built and the bench or run that covers it. Rows whose run does not exist yet are listed in ``signoff/pending``. The figures of rows R4, R6 and R12 come from ``signoff sim signoff/pigvolt.toml BENCH --corner NAME -j 2`` at each corner, and those of R9 from ``signoff sim signoff/pigvolt.toml trim --samples 20 -j 2``, all on the schematic. The figures of rows R18 to R21 come from ``signoff run signoff/pigvolt.toml`` on commit 4bc4a5d, with the core extracted, and those of rows R27 to R31 from the same command on commit a47ce82, with the core and the amplifier extracted. R22 to R26 and R33 belong to the sample-and-hold top, which is not built yet, and stand in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -117,6 +117,36 @@ The table holds the faults found in the plan before design and the cases of a se
      - medium
      - The hold's sink carried no current at that instant, so the diode's current was the charging current of the Miller capacitor as out1 follows the supply, not a copy of the bias. A ramp feed on out1, gated from a capacitor behind a diode copy, now supplies it on a fast ramp (doc/failures/output_stage_hold.rst).
      - overshoot_stress at every corner: 5.4, 5.8 and 6.1% at typical, slow and fast.
+   * - R27
+     - The gain margin was 2.4 dB at slow with no load, 3.8 dB at typical and 5.4 dB at fast, and a 20 nA load step at slow with no load rang at about 1 MHz. The phase margin row read 64 to 112 degrees and hid it.
+     - high
+     - The compensation is 3 pF (one cmim of 44.7 um square) and 375 kohm (ten strips of 1.5 units). The resistor sets the shelf of abs(T) above the nulling zero near a quarter, and the larger capacitor lowers the crossover against the output pole (doc/design_notes.rst).
+     - Project row gain_margin at the out1 break, at least 10 dB at 0, 2 and 5 pF every corner: 16.2, 13.8 and 14.8 dB at typical, slow and fast, the worst of the three loads.
+   * - R28
+     - With PATH=/usr/local/bin:/usr/bin:/bin and an empty HOME, ``.ci/run`` and the README's set-up command stopped at their first pip install, which Debian's python 3.13 refuses under PEP 668.
+     - medium
+     - The Makefile makes a virtual environment under build/venv with ``python3 -m venv``, installs requirements.txt there and puts its bin first on the PATH for pytest, the layout scripts and signoff's post commands. ``.ci/run`` installs make and python3-venv with apt where they are missing.
+     - ``.ci/run`` on a clean clone with that PATH and an empty HOME.
+   * - R29
+     - Each fix offered for R27 traded gain margin for phase margin, since the zero's phase lead at crossover is set by the same shelf as the gain margin.
+     - high
+     - As R27. The ramp feed capacitor grew from 9 to 11 um square, and a ramp sink on vref drains the Miller capacitor's current while the supply rises, since with 3 pF the stress overshoot reached 30% (doc/failures/miller_ramp_overshoot.rst).
+     - phase_margin, gain_margin and the stage rows at every corner and load, with the start-up, overshoot, stress and supply rejection rows of the same run: phase margin 73.2, 81.9 and 62.1 degrees, overshoot_stress 5.2, 5.6 and 4.9%, gate stress at most 3.24 V, psrr_100hz 51.6, 47.6 and 56.1 dB.
+   * - R30
+     - The out1 break did not see the stage's own loop from its gate through vref, the Miller capacitor and the nulling resistor, and a trial break at the gate read 22 degrees from -1 at slow with no load.
+     - high
+     - The stage's gate is a port of pigvolt_amp, joined to out1 in spice/pigvolt.spice, and the loop bench breaks it with a second Tian probe. Both breaks are read by distance from -1 at every unity crossing and every crossing of the negative real axis up to 100 MHz, and the least abs(1+T) is printed for each.
+     - Project rows stage_gain_margin, at least 10 dB, and stage_phase_margin, at least 50 degrees, at 0, 2 and 5 pF every corner: 22.5, 25.2 and 19.7 dB, and 60.1, 63.3 and 53.4 degrees at typical, slow and fast. The least abs(1+T) is 0.69 at the out1 break, at fast with 5 pF, and 0.86 at the gate break, at slow with 2 pF.
+   * - R31
+     - A first-overshoot limit on a load step passes a marginal loop.
+     - medium
+     - The load_step bench switches a 20 nA sink on vref on and off and prints the first excursion, the settling time to 0.1 mV and the ratio of the second excursion in the direction of the first to the first, for each edge.
+     - Project row load_step_ring, at most 0.1 at 0, 2 and 5 pF every corner: 0.0027 at most, at fast with 5 pF. The first excursion is 5.28 mV at most, at slow with no load, and VREF settles within 25.2 us.
+   * - R32
+     - An amplifier-alone row driven by an ideal source on out1 measures nothing that the layout moves.
+     - medium
+     - The amplifier is drawn (doc/layout.rst), and every bench of signoff/pigvolt.toml simulates its extraction. signoff/pigvolt_amp.toml lists it alone, and its one row is the locked phase_margin of the loop bench with the extracted amplifier closed around the core.
+     - ``signoff run signoff/pigvolt_amp.toml`` on commit eba91f0: DRC, LVS and phase_margin passed, 63.96 degrees at fast with 5 pF.
    * - C1
      - Every start-up begins with out1 near 0 V, so the common-source stage lifts vref without the vref leg, and no run shows a restart from out1 at vdd and vref at 0 V.
      - high

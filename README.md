@@ -13,7 +13,7 @@ Pigvolt is a 1.200 V Brokaw bandgap reference in IHP SG13G2 for the always-on do
   trim[4:0] -------|-------|---------|------->| switches, level limiters,       |      |
                    |       |         |        | pull-downs from the start-up    |      |
                    |       v         |        +---------------------------------+      |
-                   |   +--- pigvolt_amp ---------------------------------------+       |
+                   |   +--- pigvolt_amp (drawn) -------------------------------+       |
                    |   | PMOS common-source stage, Miller C and nulling R ------------+
                    |   | cascode bias: pgate copy and follower on vbase --|---> casc
                    |   +--------------------------------------------------+
@@ -22,12 +22,13 @@ Pigvolt is a 1.200 V Brokaw bandgap reference in IHP SG13G2 for the always-on do
                | own bias, copy of pgate against a sink, two inverters           |---> injector leg into vref
                | two series switches, output stage hold on out1                  |---> injector leg into casc
                | pre-charge comparator pulling out1, ramp feed into out1         |<--- vref
-               +------------------------------------------------------------------+
+               | ramp sink on vref while the supply rises                        |
+               +-----------------------------------------------------------------+
 ```
 
 ## Results
 
-The datasheet (doc/datasheet.rst) gives the electrical characteristics, the trim procedure, the model and the layout in full. Every figure below is from one run, `signoff run signoff/pigvolt.toml` on commit 4bc4a5d, with the core extracted and the other leaves as schematic. Its mismatch rows use twenty samples at the typical corner. The core extraction is capacitance only, made by `make extracted` from signoff's own (doc/layout.rst). The typical corner is tt, 3.3 V and 27 C, slow is ss, 2.2 V and -40 C with the wcs resistor, capacitor and HBT corners, and fast is ff, 3.6 V and 85 C with the bcs corners. Where a row sets its own temperature, ramp, load, trim code or supply, the worst of its runs at each corner is given. Rows marked project are the project's own, from the design review. The core is 129.85 by 146.36 um (19,005 um2).
+The datasheet (doc/datasheet.rst) gives the electrical characteristics, the trim procedure, the model and the layout in full. Every figure below is from one run, `signoff run signoff/pigvolt.toml` on commit a47ce82, with the core and the amplifier extracted and the trim and start-up leaves as schematic. Its mismatch rows use twenty samples at the typical corner. The extraction is capacitance only, made by `make extracted` from signoff's own (doc/layout.rst). The typical corner is tt, 3.3 V and 27 C, slow is ss, 2.2 V and -40 C with the wcs resistor, capacitor and HBT corners, and fast is ff, 3.6 V and 85 C with the bcs corners. Where a row sets its own temperature, ramp, load, trim code or supply, the worst of its runs at each corner is given. Rows marked project are the project's own, from the design review. The core is 129.85 by 146.36 um (19,005 um2) and the amplifier 84.95 by 47.61 um (4,044 um2).
 
 | Row | Limit | Typical | Slow | Fast | Unit |
 |---|---|---|---|---|---|
@@ -41,34 +42,38 @@ The datasheet (doc/datasheet.rst) gives the electrical characteristics, the trim
 | tc_box_mismatch (project), twenty samples | at most 60 | 1.3 to 18.4 | not held | not held | ppm/C |
 | supply_current, pins included | at most 4 | 1.49 | not held | not held | uA |
 | trim_pin_current (project) | at most 20 | 5.3 | 2.7 | 10.1 | nA |
-| startup_time, worst of -40 and 85 C, 1 us and 10 ms ramps | at most 200 | 27.3 | 74.4 | 18.0 | us |
-| startup_load_time (project), as startup_time with 1.2 Mohm and 2 pF on vref | at most 200 | 46.1 | 96.1 | 27.1 | us |
-| rearm_time, same runs | at most 200 | 17.0 | 44.5 | 9.8 | us |
+| startup_time, worst of -40 and 85 C, 1 us and 10 ms ramps | at most 200 | 30.2 | 80.0 | 19.7 | us |
+| startup_load_time (project), as startup_time with 1.2 Mohm and 2 pF on vref | at most 200 | 51.5 | 103.0 | 30.1 | us |
+| rearm_time, same runs | at most 200 | 20.2 | 49.4 | 13.1 | us |
 | injector_current | at most 10 | not held | not held | 0.0054 | nA |
-| psrr_100hz, from a transient tone | at least 45 | 54.6 | 50.6 | 59.0 | dB |
-| phase_margin, worst of 0, 2 and 5 pF | at least 50 | 78.6 | 91.5 | 63.7 | deg |
-| noise_stretch | at most 150 (stretch) | 78.6 | 82.9 | 69.7 | uVrms |
-| noise_operating_point, loop_operating_point and psrr_operating_point (project) | at most 10 | 0.01 | 0.00 | 0.00 | mV |
+| psrr_100hz, from a transient tone | at least 45 | 51.6 | 47.6 | 56.1 | dB |
+| phase_margin, out1 break, worst of 0, 2 and 5 pF | at least 50 | 73.2 | 81.9 | 62.1 | deg |
+| gain_margin (project), out1 break, same loads | at least 10 | 16.2 | 13.8 | 14.8 | dB |
+| stage_phase_margin (project), gate break, same loads | at least 50 | 60.1 | 63.3 | 53.4 | deg |
+| stage_gain_margin (project), gate break, same loads | at least 10 | 22.5 | 25.2 | 19.7 | dB |
+| load_step_ring (project), 20 nA on and off, same loads | at most 0.1 | 0.000005 | 0.000006 | 0.0027 | |
+| noise_stretch | at most 150 (stretch) | 78.5 | 82.4 | 69.7 | uVrms |
+| noise_operating_point, loop_operating_point and psrr_operating_point (project) | at most 10 | 0.01 | 0.01 | 0.01 | mV |
 | model_agreement, Verilog-A model against the circuit | at most 2 | 0.35 | 0.65 | 0.42 | mV |
 | model_tc_box (project), of the model at the trimmed code | at most 60 | 8.2 | 2.2 | 11.4 | ppm/C |
-| model_startup_time (project), of the model, 1 us ramp | at most 200 | 21.7 | 74.4 | 11.4 | us |
-| overshoot_startup (project), as startup_time | at most 10 | 0.10 | 0.08 | 0.09 | % |
-| overshoot_load (project), as startup_load_time | at most 10 | 0.10 | 0.08 | 0.09 | % |
-| overshoot_rearm (project), as rearm_time | at most 10 | 1.8 | 5.4 | 1.9 | % |
-| overshoot_dead (project), -40 and 85 C | at most 10 | 0.0002 | 0.0003 | 0.0007 | % |
-| overshoot_stress (project), 3.6 V, codes 0 and 31, both ramps | at most 10 | 5.4 | 5.8 | 6.1 | % |
+| model_startup_time (project), of the model, 1 us ramp | at most 200 | 24.1 | 80.0 | 12.5 | us |
+| overshoot_startup (project), as startup_time | at most 10 | 0.14 | 0.12 | 0.11 | % |
+| overshoot_load (project), as startup_load_time | at most 10 | 0.14 | 0.12 | 0.11 | % |
+| overshoot_rearm (project), as rearm_time | at most 10 | 1.7 | 5.4 | 0.58 | % |
+| overshoot_dead (project), -40 and 85 C | at most 10 | 0.0004 | 0.0005 | 0.0010 | % |
+| overshoot_stress (project), 3.6 V, codes 0 and 31, both ramps | at most 10 | 5.2 | 5.6 | 4.9 | % |
 | startup_reclosures and dead_reclosures (project) | 0 | 0 | 0 | 0 | |
 | rearm_firings (project) | exactly 1 | 1 | 1 | 1 | |
-| dead_start_time (project), worst of -40 and 85 C | at most 200 | 25.9 | 36.2 | 17.2 | us |
-| dead_rearm_time (project), worst of -40 and 85 C | at most 200 | 20.3 | 29.0 | 13.6 | us |
-| gate_stress_source and gate_stress_drain (project), 3.6 V | at most 3.3 | 3.04 | 3.09 | 3.13 | V |
-| vce_stress (project), 3.6 V | at most 1.0 | 0.73 | 0.76 | 0.72 | V |
+| dead_start_time (project), worst of -40 and 85 C | at most 200 | 29.8 | 42.2 | 19.3 | us |
+| dead_rearm_time (project), worst of -40 and 85 C | at most 200 | 23.2 | 33.9 | 15.4 | us |
+| gate_stress_source and gate_stress_drain (project), 3.6 V | at most 3.3 | 3.04 | 3.24 | 3.13 | V |
+| vce_stress (project), 3.6 V | at most 1.0 | 0.72 | 0.76 | 0.73 | V |
 | vce_low and vce_high (project), in operation at -40 and 85 C | 0.4 to 1.0 | 0.56 to 0.73 | 0.53 to 0.71 | 0.60 to 0.75 | V |
 | lowest_supply (project), VREF within 1% of its 3.3 V value | at most 2.2 | not held | 1.66 | not held | V |
 | comparator_margin (project), copy over sink | at least 6 | 38.7 | 42.7 | 36.6 | |
-| second_return (project), from VREF held at 2.4 V | at most 400 | 32.5 | 49.2 | 25.2 | us |
+| second_return (project), from VREF held at 2.4 V | at most 400 | 50.8 | 62.5 | 34.4 | us |
 
-Every row is met. `signoff/pending` lists only the sample-and-hold top, which is not built yet. The crossing corners are recorded in doc/crossings.rst. A 300-sample mismatch run outside CI (`make mismatch300`, doc/mismatch.rst) on commit 0176ffe trimmed 299 samples within 1.1957 to 1.2050 V and under 43.8 ppm/C, and the run of one sample stopped on a time step. It was not repeated after the start-up change, which is idle in operation, because it takes about three and a half hours, and the twenty-sample rows above are unchanged by it.
+Every row is met, and the run ends in SIGNOFF PASS. `signoff run signoff/pigvolt_amp.toml` on commit eba91f0, whose netlists and benches are those of a47ce82, passes DRC, LVS and the amplifier's phase_margin with the extracted amplifier closed around the schematic core, 63.96 degrees at the fast corner with 5 pF, the worst of its nine runs, and `signoff run signoff/pigvolt_core.toml` on the same commit passes as before. `signoff/pending` lists the sample-and-hold top and its review rows R22 to R26 and R33, which are not built yet. The crossing corners are recorded in doc/crossings.rst. A 300-sample mismatch run outside CI (`make mismatch300`, doc/mismatch.rst) on commit 0176ffe trimmed 299 samples within 1.1957 to 1.2050 V and under 43.8 ppm/C, and the run of one sample stopped on a time step. It was not repeated after the start-up and compensation changes, which leave the DC operating point alone, because it takes about three and a half hours.
 
 ## Ports
 
@@ -83,7 +88,7 @@ Every row is met. `signoff/pending` lists only the sample-and-hold top, which is
 
 The project needs `signoff`, the sign-off command of this machine, together with ngspice, OpenVAF and the IHP SG13G2 kit under `$PDK_ROOT`. Only a last line of SIGNOFF PASS from `signoff run` is signed off. SIGNOFF OPEN means that every failing item is on the pending list.
 
-The Makefile installs the Python packages of requirements.txt into a virtual environment under build/venv, made with the first python3 on the PATH, and puts its bin first on the PATH of every command it runs, signoff's post scripts included. On a fresh machine, this command sets up what it needs and runs the whole reference at the typical corner, printing VREF, supply current and start-up time on the drawn and extracted core:
+The Makefile installs the Python packages of requirements.txt into a virtual environment under build/venv, made with the first python3 on the PATH, and puts its bin first on the PATH of every command it runs, signoff's post scripts included. On a fresh machine, this command sets up what it needs and runs the whole reference at the typical corner, printing VREF, supply current and start-up time with the drawn core and amplifier extracted:
 
     make sim
 
@@ -101,7 +106,7 @@ This command sets up what it needs and passes the tests, the pytest cases follow
 | model | the Verilog-A model, compiled by `make model` with OpenVAF |
 | tests | pytest cases on known curves and broken inputs |
 | signoff | the configuration, the locked limits and the pending list |
-| layout | the klayout.db script of the core, the project's own rule checks, the extraction step and the layout picture |
+| layout | the klayout.db scripts of the core and the amplifier, the project's own rule checks, the extraction step and the layout picture |
 | crossings | the configuration of the crossing corners, run by `make crossings` outside CI (doc/crossings.rst) |
 | plots | the scripts that draw the datasheet plots into doc from named runs, run by `make plots` and `make mismatch300` outside CI in their own environment with matplotlib |
 | doc | the datasheet and its plots, the design review table, design notes, the layout, crossing and mismatch records and one note per design failure |
