@@ -20,7 +20,7 @@ Block diagram
      trim[4:0] -------|-------|---------|------->| switches, level limiters,       |      |
                       |       |         |        | pull-downs from the start-up    |      |
                       |       v         |        +---------------------------------+      |
-                      |   +--- pigvolt_amp ---------------------------------------+       |
+                      |   +--- pigvolt_amp (drawn) -------------------------------+       |
                       |   | PMOS common-source stage, Miller C and nulling R ------------+
                       |   | cascode bias: pgate copy and follower on vbase --|---> casc
                       |   +--------------------------------------------------+
@@ -29,7 +29,8 @@ Block diagram
                   | own bias, copy of pgate against a sink, two inverters           |---> injector leg into vref
                   | two series switches, output stage hold on out1                  |---> injector leg into casc
                   | pre-charge comparator pulling out1, ramp feed into out1         |<--- vref
-                  +------------------------------------------------------------------+
+                  | ramp sink on vref while the supply rises                        |
+                  +-----------------------------------------------------------------+
 
 Q1 and Q2 run at equal collector currents set by the PMOS mirror, with Q2 eight times the emitter area of Q1. The difference of their base-emitter voltages lies across R1, and twice the emitter current flows in R2, so the base node holds a base-emitter voltage plus a drop that rises in proportion to absolute temperature. The divider sets VREF at k = 1 + 16.5/96 times the base node. The trim switches short segments of R2.
 
@@ -86,7 +87,7 @@ Operating conditions
      - 10 ms
      -
 
-VREF starts with 1.2 Mohm or more from vref to ground in place from the start of the supply ramp (row startup_load_time), since the start-up lifts vref through the output stage until the core runs (doc/failures/dc_load_start.rst). Once running, VREF carries a DC load through its output resistance, which the model states. The phase margin is given for capacitive loads alone.
+VREF starts with 1.2 Mohm or more from vref to ground in place from the start of the supply ramp (row startup_load_time), since the start-up lifts vref through the output stage until the core runs (doc/failures/dc_load_start.rst). Once running, VREF carries a DC load through its output resistance, which the model states. The loop margins and the load step are given for capacitive loads alone.
 
 Electrical characteristics
 --------------------------
@@ -96,7 +97,7 @@ Normal operation
 
 The corners are typical (tt, 3.3 V, 27 C), slow (ss, 2.2 V, -40 C, with the worst-case resistor, capacitor and HBT models) and fast (ff, 3.6 V, 85 C, with the best-case models). Where a row sets its own temperature, load or ramp, the figure is the worst of those runs at each corner. Minimum and maximum are taken over the three corners, and a dash marks a figure that is held at one corner alone.
 
-Every figure in the tables below comes from one run, ``signoff run signoff/pigvolt.toml`` on commit 4bc4a5d, unless the row says otherwise. In that run the core is simulated from its extracted layout (capacitance only) and the trim, amplifier and start-up leaves from their schematics, which the source column marks as extraction.
+Every figure in the tables below comes from one run, ``signoff run signoff/pigvolt.toml`` on commit a47ce82, unless the row says otherwise. In that run the core and the amplifier are simulated from their extracted layouts (capacitance only) and the trim and start-up leaves from their schematics, which the source column marks as extraction.
 
 .. list-table::
    :header-rows: 1
@@ -153,23 +154,44 @@ Every figure in the tables below comes from one run, ``signoff run signoff/pigvo
      - extraction
    * - PSRR at 100 Hz
      - transient tone on the supply
-     - 50.6
-     - 54.6
-     - 59.0
+     - 47.6
+     - 51.6
+     - 56.1
      - dB
      - extraction
-   * - Loop phase margin
+   * - Loop phase margin, out1 break
      - 0, 2 and 5 pF load
-     - 63.7
-     - 78.6
-     - 91.5
+     - 62.1
+     - 73.2
+     - 81.9
      - deg
+     - extraction
+   * - Loop gain margin, out1 break
+     - 0, 2 and 5 pF load
+     - 13.8
+     - 16.2
+     - 16.2
+     - dB
+     - extraction
+   * - Loop phase margin, gate break
+     - 0, 2 and 5 pF load
+     - 53.4
+     - 60.1
+     - 63.3
+     - deg
+     - extraction
+   * - Loop gain margin, gate break
+     - 0, 2 and 5 pF load
+     - 19.7
+     - 22.5
+     - 25.2
+     - dB
      - extraction
    * - Output noise, 10 Hz to 10 kHz
      - estimate from .noise
      - 69.7
-     - 78.6
-     - 82.9
+     - 78.5
+     - 82.4
      - uVrms
      - extraction
    * - Supply sensitivity
@@ -201,18 +223,58 @@ Every figure in the tables below comes from one run, ``signoff run signoff/pigvo
      - V
      - extraction
 
-The model bench rows come from the model bench of the same run, which measures them on the same extracted core before it fits the model. The trim reach is the smaller of the two sides of the code range. The phase margin is that of the amplifier loop from a Tian probe, at an operating point whose start-up nodes are set to the end of a 1 ms power-up from rest.
+The model bench rows come from the model bench of the same run, which measures them on the same extracted core before it fits the model. The trim reach is the smaller of the two sides of the code range. The loop margins are those of the amplifier loop from two Tian probes, one in series with out1 and one in series with the stage's gate, at an operating point whose start-up nodes are set to the end of a 1 ms power-up from rest. Each minimum, typical and maximum is the worst of the three loads at a corner.
 
 .. image:: pigvolt_psrr.png
 
 .. image:: pigvolt_loop_gain.png
 
-The supply rejection falls by 20 dB a decade above 10 Hz. Its 74 dB at 10 Hz and the typical corner matches the -0.209 mV/V supply sensitivity of the model bench. Each point is a transient tone of the psrr bench set by ``--at tone_frequency``. The loop gain is drawn at the typical corner for the three loads of the phase margin row, and below 100 Hz it is the same for all three (80.23 dB at 1 Hz). The plots in this datasheet are drawn by ``make plots`` from its own runs in ``build/sim/plots_*``, with the netlists of commit 4bc4a5d.
+The supply rejection falls by 20 dB a decade above 10 Hz. Its 71.4 dB at 10 Hz and the typical corner lies 2.2 dB below the 73.6 dB that the model bench's DC supply sensitivity of -0.209 mV/V gives. Each point is a transient tone of the psrr bench set by ``--at tone_frequency``. The loop gain is drawn at the typical corner for the three loads at both breaks, and below 100 Hz it is the same for all three (80.07 dB at 1 Hz at the out1 break). A circle marks the unity crossing that sets each phase margin and a square the crossing of the negative real axis that sets each gain margin. The plots in this datasheet are drawn by ``make plots`` from its own runs in ``build/sim/plots_*``, with the netlists and benches of commit a47ce82.
+
+Loop stability
+~~~~~~~~~~~~~~
+
+The amplifier closes the loop around the core through a common-source PMOS stage with a Miller capacitor of 3 pF and a nulling resistor of 375 kohm. The loop is broken twice. The out1 break sees the loop through the core, and the gate break also sees the stage's own loop from its gate through vref, the capacitor and the resistor. The circuit opened at the gate has a right-half-plane pole, because out1 drives vref through the capacitor and vref drives the core through the divider, so T at that break starts near +180 degrees, and both breaks are read by distance from -1. The phase margin is the least angle between T and -1 at any unity crossing, and the gain margin the least distance of abs(T) from unity at any crossing of the negative real axis, above or below unity. Above the nulling zero abs(T) at the out1 break flattens at about a quarter, which the ratio of the nulling resistor to the core's resistors sets at every corner, and that shelf holds the gain margin above 10 dB.
+
+A 20 nA sink on vref, switched on and off once the reference has settled, gives the load step below (load_step bench of the same run). The excursion is the first peak from the final value, the settling time the time to within 0.1 mV of it, and the ring the ratio of the second excursion in the direction of the first to the first. Each figure is the worst of the on and off edges and of the three loads at a corner, and the excursion is largest with no load.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 26 8 8 8 8 12
+
+   * - Parameter
+     - Condition
+     - Minimum
+     - Typical
+     - Maximum
+     - Unit
+     - Source
+   * - First excursion of VREF
+     - 20 nA step on vref, on or off
+     - 3.63
+     - 4.38
+     - 5.28
+     - mV
+     - extraction
+   * - Settling time to 0.1 mV
+     - as above
+     - 8.9
+     - 14.7
+     - 25.2
+     - us
+     - extraction
+   * - Ring, second excursion over the first
+     - as above, project row load_step_ring at most 0.1
+     - 0.000005
+     - 0.000005
+     - 0.0027
+     -
+     - extraction
 
 Start-up and re-arm
 ~~~~~~~~~~~~~~~~~~~
 
-The reference starts from a supply ramp of 1 us to 10 ms with no further action. The start-up's own bias comes up with the supply, and its sensor compares a copy of the Q1 branch current against a sink. While the core current is below the sink, two injector legs feed vref and the cascode gate, and a diode copy of the output stage holds out1 one source-gate voltage below vdd, so that the stage conducts as soon as the core asks for current. A pre-charge comparator pulls out1 down through a cascode while vref is below a target of 0.85 to 0.93 V, so that the held stage lifts vref into a resistive load, and on a fast ramp a ramp feed supplies the charging current of the Miller capacitor to out1. When the core current passes the sink, the two series switches open, the hold releases out1 and the comparator stops. If the core current later collapses, for example after a supply dip, the sensor fires again and the same sequence repeats.
+The reference starts from a supply ramp of 1 us to 10 ms with no further action. The start-up's own bias comes up with the supply, and its sensor compares a copy of the Q1 branch current against a sink. While the core current is below the sink, two injector legs feed vref and the cascode gate, and a diode copy of the output stage holds out1 one source-gate voltage below vdd, so that the stage conducts as soon as the core asks for current. A pre-charge comparator pulls out1 down through a cascode while vref is below a target of 0.85 to 0.93 V, so that the held stage lifts vref into a resistive load. On a fast ramp a ramp feed supplies the charging current of the Miller capacitor to out1, and a ramp sink draws the current that the capacitor's other plate drives into vref. When the core current passes the sink, the two series switches open, the hold releases out1 and the comparator stops. If the core current later collapses, for example after a supply dip, the sensor fires again and the same sequence repeats.
 
 .. list-table::
    :header-rows: 1
@@ -227,30 +289,30 @@ The reference starts from a supply ramp of 1 us to 10 ms with no further action.
      - Source
    * - Start-up time, VREF within 1%
      - from the 2.2 V crossing, 1 us and 10 ms ramps, -40 and 85 C
-     - 18.0
-     - 27.3
-     - 74.4
+     - 19.7
+     - 30.2
+     - 80.0
      - us
      - extraction
    * - Start-up time into a load, VREF within 1%
      - as above, 1.2 Mohm and 2 pF on vref from the start
-     - 27.1
-     - 46.1
-     - 96.1
+     - 30.1
+     - 51.5
+     - 103.0
      - us
      - extraction
    * - Re-arm time, VREF within 1%
      - from the return to 2.2 V after a dip that stops the core
-     - 9.8
-     - 17.0
-     - 44.5
+     - 13.1
+     - 20.2
+     - 49.4
      - us
      - extraction
    * - Restart from a dead core
      - out1 held at vdd and vref at 0 V until released, -40 and 85 C
-     - 17.2
-     - 25.9
-     - 36.2
+     - 19.3
+     - 29.8
+     - 42.2
      - us
      - extraction
    * - Injector current after settling
@@ -262,16 +324,16 @@ The reference starts from a supply ramp of 1 us to 10 ms with no further action.
      - extraction
    * - Overshoot of VREF at power-up
      - over its settled value, to the corner supply
-     - 0.08
-     - 0.10
-     - 0.10
+     - 0.11
+     - 0.14
+     - 0.14
      - %
      - extraction
    * - Overshoot of VREF at power-up to 3.6 V
      - 1 us ramp, code 31
-     - 5.4
-     - 5.4
-     - 6.1
+     - 4.9
+     - 5.2
+     - 5.6
      - %
      - extraction
    * - Closings of the injector switches after they first open
@@ -285,11 +347,11 @@ The reference starts from a supply ramp of 1 us to 10 ms with no further action.
      - power-up to 3.6 V
      - 3.04
      - 3.04
-     - 3.13
+     - 3.24
      - V
      - extraction
 
-The overshoot at 3.6 V with a 1 us ramp comes from the output stage while the supply rises, and the ramp feed keeps it within the project's 10% row (doc/failures/output_stage_hold.rst). The power-up below is drawn from the startup bench at the typical corner.
+The overshoot at 3.6 V with a 1 us ramp comes from the output stage while the supply rises. The ramp feed supplies out1 with the Miller capacitor's charging current, and the ramp sink drains the same current from vref, which keeps it within the project's 10% row (doc/failures/output_stage_hold.rst and doc/failures/miller_ramp_overshoot.rst). The power-up below is drawn from the startup bench at the typical corner.
 
 .. image:: pigvolt_startup.png
 
@@ -431,7 +493,7 @@ A longer run of 300 samples on commit 0176ffe, recorded in doc/mismatch.rst and 
 Noise
 -----
 
-ngspice has no noise in transient analysis, so the output noise is an estimate from a .noise analysis. Its operating point has the start-up nodes set to the end of a 1 ms power-up from rest, and the bench checks it against that transient (doc/failures/transient_operating_point.rst). The three corners gave 78.6, 82.9 and 69.7 uVrms from 10 Hz to 10 kHz at typical, slow and fast, within the 150 uVrms stretch row.
+ngspice has no noise in transient analysis, so the output noise is an estimate from a .noise analysis. Its operating point has the start-up nodes set to the end of a 1 ms power-up from rest, and the bench checks it against that transient (doc/failures/transient_operating_point.rst). The three corners gave 78.5, 82.4 and 69.7 uVrms from 10 Hz to 10 kHz at typical, slow and fast, within the 150 uVrms stretch row.
 
 .. image:: pigvolt_noise.png
 
@@ -446,7 +508,7 @@ where dT is T less 27 C, r(N) is the R2 ratio of the trim law and P = VREF0 - k 
 
 The model bench fits every parameter at each corner from runs of the extracted core at code 15: a sweep from -40 to 85 C for VREF0, tc1 and tc2, the drop across R2 over the same sweep for vbe and ptc, a second supply for s, a 1.2 Mohm load for rout, a 1 ms power-up for the threshold and width, and a 1 us power-up for tau, both power-ups at the corner's own temperature. It then compares the compiled model with the circuit at the trimmed code and codes 0 and 31 from -40 to 85 C at the corner supply, and at the same codes at -40, 27 and 85 C at 2.9 V, which no fit uses.
 
-.. list-table:: Fitted parameters (model bench of the same run, commit 4bc4a5d)
+.. list-table:: Fitted parameters (model bench of the same run, commit a47ce82)
    :header-rows: 1
 
    * - Parameter
@@ -490,22 +552,22 @@ The model bench fits every parameter at each corner from runs of the extracted c
      - 3493
      - ppm/C
    * - threshold, start-up threshold
-     - 1.347
-     - 1.588
-     - 1.104
+     - 1.358
+     - 1.597
+     - 1.109
      - V
    * - width, start-up width
-     - 0.131
-     - 0.148
-     - 0.168
+     - 0.139
+     - 0.155
+     - 0.160
      - V
    * - tau, start-up time constant
-     - 4.76
-     - 16.21
-     - 2.53
+     - 5.29
+     - 17.44
+     - 2.78
      - us
    * - current, supply current
-     - 1.492
+     - 1.493
      - 1.193
      - 1.991
      - uA
@@ -533,14 +595,18 @@ The model bench fits every parameter at each corner from runs of the extracted c
      - ppm/C
    * - model_startup_time (project), 1% after the 2.2 V crossing, 1 us ramp
      - at most 200
-     - 21.7
-     - 74.4
-     - 11.4
+     - 24.1
+     - 80.0
+     - 12.5
      - us
 
 Layout
 ------
 
-The core (pigvolt_core) is drawn by ``layout/pigvolt_core.py`` with the klayout.db module and measures 129.85 by 146.36 um (19,005 um2). The 64 npn13G2 units stand in an 8 by 8 array with Q1 as the centre 2 by 2, Q2 around it and a ring of dummies, so both share the array centre. The unit rhigh strips of R1, R2 and the divider stand side by side with the smaller resistor spread evenly through the larger and a dummy strip at each end. The mirror devices are split into fingers in the order dummy, 1, 2, 2, 1, dummy. Every port is labelled on Metal1 at the top of a spine along the left edge. The kit's KLayout DRC finds no error, its LVS and the sign-off LVS match the schematic, and ``make layout-rules`` measures LU.b and the space beside wide lines. doc/layout.rst gives the rows, the ties and the worst figures.
+The core (pigvolt_core) is drawn by ``layout/pigvolt_core.py`` with the klayout.db module and measures 129.85 by 146.36 um (19,005 um2). The 64 npn13G2 units stand in an 8 by 8 array with Q1 as the centre 2 by 2, Q2 around it and a ring of dummies, so both share the array centre. The unit rhigh strips of R1, R2 and the divider stand side by side with the smaller resistor spread evenly through the larger and a dummy strip at each end. The mirror devices are split into fingers in the order dummy, 1, 2, 2, 1, dummy. Every port is labelled on Metal1 at the top of a spine along the left edge.
 
-.. image:: pigvolt_core_layout.png
+The amplifier (pigvolt_amp) is drawn by ``layout/pigvolt_amp.py`` in the same style and measures 84.95 by 47.61 um (4,044 um2). The nulling resistor is a row of ten rhigh strips with a dummy strip at each end, the Miller capacitor is one cap_cmim of 44.7 um square with its bottom plate on vref, the stage and the bias copy share an n-well, and the follower stands in a well of its own on its source.
+
+For both cells the kit's KLayout DRC finds no error, its LVS and the sign-off LVS match the schematic, and ``make layout-rules`` measures LU.b and the space beside wide lines. doc/layout.rst gives the floorplans, the ties and the worst figures.
+
+.. image:: pigvolt_layout.png
