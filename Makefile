@@ -9,13 +9,15 @@ PLOTS_VENV := build/plots-venv
 PLOTS_PYTHON := $(PLOTS_VENV)/bin/python
 PLOTS_RUN := --samples 0 -j 2
 PSRR_TONES := 10,100,1000,10000,100000
+STDCELLS = $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell
 
 # The project's packages go into a virtual environment, because a distribution's own python3
 # refuses a system-wide install. Its bin comes first on the PATH, so that signoff's post
 # commands (python3 -m ...) run in it too.
 export PATH := $(abspath $(VENV))/bin:$(PATH)
 
-.PHONY: sim check test signoff model mismatch300 plots ksweep crossings layout extracted klayout-lvs layout-rules layout-plot
+.PHONY: sim check test signoff model mismatch300 plots ksweep crossings layout extracted klayout-lvs layout-rules layout-plot \
+        seq-test seq-netlist seq-vvp seq-cosim
 
 sim: extracted model
 	signoff sim signoff/pigvolt.toml trim $(TYPICAL)
@@ -125,3 +127,32 @@ plots: extracted model $(PLOTS_VENV)/installed
 	$(PLOTS_PYTHON) -m plots.loop_gain build/sim/plots_loop doc/pigvolt_loop_gain.png
 	$(PLOTS_PYTHON) -m plots.noise build/sim/plots_noise doc/pigvolt_noise.png
 	$(PLOTS_PYTHON) -m plots.psrr --tones $(PSRR_TONES) build/sim/plots_psrr doc/pigvolt_psrr.png
+
+# sequencer
+seq-test: $(VENV)/installed
+	$(PYTHON) -m pigvolt.sequence
+
+seq-netlist: build/seq/pigvolt_seq.spice
+
+build/seq/stdcells.v: synth/stdcells.py
+	mkdir -p build/seq
+	python3 synth/stdcells.py $(STDCELLS)/spice/sg13g2_stdcell.spice \
+	    $(STDCELLS)/lib/sg13g2_stdcell_typ_1p20V_25C.lib build/seq/stdcells.v build/seq/stdcells_power.v
+
+build/seq/pigvolt_seq.spice: rtl/pigvolt_seq.sv synth/pigvolt_seq.tcl synth/pigvolt_seq_supplied.v build/seq/stdcells.v
+	yosys -q -l build/seq/yosys.log -c synth/pigvolt_seq.tcl
+	@grep -E "^ +[0-9]+ .*(cells|dfrbpq)" build/seq/pigvolt_seq.stat
+
+seq-vvp: build/seq/pigvolt_seq.vvp
+
+build/seq/pigvolt_seq.vvp: rtl/pigvolt_seq.sv
+	mkdir -p build/seq
+	iverilog -g2012 -o $@ -s pigvolt_seq $<
+
+# signoff puts the project's path in place of $$ROOT when it reads a deck, so this does the same
+seq-cosim: build/seq/pigvolt_seq.vvp
+	sed "s|\$$ROOT|$(CURDIR)|g" spice/pigvolt_seq_cosim.spice > build/seq/pigvolt_seq_cosim.spice
+	sed "s|\$$ROOT/spice/|$(CURDIR)/build/seq/|" benches/seq_cosim.sp > build/seq/seq_cosim.sp
+	cd build/seq && ngspice -b seq_cosim.sp > seq_cosim.log 2>&1 || { tail -20 seq_cosim.log; exit 1; }
+	@! grep -E "^(Error|ERROR)|error:|failed" build/seq/seq_cosim.log
+	@grep -E "^[a-z_]+ = " build/seq/seq_cosim.log

@@ -1,3 +1,5 @@
+`timescale 1ns / 1ps
+
 module pigvolt_seq #(
     parameter int SETTLE = 8,
     parameter int SAMPLE = 4,
