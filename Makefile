@@ -17,7 +17,7 @@ STDCELLS = $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell
 export PATH := $(abspath $(VENV))/bin:$(PATH)
 
 .PHONY: sim check test signoff model mismatch300 plots ksweep crossings layout extracted klayout-lvs layout-rules layout-plot \
-        seq-test seq-netlist seq-vvp seq-cosim
+        seq-test seq-netlist seq-gates seq-vvp seq-cosim
 
 sim: extracted model
 	signoff sim signoff/pigvolt.toml trim $(TYPICAL)
@@ -133,6 +133,11 @@ seq-test: $(VENV)/installed
 	$(PYTHON) -m pigvolt.sequence
 
 seq-netlist: build/seq/pigvolt_seq.spice
+
+# the testbench and the reset test on the synthesised netlist, with the kit's cell models
+seq-gates: build/seq/pigvolt_seq.spice $(VENV)/installed
+	$(PYTHON) -m pigvolt.sequence --netlist build/seq/pigvolt_seq.v --out build/seq/gates | tee build/seq/gates.txt
+	@grep -qx "failures = 0" build/seq/gates.txt && grep -qx "unknown_outputs = 0" build/seq/gates.txt
 
 build/seq/stdcells.v: synth/stdcells.py
 	mkdir -p build/seq

@@ -1,3 +1,4 @@
+import argparse
 import os
 import re
 import subprocess
@@ -5,6 +6,7 @@ import sys
 from pathlib import Path
 
 SOURCES = ["rtl/pigvolt_seq.sv"]
+CELL_MODELS = ["verilog/sg13g2_udp.v", "verilog/sg13g2_stdcell.v"]
 TESTS = {
     "failures": ("pigvolt_seq_tb", "tb/pigvolt_seq_tb.sv"),
     "unknown_outputs": ("pigvolt_seq_reset_tb", "tb/pigvolt_seq_reset_tb.sv"),
@@ -39,12 +41,19 @@ def run(command, log, root):
     return done.stdout
 
 
-def bench(root, folder):
+def bench(root, folder, netlist=None):
     folder.mkdir(parents=True, exist_ok=True)
+    sources, options = SOURCES, []
+    if netlist:
+        if "PDK_ROOT" not in os.environ:
+            raise BenchError("PDK_ROOT is not set, so the kit's cell models can't be found")
+        cells = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2" / "libs.ref" / "sg13g2_stdcell"
+        sources = [str(cells / model) for model in CELL_MODELS] + [str(netlist)]
+        options = ["-DFUNCTIONAL", "-DGATE_LEVEL"]
     results = {}
     for name, (top, test) in TESTS.items():
         image = folder / f"{top}.vvp"
-        run(["iverilog", "-g2012", "-Wall", "-o", str(image), "-s", top, *SOURCES, test],
+        run(["iverilog", "-g2012", *options, "-o", str(image), "-s", top, *sources, test],
             folder / f"{top}.compile.log", root)
         output = run(["vvp", "-n", str(image)], folder / f"{top}.log", root)
         results[name] = figure(output, name)
@@ -52,10 +61,14 @@ def bench(root, folder):
 
 
 def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--netlist", help="gate-level Verilog to test in place of the RTL, on the kit's cell models")
+    parser.add_argument("--out", help="folder for the images and logs")
+    arguments = parser.parse_args()
     root = Path(os.environ.get("ROOT", os.getcwd()))
-    folder = Path(os.environ.get("SIGNOFF_DIR", root / "build" / "sequence"))
+    folder = Path(arguments.out or os.environ.get("SIGNOFF_DIR") or root / "build" / "sequence")
     try:
-        results = bench(root, folder)
+        results = bench(root, folder, arguments.netlist)
     except BenchError as error:
         print(f"sequence bench: {error}", file=sys.stderr)
         return 1

@@ -19,7 +19,12 @@ module pigvolt_seq_tb;
     logic running_d = 1'b0;
     wire hdr_off, smp_open, ready;
 
+    // the synthesised netlist has the default counts built in
+`ifdef GATE_LEVEL
+    pigvolt_seq dut (.*);
+`else
     pigvolt_seq #(.SETTLE(SETTLE), .SAMPLE(SAMPLE), .TIMEOUT(TIMEOUT)) dut (.*);
+`endif
 
     always #HALF_PERIOD clk = ~clk;
 
