@@ -107,6 +107,9 @@ This command sets up what it needs and passes the tests, the pytest cases follow
 | tests | pytest cases on known curves and broken inputs |
 | signoff | the configuration, the locked limits and the pending list |
 | layout | the klayout.db scripts of the core and the amplifier, the project's own rule checks, the extraction step and the layout picture |
+| rtl | the sequencer of the sample-and-hold top in SystemVerilog (doc/sequencer.rst) |
+| tb | the sequencer's self-checking testbench and its reset test, run in Icarus by `make seq-test` |
+| synth | the yosys script that synthesises the sequencer onto the kit's standard cells (`make seq-netlist`) and the script that gives the cells their supply pins |
 | crossings | the configuration of the crossing corners, run by `make crossings` outside CI (doc/crossings.rst) |
 | plots | the scripts that draw the datasheet plots into doc from named runs, run by `make plots` and `make mismatch300` outside CI in their own environment with matplotlib |
 | doc | the datasheet and its plots, the design review table, design notes, the layout, crossing and mismatch records and one note per design failure |
