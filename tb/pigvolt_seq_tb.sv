@@ -8,7 +8,7 @@ module pigvolt_seq_tb;
     localparam int HALF_PERIOD = 15259;
     localparam int PERIOD = 2 * HALF_PERIOD;
 
-    // clock edges per settling: two synchroniser stages, the clock into SETTLING, the count and the closing edge
+    // edges with running high up to the closing one: two in the synchroniser, one into SETTLING, SETTLE in the count
     localparam int SETTLED_EDGES = SETTLE + 3;
 
     logic clk = 1'b0;
@@ -37,7 +37,7 @@ module pigvolt_seq_tb;
     endtask
 
     // model of the reference, in 1 us steps
-    int seed = 20240617;
+    int seed = 7919;
     int run_delay_us, settle_us, fall_delay_us;
     int on_us = 0, off_us = 0, high_us = 0, drop_us = 0;
     bit core_dead = 0;
@@ -85,13 +85,12 @@ module pigvolt_seq_tb;
     // what the sequencer sees at each rising edge
     int wake_edges = 0, run_edges = 0, first_run_edge = 0, sleep_edges = 0;
     logic [1:0] hold_edge;
-    logic sleep_edge, run_edge;
+    logic sleep_edge;
     bit reset_seen = 1;
 
     always @(posedge clk) begin
         hold_edge = {hold1, hold0};
         sleep_edge = sleep;
-        run_edge = running_d;
         sleep_edges = sleep ? sleep_edges + 1 : 0;
         if (hdr_off === 1'b0) begin
             wake_edges++;
