@@ -1,4 +1,4 @@
-* pigvolt_seq through XSPICE d_cosim: the compiled RTL in Icarus, bridged at vddd levels
+* pigvolt_seq in d_cosim
 
 .subckt pigvolt_seq vddd vss clk rst_n sleep hold0 hold1 running_d hdr_off smp_open ready
 
