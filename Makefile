@@ -10,6 +10,7 @@ PLOTS_PYTHON := $(PLOTS_VENV)/bin/python
 PLOTS_RUN := --samples 0 -j 2
 PSRR_TONES := 10,100,1000,10000,100000
 STDCELLS = $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell
+VDDD := 1.2
 
 # The project's packages go into a virtual environment, because a distribution's own python3
 # refuses a system-wide install. Its bin comes first on the PATH, so that signoff's post
@@ -154,10 +155,11 @@ build/seq/pigvolt_seq.vvp: rtl/pigvolt_seq.sv
 	mkdir -p build/seq
 	iverilog -g2012 -o $@ -s pigvolt_seq $<
 
-# signoff puts the project's path in place of $$ROOT when it reads a deck, so this does the same
+# signoff puts the project's path in place of $$ROOT when it reads a deck and gives vddd from the corner,
+# so this does the same
 seq-cosim: build/seq/pigvolt_seq.vvp
 	sed "s|\$$ROOT|$(CURDIR)|g" spice/pigvolt_seq_cosim.spice > build/seq/pigvolt_seq_cosim.spice
-	sed "s|\$$ROOT/spice/|$(CURDIR)/build/seq/|" benches/seq_cosim.sp > build/seq/seq_cosim.sp
+	sed -e "s|\$$ROOT/spice/|$(CURDIR)/build/seq/|" -e "1a .param vddd=$(VDDD)" benches/seq_cosim.sp > build/seq/seq_cosim.sp
 	cd build/seq && ngspice -b seq_cosim.sp > seq_cosim.log 2>&1 || { tail -20 seq_cosim.log; exit 1; }
 	@! grep -E "^(Error|ERROR)|error:|failed" build/seq/seq_cosim.log
 	@grep -E "^[a-z_]+ = " build/seq/seq_cosim.log

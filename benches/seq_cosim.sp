@@ -2,7 +2,6 @@ pigvolt_seq in d_cosim, one sleep cycle at hold 0
 
 .include $ROOT/spice/pigvolt_seq_cosim.spice
 
-.param vddd=1.2
 .param period=30.517578125u
 
 vddd vddd 0 {vddd}
@@ -20,14 +19,16 @@ cdelay running_d 0 1n
 xseq vddd 0 clk rst_n sleep hold0 hold1 running_d hdr_off smp_open ready pigvolt_seq
 
 .control
-set num_threads=1
 tran 200n 10.5m
-meas tran ready_at when v(ready)=0.6 rise=1
-meas tran header_off_at when v(hdr_off)=0.6 rise=1
-meas tran header_on_at when v(hdr_off)=0.6 fall=1
-meas tran close_at when v(smp_open)=0.6 fall=1
-meas tran reopen_at when v(smp_open)=0.6 rise=2
-meas tran rise_time trig v(hdr_off) val=0.12 rise=1 targ v(hdr_off) val=1.08 rise=1
+let low = 0.1*v(vddd)[0]
+let high = 0.9*v(vddd)[0]
+let half = 0.5*v(vddd)[0]
+meas tran ready_at when v(ready)=$&half rise=1
+meas tran header_off_at when v(hdr_off)=$&half rise=1
+meas tran header_on_at when v(hdr_off)=$&half fall=1
+meas tran close_at when v(smp_open)=$&half fall=1
+meas tran reopen_at when v(smp_open)=$&half rise=2
+meas tran rise_time trig v(hdr_off) val=$&low rise=1 targ v(hdr_off) val=$&high rise=1
 meas tran ready_high max v(ready) from=9.5m to=10.5m
 let clock = 30.517578125e-6
 let ready_us = ready_at*1e6

@@ -181,7 +181,7 @@ Synthesis
 D-cosim
 -------
 
-spice/pigvolt_seq_cosim.spice runs the compiled RTL (build/seq/pigvolt_seq.vvp, from ``make seq-vvp``) in Icarus through XSPICE d_cosim. Its inputs pass through adc_bridge against half of vddd, and its outputs through dac_bridge with 10 ns edges. dac_bridge takes its levels as fixed numbers, so it drives 0 to 1 V and a behavioural source multiplies that by v(vddd, vss). The deck benches/seq_cosim.sp (``make seq-cosim``) shows one sleep cycle at hold code 0, with an RC of 100 us from the header standing in for running_d.
+spice/pigvolt_seq_cosim.spice runs the compiled RTL (build/seq/pigvolt_seq.vvp, from ``make seq-vvp``) in Icarus through XSPICE d_cosim. Its inputs pass through adc_bridge against half of vddd, and its outputs through dac_bridge with 10 ns edges. dac_bridge takes its levels as fixed numbers, so it drives 0 to 1 V and a behavioural source multiplies that by v(vddd, vss). The deck benches/seq_cosim.sp (``make seq-cosim``) shows one sleep cycle at hold code 0, with an RC of 100 us from the header standing in for running_d. It takes vddd as a parameter, as a corner gives it, and the make target sets it (``VDDD=1.2`` by default).
 
 Results
 -------
@@ -201,5 +201,7 @@ From the runs on the commit that added this page:
      - failures = 15, unknown_outputs = 0
    * - ``make seq-netlist``
      - 172 cells, 25 of them sg13g2_dfrbpq_1, 2618 um2 of cell area
-   * - ``make seq-cosim`` at vddd = 1.2 V
-     - ready 412 us after the start (reset released at 100 us), hold 256.0 clocks, 13.0 clocks from the header turning on to the switch closing, sample 4.0 clocks, 10 to 90% edge 8.9 ns, ready high at 1.200 V
+   * - ``make seq-cosim``, vddd = 1.2 V
+     - ready 412 us after the start (reset released at 100 us), hold 256.0 clocks, 13.0 clocks from the header turning on to the switch closing, sample 4.0 clocks, 10 to 90% edge of hdr_off 8.9 ns, ready high at 1.200 V
+   * - ``make seq-cosim VDDD=1.08``
+     - the same times and edge, ready high at 1.080 V
