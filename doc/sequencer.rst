@@ -186,7 +186,7 @@ spice/pigvolt_seq_cosim.spice runs the compiled RTL (build/seq/pigvolt_seq.vvp, 
 Results
 -------
 
-From the runs on the commit that added this page:
+From the runs on commit 89f6783:
 
 .. list-table::
    :header-rows: 1
