@@ -116,7 +116,7 @@ A change of the hold code during a hold ends that hold at the shorter of the old
 
 When sleep falls during a hold, the hold ends two clocks later (through the synchroniser) and the sequencer returns through a full wake (header on, running, settling count) before the switch closes, so the pin never meets a core that has not settled. The switch then stays closed in continuous mode. When sleep falls during the sample, the switch stays closed and the sequencer goes to continuous mode as soon as the synchroniser passes sleep on.
 
-The known limits of the plan hold. A reset during a hold closes the switch at once onto a core that is still starting. If clk stops during a hold, nothing refreshes the pin and ready stays high.
+Two limits remain. A reset during a hold closes the switch at once onto a core that is still starting. If clk stops during a hold, nothing refreshes the pin and ready stays high.
 
 Invariants
 ----------
