@@ -26,7 +26,7 @@ MODELS = {
     "npn13g2": ("bipolar", BIPOLAR_TERMINALS),
 }
 PROBED = {"mos": ("gate", "source", "drain"), "bipolar": ("collector", "base", "emitter")}
-PASSIVE = {"rhigh": 3, "rsil": 3, "rppd": 3, "cap_cmim": 2}
+PASSIVE = {"rhigh": 3, "rsil": 3, "rppd": 3, "cap_cmim": 2, "ddnwpsub": 2}
 
 
 class StressError(ValueError):
@@ -171,8 +171,8 @@ def top_instance(deck, name="xdut"):
     return split_instance(deck, *found[0])
 
 
-def flatten(deck, netlists):
-    """Every MOS and bipolar device under the deck's xdut, with its terminals' full net names."""
+def flatten(deck, netlists, name="xdut"):
+    """Every MOS and bipolar device under the deck's instance `name`, with its terminals' full net names."""
     library = Library(netlists)
     devices = []
 
@@ -204,7 +204,7 @@ def flatten(deck, netlists):
         for child in definition.elements:
             expand(child, f"{path}.{child.name}", inner, stack | {element.model})
 
-    top = top_instance(deck)
+    top = top_instance(deck, name)
     expand(top, top.name, lambda node: "0" if node in GROUND else node, frozenset())
     return devices
 

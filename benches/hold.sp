@@ -1,0 +1,74 @@
+pigvolt sample-and-hold sleep cycles
+.include spice/pigvolt.spice
+
+* sequence
+* Continuous mode until sleep_at, then two refresh periods of 1024 clocks of 32.768 kHz: the
+* switch opens, the header turns off a clock later and on again after the hold, and the switch
+* closes once the core has had four clocks to start and eight to settle, for four clocks.
+.param clock=30.517578125u
+.param sleep_at=1m
+.param hold_clocks=1024 start_clocks=4 settle_clocks=8 sample_clocks=4
+.param edge=20n header_fall=5u
+.param open1=sleep_at
+.param off1='open1+clock'
+.param on1='off1+hold_clocks*clock'
+.param close1='on1+(start_clocks+settle_clocks)*clock'
+.param open2='close1+sample_clocks*clock'
+.param off2='open2+clock'
+.param on2='off2+hold_clocks*clock'
+.param close2='on2+(start_clocks+settle_clocks)*clock'
+.param open3='close2+sample_clocks*clock'
+.param stop='open3+clock'
+
+vsupply source 0 pwl(0 0 10u {vdd})
+rsupply source vdd 10
+vtrimhigh trimhigh 0 pwl(0 0 10u {vdd})
+rtrim0 trimhigh trim0 10k
+rtrim1 trimhigh trim1 10k
+rtrim2 trimhigh trim2 10k
+rtrim3 trimhigh trim3 10k
+rtrim4 0 trim4 10k
+
+* gate drives
+* ideal levels, the off levels 0.1 V inside the oxide limit; a control of 1 opens the switch or
+* turns the header off
+vopen opened 0 pwl(0 0 {open1} 0 {open1+edge} 1 {close1} 1 {close1+edge} 0 {open2} 0 {open2+edge} 1
++ {close2} 1 {close2+edge} 0 {open3} 0 {open3+edge} 1)
+voff headeroff 0 pwl(0 0 {off1} 0 {off1+edge} 1 {on1} 1 {on1+header_fall} 0 {off2} 0 {off2+edge} 1
++ {on2} 1 {on2+header_fall} 0)
+bheader hdr_g 0 v=max(0, v(vdd)-3.2) + (v(vdd)-max(0, v(vdd)-3.2))*v(headeroff)
+bsample smp_g 0 v=min(v(vdd), 3.2)*v(opened)
+bdummy smp_gb 0 v=min(v(vdd), 3.2)*(1-v(opened))
+
+xheader vdd 0 vddr hdr_g pigvolt_header
+xref vddr 0 vcore trim0 trim1 trim2 trim3 trim4 pigvolt
+xsample vdd 0 vcore vref smp_g smp_gb pigvolt_sample
+xwell vref 0 ddnwpsub w=6u l=8u
+cload vref 0 2p
+
+vopen1 open1node 0 {open1}
+vclose1 close1node 0 {close1}
+vopen2 open2node 0 {open2}
+vclose2 close2node 0 {close2}
+vopen3 open3node 0 {open3}
+
+* The step is coarse through each hold and the breakpoints of the drives refine it at the edges.
+.tran 1u {stop} 0 10u
+.control
+save v(vref) v(vcore) v(vddr) v(xsample.hold) v(open1node) v(close1node) v(open2node) v(close2node) v(open3node)
+run
+set wr_singlescale
+set wr_vecnames
+wrdata hold.txt v(vref) v(vcore) v(vddr) v(xsample.hold)
+let open1 = v(open1node)[0]
+let close1 = v(close1node)[0]
+let open2 = v(open2node)[0]
+let close2 = v(close2node)[0]
+let open3 = v(open3node)[0]
+echo "open1 = $&open1" > hold_params.txt
+echo "close1 = $&close1" >> hold_params.txt
+echo "open2 = $&open2" >> hold_params.txt
+echo "close2 = $&close2" >> hold_params.txt
+echo "open3 = $&open3" >> hold_params.txt
+.endc
+.end

@@ -1,0 +1,64 @@
+pigvolt sample-and-hold device stress over power-up and a hold
+.include spice/pigvolt.spice
+
+* sequence
+* as in the hold bench, with one refresh period after a power-up over {ramp}
+.param clock=30.517578125u
+.param sleep_at='ramp+1m'
+.param hold_clocks=1024 start_clocks=4 settle_clocks=8 sample_clocks=4
+.param edge=20n header_fall=5u
+.param open1=sleep_at
+.param off1='open1+clock'
+.param on1='off1+hold_clocks*clock'
+.param close1='on1+(start_clocks+settle_clocks)*clock'
+.param open2='close1+sample_clocks*clock'
+.param stop='open2+2*clock'
+
+vsupply source 0 pwl(0 0 {ramp} {vdd})
+rsupply source vdd 10
+vtrimhigh trimhigh 0 pwl(0 0 {ramp} {vdd})
+rtrim0 trimhigh trim0 10k
+rtrim1 trimhigh trim1 10k
+rtrim2 trimhigh trim2 10k
+rtrim3 trimhigh trim3 10k
+rtrim4 0 trim4 10k
+
+* gate drives
+* ideal levels, the off levels 0.1 V inside the oxide limit; a control of 1 opens the switch or
+* turns the header off
+vopen opened 0 pwl(0 0 {open1} 0 {open1+edge} 1 {close1} 1 {close1+edge} 0 {open2} 0 {open2+edge} 1)
+voff headeroff 0 pwl(0 0 {off1} 0 {off1+edge} 1 {on1} 1 {on1+header_fall} 0 {open2+clock} 0
++ {open2+clock+edge} 1)
+bheader hdr_g 0 v=max(0, v(vdd)-3.2) + (v(vdd)-max(0, v(vdd)-3.2))*v(headeroff)
+bsample smp_g 0 v=min(v(vdd), 3.2)*v(opened)
+bdummy smp_gb 0 v=min(v(vdd), 3.2)*(1-v(opened))
+
+xheader vdd 0 vddr hdr_g pigvolt_header
+xref vddr 0 vcore trim0 trim1 trim2 trim3 trim4 pigvolt
+xsample vdd 0 vcore vref smp_g smp_gb pigvolt_sample
+xwell vref 0 ddnwpsub w=6u l=8u
+cload vref 0 2p
+
+vstop stopnode 0 {stop}
+vholdbegin holdbeginnode 0 {off1}
+vholdend holdendnode 0 {on1}
+
+.tran 1u {stop} 0 10u
+.control
+save v(vdd) v(hdr_g) v(vddr) v(xheader.middle) v(xheader.cascode) v(xheader.chain1) v(xheader.chain2)
++ v(xheader.chain3) v(xheader.chain4) v(xheader.chain5) v(xheader.chain6) v(xheader.chain7)
++ v(xheader.chain9) v(vcore) v(smp_g) v(vref) v(smp_gb) v(stopnode) v(holdbeginnode) v(holdendnode)
+run
+set wr_singlescale
+set wr_vecnames
+wrdata stress.txt v(vdd) v(hdr_g) v(vddr) v(xheader.middle) v(xheader.cascode) v(xheader.chain1)
++ v(xheader.chain2) v(xheader.chain3) v(xheader.chain4) v(xheader.chain5) v(xheader.chain6)
++ v(xheader.chain7) v(xheader.chain9) v(vcore) v(smp_g) v(vref) v(smp_gb)
+let stop = v(stopnode)[0]
+let hold_begin = v(holdbeginnode)[0]
+let hold_end = v(holdendnode)[0]
+echo "stop = $&stop" > sh_stress_params.txt
+echo "hold_begin = $&hold_begin" >> sh_stress_params.txt
+echo "hold_end = $&hold_end" >> sh_stress_params.txt
+.endc
+.end

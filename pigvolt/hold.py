@@ -1,0 +1,71 @@
+import sys
+
+import numpy as np
+
+from pigvolt.measure import window_mean
+from pigvolt.ngspice_data import read_params, read_wrdata
+from pigvolt.post import VREF_LIMIT, VREF_NOMINAL, run_bench
+
+COLUMNS = ("time", "v(vref)", "v(vcore)", "v(vddr)", "v(xsample.hold)")
+EDGES = ("open1", "close1", "open2", "close2", "open3")
+CONTINUOUS_WINDOW = 100e-6
+BEFORE = 1e-6
+STEP_WINDOW = 10e-6
+DROOP_START = 20e-6
+DEAD_RAIL = 0.1
+
+
+def hold(folder):
+    data = read_wrdata(folder / "hold.txt", COLUMNS)
+    params = read_params(folder / "hold_params.txt", EDGES)
+    time, pin = data["time"], data["v(vref)"]
+    if np.any(np.diff(time) <= 0):
+        raise ValueError("hold.txt time is not increasing")
+    edges = [params[name] for name in EDGES]
+    if not (time[0] + CONTINUOUS_WINDOW <= edges[0] and edges[-1] + STEP_WINDOW <= time[-1]
+            and all(np.diff(edges) > DROOP_START)):
+        raise ValueError(f"{', '.join(EDGES)} must lie in the record, in that order, with "
+                         f"{CONTINUOUS_WINDOW * 1e6:g} us before the first and "
+                         f"{STEP_WINDOW * 1e6:g} us after the last")
+
+    continuous, _ = window_mean(time, pin, edges[0] - CONTINUOUS_WINDOW, edges[0])
+    if not abs(continuous - VREF_NOMINAL) <= VREF_LIMIT * VREF_NOMINAL:
+        raise ValueError(f"the pin averages {continuous:.4g} V before sleep, not a running reference")
+
+    # each hold must have let the reference's rail die, or it held nothing
+    holds = ((params["open1"], params["close1"]), (params["open2"], params["close2"]))
+    for number, (begin, end) in enumerate(holds, start=1):
+        inside = (time > begin) & (time < end)
+        lowest = float(np.min(data["v(vddr)"][inside]))
+        if not lowest < DEAD_RAIL:
+            raise ValueError(f"vddr stays at {lowest:.3g} V or more in hold {number}, header not off")
+
+    def before(edge):
+        return float(np.interp(edge - BEFORE, time, pin))
+
+    def largest_step(edge):
+        inside = (time >= edge) & (time <= edge + STEP_WINDOW)
+        return float(np.max(np.abs(pin[inside] - before(edge))))
+
+    after = time >= edges[0]
+    held = float(np.max(np.abs(pin[after] - continuous)))
+    opening = max(largest_step(params[name]) for name in ("open1", "open2", "open3"))
+    closing = max(largest_step(params[name]) for name in ("close1", "close2"))
+    droop = max(abs(before(end) - float(np.interp(begin + DROOP_START, time, pin)))
+                for begin, end in holds)
+    return {
+        "held_error_mv": held * 1e3,
+        "refresh_step_mv": max(opening, closing) * 1e3,
+        "open_step_mv": opening * 1e3,
+        "close_step_mv": closing * 1e3,
+        "droop_mv": droop * 1e3,
+        "continuous_v": continuous,
+    }
+
+
+def main(argv=None):
+    return run_bench("hold", {"hold": hold}, ["hold"] if argv is None else argv)
+
+
+if __name__ == "__main__":
+    sys.exit(main())
