@@ -52,6 +52,10 @@ vopen2 open2node 0 {open2}
 vclose2 close2node 0 {close2}
 vopen3 open3node 0 {open3}
 
+* The solver's gmin sits across every junction of the kit's diodes, and 1e-12 S across the well
+* diode alone drains 5 pA from the held pin, about 12 mV over a hold, some hundred times its own
+* leakage at the typical corner. It is lowered to 1e-15 S, which leaves about 0.05 pA.
+.option gmin=1e-15
 * The step is coarse through each hold and the breakpoints of the drives refine it at the edges.
 .tran 1u {stop} 0 10u
 .control

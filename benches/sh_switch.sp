@@ -13,7 +13,7 @@ let conductance = i(vpin)/1e-3
 let lowest = vecmin(conductance)*1e6
 let highest = vecmax(conductance)*1e6
 let ratio = highest/lowest
-let resistance = 1e-3/vecmin(conductance)/1e3
+let resistance = 1/vecmin(conductance)/1e3
 echo "switch_g_min_us = $&lowest"
 echo "switch_g_max_us = $&highest"
 echo "switch_g_ratio = $&ratio"

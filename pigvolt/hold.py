@@ -12,7 +12,8 @@ CONTINUOUS_WINDOW = 100e-6
 BEFORE = 1e-6
 STEP_WINDOW = 10e-6
 DROOP_START = 20e-6
-DEAD_RAIL = 0.1
+SETTLED_AFTER = 20e-6
+DEAD_CORE = 0.1
 
 
 def hold(folder):
@@ -32,13 +33,13 @@ def hold(folder):
     if not abs(continuous - VREF_NOMINAL) <= VREF_LIMIT * VREF_NOMINAL:
         raise ValueError(f"the pin averages {continuous:.4g} V before sleep, not a running reference")
 
-    # each hold must have let the reference's rail die, or it held nothing
+    # each hold must have let the core die, or it held nothing
     holds = ((params["open1"], params["close1"]), (params["open2"], params["close2"]))
     for number, (begin, end) in enumerate(holds, start=1):
         inside = (time > begin) & (time < end)
-        lowest = float(np.min(data["v(vddr)"][inside]))
-        if not lowest < DEAD_RAIL:
-            raise ValueError(f"vddr stays at {lowest:.3g} V or more in hold {number}, header not off")
+        lowest = float(np.min(np.abs(data["v(vcore)"][inside])))
+        if not lowest < DEAD_CORE:
+            raise ValueError(f"vcore stays at {lowest:.3g} V or more in hold {number}, header not off")
 
     def before(edge):
         return float(np.interp(edge - BEFORE, time, pin))
@@ -46,6 +47,9 @@ def hold(folder):
     def largest_step(edge):
         inside = (time >= edge) & (time <= edge + STEP_WINDOW)
         return float(np.max(np.abs(pin[inside] - before(edge))))
+
+    def settled_step(edge):
+        return abs(float(np.interp(edge + SETTLED_AFTER, time, pin)) - before(edge))
 
     after = time >= edges[0]
     held = float(np.max(np.abs(pin[after] - continuous)))
@@ -58,6 +62,7 @@ def hold(folder):
         "refresh_step_mv": max(opening, closing) * 1e3,
         "open_step_mv": opening * 1e3,
         "close_step_mv": closing * 1e3,
+        "settled_step_mv": max(settled_step(edge) for edge in edges) * 1e3,
         "droop_mv": droop * 1e3,
         "continuous_v": continuous,
     }

@@ -12,7 +12,7 @@ DECK = ROOT / "benches" / "sh_stress.sp"
 INSTANCES = ("xheader", "xsample")
 PARAMS = "sh_stress_params.txt"
 WORST = "sh_stress_worst.txt"
-DEAD_RAIL = 0.1
+DEAD_CORE = 0.1
 
 
 def devices_of(deck, netlists):
@@ -30,9 +30,9 @@ def measure(folder, deck=DECK, netlists=NETLISTS):
     if time[-1] < params["stop"] * (1 - 1e-6):
         raise StressError(f"{folder / WAVEFORMS}: ends at {time[-1] * 1e3:g} ms, before {params['stop'] * 1e3:g} ms")
     inside = (time > params["hold_begin"]) & (time < params["hold_end"])
-    lowest = float(np.min(voltage("vddr")[inside])) if np.any(inside) else np.inf
-    if not lowest < DEAD_RAIL:
-        raise StressError(f"vddr stays at {lowest:.3g} V or more in the hold, header not off")
+    lowest = float(np.min(np.abs(voltage("vcore")[inside]))) if np.any(inside) else np.inf
+    if not lowest < DEAD_CORE:
+        raise StressError(f"vcore stays at {lowest:.3g} V or more in the hold, header not off")
     mos = [device for device in devices if device.kind == "mos"]
     return [worst("vgs_max", mos, time, voltage, "gate", "source", magnitude=True),
             worst("vgd_max", mos, time, voltage, "gate", "drain", magnitude=True)], mos
