@@ -30,15 +30,16 @@ rtrim3 trimhigh trim3 10k
 rtrim4 0 trim4 10k
 
 * gate drives
-* ideal levels, the off levels 0.1 V inside the oxide limit; a control of 1 opens the switch or
-* turns the header off
+* ideal levels; a control of 1 opens the switch or turns the header off
+* The header's gate falls to 0.1 V above vdd less 3.3 V. The switch's off level stops at 3.0 V,
+* because the core's output dips to -0.27 V as the rail dies at 3.6 V.
 vopen opened 0 pwl(0 0 {open1} 0 {open1+edge} 1 {close1} 1 {close1+edge} 0 {open2} 0 {open2+edge} 1
 + {close2} 1 {close2+edge} 0 {open3} 0 {open3+edge} 1)
 voff headeroff 0 pwl(0 0 {off1} 0 {off1+edge} 1 {on1} 1 {on1+header_fall} 0 {off2} 0 {off2+edge} 1
 + {on2} 1 {on2+header_fall} 0)
 bheader hdr_g 0 v=max(0, v(vdd)-3.2) + (v(vdd)-max(0, v(vdd)-3.2))*v(headeroff)
-bsample smp_g 0 v=min(v(vdd), 3.2)*v(opened)
-bdummy smp_gb 0 v=min(v(vdd), 3.2)*(1-v(opened))
+bsample smp_g 0 v=min(v(vdd), 3.0)*v(opened)
+bdummy smp_gb 0 v=min(v(vdd), 3.0)*(1-v(opened))
 
 xheader vdd 0 vddr hdr_g pigvolt_header
 xref vddr 0 vcore trim0 trim1 trim2 trim3 trim4 pigvolt
