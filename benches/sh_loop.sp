@@ -30,6 +30,9 @@ xstartup vddr 0 pgate vcore casc low mirror out1 pigvolt_startup
 xsample vdd 0 vcore vref smp_g smp_gb pigvolt_sample
 xwell vref 0 ddnwpsub w=6u l=8u
 cload vref 0 {cload}
+* A 1 Tohm tie defines the pin at DC while the switch is open, where it otherwise rests on
+* junctions that carry femtoamperes at -40 C and the operating point fails.
+rtie vref vcore 1e12
 
 * operating point steering
 * As in the reference's loop bench, every start-up node is nodeset to its value at the end of a
@@ -47,10 +50,13 @@ cload vref 0 {cload}
 + v(xstartup.holdsource)={ns_holdsource}
 + v(xstartup.stackfeed)={ns_stackfeed} v(xstartup.stack)={ns_stack} v(xstartup.tail)={ns_tail}
 + v(xstartup.pairsource)={ns_pairsource} v(xstartup.pull)={ns_pull} v(xstartup.pulldrain)={ns_pulldrain}
-* The header's rail, the pin and the hold capacitor are nodeset and compared too, since the solver
-* fails on the whole reference behind the header without them.
+* The header's rail and middle node are nodeset and compared too. The core's output, the pin and
+* the hold capacitor are nodeset to the core's settled output, since the solver fails on the
+* reference behind the header without them. The pin is not compared, because with the switch
+* open it rests where the power-up left it.
 .param ns_vddr=0 ns_middle=0 ns_pin=0 ns_hold=0
-.nodeset v(vddr)={ns_vddr} v(xheader.middle)={ns_middle} v(vref)={ns_pin} v(xsample.hold)={ns_hold}
+.nodeset v(vcore)={ns_pin} v(vddr)={ns_vddr} v(xheader.middle)={ns_middle} v(vref)={ns_pin}
++ v(xsample.hold)={ns_hold}
 * The header's cascode string is nodeset but not compared. At -40 C its diodes carry
 * femtoamperes, so its DC point is set by the solver's gmin, while in a transient its capacitors
 * hold it.
@@ -93,11 +99,8 @@ alterparam ns_vddr = $&settled
 let settled = v(xheader.middle)[last]
 echo "middle = $&settled" >> settled.txt
 alterparam ns_middle = $&settled
-let settled = v(vref)[last]
-echo "pin = $&settled" >> settled.txt
+let settled = v(vcore)[last]
 alterparam ns_pin = $&settled
-let settled = v(xsample.hold)[last]
-echo "hold = $&settled" >> settled.txt
 alterparam ns_hold = $&settled
 reset
 option itl1=1000
@@ -121,10 +124,6 @@ let point = v(vddr)
 echo "vddr = $&point" >> operating_point.txt
 let point = v(xheader.middle)
 echo "middle = $&point" >> operating_point.txt
-let point = v(vref)
-echo "pin = $&point" >> operating_point.txt
-let point = v(xsample.hold)
-echo "hold = $&point" >> operating_point.txt
 
 set wr_singlescale
 set wr_vecnames

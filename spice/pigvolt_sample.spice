@@ -21,8 +21,8 @@ xch hold vss cap_cmim w=81.6u l=81.6u
 
 * well junction
 * The junction of the shared n-well to the substrate, which no MOS model carries, is placed at
-* the pin in the top as the kit's ddnwpsub at an estimated 6 by 8 um, because the schematic
-* check of signoff does not know that device in a leaf.
+* the pin in pigvolt_sh as the kit's ddnwpsub, because the schematic check does not know that
+* device in a leaf.
 
 * estimated wire loads
 cwvref vref vss 10f
