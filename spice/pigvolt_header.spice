@@ -11,19 +11,23 @@ xmt middle hdr_g vdd vdd sg13_hv_pmos w=10u l=0.5u ng=2
 xmc vddr cascode middle vdd sg13_hv_pmos w=10u l=0.5u ng=2
 
 * cascode gate
-* Ten equal long diodes from vdd to vss, tapped two above vss, put the gate at a fifth of vdd
-* (0.72 V at 3.6 V, 0.44 V at 2.2 V). Each sits at 0.36 V or less, so the string draws tens of
-* picoamperes at the fast corner and 85 C.
-xmg1 chain1 chain1 vdd chain1 sg13_hv_pmos w=0.5u l=10u
-xmg2 chain2 chain2 chain1 chain2 sg13_hv_pmos w=0.5u l=10u
-xmg3 chain3 chain3 chain2 chain3 sg13_hv_pmos w=0.5u l=10u
-xmg4 chain4 chain4 chain3 chain4 sg13_hv_pmos w=0.5u l=10u
-xmg5 chain5 chain5 chain4 chain5 sg13_hv_pmos w=0.5u l=10u
-xmg6 chain6 chain6 chain5 chain6 sg13_hv_pmos w=0.5u l=10u
-xmg7 chain7 chain7 chain6 chain7 sg13_hv_pmos w=0.5u l=10u
-xmg8 cascode cascode chain7 cascode sg13_hv_pmos w=0.5u l=10u
-xmg9 chain9 chain9 cascode chain9 sg13_hv_pmos w=0.5u l=10u
-xmg10 vss vss chain9 vss sg13_hv_pmos w=0.5u l=10u
+* Fourteen equal long diodes from vdd to vss, tapped three above vss, put the gate near a fifth
+* of vdd (0.77 V at 3.6 V, 0.47 V at 2.2 V). Each sits at 0.26 V or less, so the string draws
+* about 0.1 nA at the fast corner, 3.6 V and 85 C. Each diode has its well on its own source.
+xmg1 chain1 chain1 vdd vdd sg13_hv_pmos w=0.5u l=40u
+xmg2 chain2 chain2 chain1 chain1 sg13_hv_pmos w=0.5u l=40u
+xmg3 chain3 chain3 chain2 chain2 sg13_hv_pmos w=0.5u l=40u
+xmg4 chain4 chain4 chain3 chain3 sg13_hv_pmos w=0.5u l=40u
+xmg5 chain5 chain5 chain4 chain4 sg13_hv_pmos w=0.5u l=40u
+xmg6 chain6 chain6 chain5 chain5 sg13_hv_pmos w=0.5u l=40u
+xmg7 chain7 chain7 chain6 chain6 sg13_hv_pmos w=0.5u l=40u
+xmg8 chain8 chain8 chain7 chain7 sg13_hv_pmos w=0.5u l=40u
+xmg9 chain9 chain9 chain8 chain8 sg13_hv_pmos w=0.5u l=40u
+xmg10 chain10 chain10 chain9 chain9 sg13_hv_pmos w=0.5u l=40u
+xmg11 cascode cascode chain10 chain10 sg13_hv_pmos w=0.5u l=40u
+xmg12 chain12 chain12 cascode cascode sg13_hv_pmos w=0.5u l=40u
+xmg13 chain13 chain13 chain12 chain12 sg13_hv_pmos w=0.5u l=40u
+xmg14 vss vss chain13 chain13 sg13_hv_pmos w=0.5u l=40u
 * The string settles over seconds when cold, so the same fifth is set by capacitors on a
 * supply ramp and kept by them when the cascode's channel swings.
 xcgt vdd cascode cap_cmim w=8u l=8u
