@@ -6,7 +6,7 @@ pigvolt sample-and-hold sleep cycles
 * switch opens, the header turns off a clock later and on again after the hold, and the switch
 * closes once the core has had four clocks to start and eight to settle, for four clocks.
 .param clock=30.517578125u
-.param sleep_at=1m
+.param supply_ramp=1m sleep_at=2.5m
 .param hold_clocks=1024 start_clocks=4 settle_clocks=8 sample_clocks=4
 .param edge=20n header_fall=5u
 .param open1=sleep_at
@@ -20,9 +20,11 @@ pigvolt sample-and-hold sleep cycles
 .param open3='close2+sample_clocks*clock'
 .param stop='open3+clock'
 
-vsupply source 0 pwl(0 0 10u {vdd})
+* The supply rises over 1 ms, because a 10 us ramp stopped the slow corner's run on a time step in
+* the core while the header still held the rail near 0 V.
+vsupply source 0 pwl(0 0 {supply_ramp} {vdd})
 rsupply source vdd 10
-vtrimhigh trimhigh 0 pwl(0 0 10u {vdd})
+vtrimhigh trimhigh 0 pwl(0 0 {supply_ramp} {vdd})
 rtrim0 trimhigh trim0 10k
 rtrim1 trimhigh trim1 10k
 rtrim2 trimhigh trim2 10k
@@ -31,15 +33,16 @@ rtrim4 0 trim4 10k
 
 * gate drives
 * ideal levels; a control of 1 opens the switch or turns the header off
-* The header's gate falls to 0.1 V above vdd less 3.3 V. The switch's off level stops at 3.0 V,
-* because the core's output dips to -0.27 V as the rail dies at 3.6 V.
+* The header's gate falls to 0.1 V above vdd less 3.3 V. The switch's off level stops at 2.5 V,
+* because the core's output dips to -0.37 V as the rail dies at 3.6 V, and because the switch's
+* drain leakage grows with its gate-to-drain voltage.
 vopen opened 0 pwl(0 0 {open1} 0 {open1+edge} 1 {close1} 1 {close1+edge} 0 {open2} 0 {open2+edge} 1
 + {close2} 1 {close2+edge} 0 {open3} 0 {open3+edge} 1)
 voff headeroff 0 pwl(0 0 {off1} 0 {off1+edge} 1 {on1} 1 {on1+header_fall} 0 {off2} 0 {off2+edge} 1
 + {on2} 1 {on2+header_fall} 0)
 bheader hdr_g 0 v=max(0, v(vdd)-3.2) + (v(vdd)-max(0, v(vdd)-3.2))*v(headeroff)
-bsample smp_g 0 v=min(v(vdd), 3.0)*v(opened)
-bdummy smp_gb 0 v=min(v(vdd), 3.0)*(1-v(opened))
+bsample smp_g 0 v=min(v(vdd), 2.5)*v(opened)
+bdummy smp_gb 0 v=min(v(vdd), 2.5)*(1-v(opened))
 
 xheader vdd 0 vddr hdr_g pigvolt_header
 xref vddr 0 vcore trim0 trim1 trim2 trim3 trim4 pigvolt

@@ -15,8 +15,8 @@ rtrim4 0 trim4 10k
 
 * header on, switch closed or open
 bheader hdr_g 0 v=max(0, v(vdd)-3.2)
-bsample smp_g 0 v=(1-closed)*min(v(vdd), 3.0)
-bdummy smp_gb 0 v=closed*min(v(vdd), 3.0)
+bsample smp_g 0 v=(1-closed)*min(v(vdd), 2.5)
+bdummy smp_gb 0 v=closed*min(v(vdd), 2.5)
 xheader vdd 0 vddr hdr_g pigvolt_header
 
 xcore vddr 0 vcore vbase casc x pgate emitter t3 t2 t1 t0 r2top pigvolt_core

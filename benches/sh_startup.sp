@@ -12,10 +12,10 @@ rtrim4 0 trim4 10k
 
 * continuous mode
 * The header's gate sits at 0.1 V above vdd less 3.3 V and the switch is closed from the start,
-* with the dummy at the switch's off level (vdd, at most 3.0 V).
+* with the dummy at the switch's off level (vdd, at most 2.5 V).
 bheader hdr_g 0 v=max(0, v(vdd)-3.2)
 vsample smp_g 0 0
-bdummy smp_gb 0 v=min(v(vdd), 3.0)
+bdummy smp_gb 0 v=min(v(vdd), 2.5)
 
 xheader vdd 0 vddr hdr_g pigvolt_header
 xref vddr 0 vcore trim0 trim1 trim2 trim3 trim4 pigvolt

@@ -25,14 +25,15 @@ rtrim4 0 trim4 10k
 
 * gate drives
 * ideal levels; a control of 1 opens the switch or turns the header off
-* The header's gate falls to 0.1 V above vdd less 3.3 V. The switch's off level stops at 3.0 V,
-* because the core's output dips to -0.27 V as the rail dies at 3.6 V.
+* The header's gate falls to 0.1 V above vdd less 3.3 V. The switch's off level stops at 2.5 V,
+* because the core's output dips to -0.37 V as the rail dies at 3.6 V, and because the switch's
+* drain leakage grows with its gate-to-drain voltage.
 vopen opened 0 pwl(0 0 {open1} 0 {open1+edge} 1 {close1} 1 {close1+edge} 0 {open2} 0 {open2+edge} 1)
 voff headeroff 0 pwl(0 0 {off1} 0 {off1+edge} 1 {on1} 1 {on1+header_fall} 0 {open2+clock} 0
 + {open2+clock+edge} 1)
 bheader hdr_g 0 v=max(0, v(vdd)-3.2) + (v(vdd)-max(0, v(vdd)-3.2))*v(headeroff)
-bsample smp_g 0 v=min(v(vdd), 3.0)*v(opened)
-bdummy smp_gb 0 v=min(v(vdd), 3.0)*(1-v(opened))
+bsample smp_g 0 v=min(v(vdd), 2.5)*v(opened)
+bdummy smp_gb 0 v=min(v(vdd), 2.5)*(1-v(opened))
 
 xheader vdd 0 vddr hdr_g pigvolt_header
 xref vddr 0 vcore trim0 trim1 trim2 trim3 trim4 pigvolt

@@ -5,7 +5,7 @@ vsupply vdd 0 {vdd}
 vcore vcore 0 1.2
 vpin vref 0 1.199
 vsample smp_g 0 0
-bdummy smp_gb 0 v=min(v(vdd), 3.0)
+bdummy smp_gb 0 v=min(v(vdd), 2.5)
 xsample vdd 0 vcore vref smp_g smp_gb pigvolt_sample
 .control
 dc vsupply 2.2 3.6 0.1

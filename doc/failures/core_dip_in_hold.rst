@@ -5,4 +5,4 @@ The stress bench of the sample-and-hold at 3.6 V (typical corner, both ramps) ga
 
 The off level of the switch's gate was chosen against a core output of 0 V while the reference sleeps, and the dip is not covered by that choice.
 
-The benches drive the switch's gate to an off level of vdd, at most 3.0 V, which is still 1.8 V above the pin. The level shifter's off rail must stay within 2.2 to 3.0 V.
+At 3.0 V the typical corner gave 3.27 V and the fast corner 3.37 V, where the dip reaches -0.37 V. The benches now drive the switch's gate to an off level of vdd, at most 2.5 V, which is 1.3 V above the pin and also cuts the switch's drain leakage in a hold (see the note on the held pin at the fast corner). The level shifter's off rail must stay within 2.2 to 2.5 V.
