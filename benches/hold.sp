@@ -20,8 +20,6 @@ pigvolt sample-and-hold sleep cycles
 .param open3='close2+sample_clocks*clock'
 .param stop='open3+clock'
 
-* The supply rises over 1 ms, because a 10 us ramp stopped the slow corner's run on a time step in
-* the core while the header still held the rail near 0 V.
 vsupply source 0 pwl(0 0 {supply_ramp} {vdd})
 rsupply source vdd 10
 vtrimhigh trimhigh 0 pwl(0 0 {supply_ramp} {vdd})
@@ -60,7 +58,16 @@ vopen3 open3node 0 {open3}
 * diode alone drains 5 pA from the held pin, about 12 mV over a hold, some hundred times its own
 * leakage at the typical corner. It is lowered to 1e-15 S, which leaves about 0.05 pA.
 .option gmin=1e-15
-* The step is coarse through each hold and the breakpoints of the drives refine it at the edges.
+* time points
+* The step is coarse through each hold. Pulse trains force points every microsecond through the
+* power-up and every 0.1 us for 200 us from each wake, because at slow and -40 C longer steps stop
+* the run on a time step in the core while the header holds its rail near 0 V.
+vfineramp fineramp 0 pulse(0 1 0 1u 1u 1u 3u {ceil((supply_ramp+200u)/3u)})
+vfinewake1 finewake1 0 pulse(0 1 {on1} 0.1u 0.1u 0.1u 0.3u 667)
+vfinewake2 finewake2 0 pulse(0 1 {on2} 0.1u 0.1u 0.1u 0.3u 667)
+rfineramp fineramp 0 1meg
+rfinewake1 finewake1 0 1meg
+rfinewake2 finewake2 0 1meg
 .tran 1u {stop} 0 10u
 .control
 save v(vref) v(vcore) v(vddr) v(xsample.hold) v(open1node) v(close1node) v(open2node) v(close2node) v(open3node)

@@ -5,4 +5,4 @@ The first hold run at the typical corner (hold bench, two refresh periods at hol
 
 With both wells on the pin, the switch's gate couples to the pin through its well as well as through its channel and overlap. Once the switch is off its gate sits 1.8 to 2.0 V above the well in accumulation, and that charge is about four times the channel charge. A half-size dummy cancels the overlap and channel charge but only half of the gate-to-well charge.
 
-The dummy keeps half the width, which matches the overlap charge, and is lengthened from 0.5 to 0.9 um, so that its gate area is 0.9 of the switch's. The same run then gave a held error of 0.47 mV, with a settled step of 0.14 mV after an edge.
+The dummy keeps half the width, which matches the overlap charge, and is lengthened from 0.5 to 0.9 um, so that its gate area is 0.9 of the switch's. The same run then gave a held error of 0.47 mV, with a settled step of 0.14 mV after an edge. With the switch's off level later lowered from 3.2 to 2.5 V, the held error at the typical corner is 0.18 mV.
