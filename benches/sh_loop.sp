@@ -57,22 +57,11 @@ rtie vref vcore 1e12
 .param ns_vddr=0 ns_middle=0 ns_pin=0 ns_hold=0
 .nodeset v(vcore)={ns_pin} v(vddr)={ns_vddr} v(xheader.middle)={ns_middle} v(vref)={ns_pin}
 + v(xsample.hold)={ns_hold}
-* The header's cascode string is nodeset but not compared. At -40 C its diodes carry
-* femtoamperes, so its DC point is set by the solver's gmin, while in a transient its capacitors
-* hold it.
-.param ns_chain1=0 ns_chain2=0 ns_chain3=0 ns_chain4=0 ns_chain5=0 ns_chain6=0 ns_chain7=0
-+ ns_chain8=0 ns_chain9=0 ns_chain10=0 ns_cascode=0 ns_chain12=0 ns_chain13=0
-.nodeset v(xheader.chain1)={ns_chain1} v(xheader.chain2)={ns_chain2} v(xheader.chain3)={ns_chain3}
-+ v(xheader.chain4)={ns_chain4} v(xheader.chain5)={ns_chain5} v(xheader.chain6)={ns_chain6}
-+ v(xheader.chain7)={ns_chain7} v(xheader.chain8)={ns_chain8} v(xheader.chain9)={ns_chain9}
-+ v(xheader.chain10)={ns_chain10} v(xheader.cascode)={ns_cascode} v(xheader.chain12)={ns_chain12}
-+ v(xheader.chain13)={ns_chain13}
 
 .control
 set inner = ( sense bias degenerate held heldfeed heldgate heldsource kick first second starve jv jc holdfeed holdgate holdsource stackfeed stack tail pairsource pull pulldrain )
 set free = ( ramp )
 set ports = ( pgate casc low mirror out1 vbase )
-set string = ( chain1 chain2 chain3 chain4 chain5 chain6 chain7 chain8 chain9 chain10 cascode chain12 chain13 )
 tran 1u 1m uic
 optran 1 1 1 0 1u 0
 let last = length(time) - 1
@@ -91,10 +80,6 @@ foreach node $ports
 end
 let settled = v(vcore)[last]
 echo "vref = $&settled" >> settled.txt
-foreach node $string
-  let settled = v(xheader.$node)[last]
-  alterparam ns_$node = $&settled
-end
 let settled = v(vddr)[last]
 echo "vddr = $&settled" >> settled.txt
 alterparam ns_vddr = $&settled

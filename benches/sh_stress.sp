@@ -57,17 +57,11 @@ rfineramp fineramp 0 1meg
 rfinewake finewake 0 1meg
 .tran 1u {stop} 0 10u
 .control
-save v(vdd) v(hdr_g) v(vddr) v(xheader.middle) v(xheader.chain1) v(xheader.chain2) v(xheader.chain3)
-+ v(xheader.chain4) v(xheader.chain5) v(xheader.chain6) v(xheader.chain7) v(xheader.chain8)
-+ v(xheader.chain9) v(xheader.chain10) v(xheader.cascode) v(xheader.chain12) v(xheader.chain13)
-+ v(vcore) v(smp_g) v(vref) v(smp_gb) v(stopnode) v(holdbeginnode) v(holdendnode)
+save v(vdd) v(hdr_g) v(vddr) v(xheader.middle) v(xheader.cascode) v(vcore) v(smp_g) v(vref) v(smp_gb) v(stopnode) v(holdbeginnode) v(holdendnode)
 run
 set wr_singlescale
 set wr_vecnames
-wrdata stress.txt v(vdd) v(hdr_g) v(vddr) v(xheader.middle) v(xheader.chain1) v(xheader.chain2)
-+ v(xheader.chain3) v(xheader.chain4) v(xheader.chain5) v(xheader.chain6) v(xheader.chain7)
-+ v(xheader.chain8) v(xheader.chain9) v(xheader.chain10) v(xheader.cascode) v(xheader.chain12)
-+ v(xheader.chain13) v(vcore) v(smp_g) v(vref) v(smp_gb)
+wrdata stress.txt v(vdd) v(hdr_g) v(vddr) v(xheader.middle) v(xheader.cascode) v(vcore) v(smp_g) v(vref) v(smp_gb)
 let stop = v(stopnode)[0]
 let hold_begin = v(holdbeginnode)[0]
 let hold_end = v(holdendnode)[0]
