@@ -30,10 +30,10 @@ xstartup vddr 0 pgate vcore casc low mirror out1 pigvolt_startup
 xsample vdd 0 vcore vref smp_g smp_gb pigvolt_sample
 xwell vref 0 ddnwpsub w=6u l=8u
 cload vref 0 {cload}
-* While the switch is open, a 1 Gohm tie defines the pin at DC, where it otherwise rests on
-* junctions that carry femtoamperes at -40 C and the operating point fails. With the switch
-* closed the tie is left out, because there it made the slow corner's operating point fail.
-rtie vref vcore {closed > 0.5 ? 1e15 : 1e9}
+* A 1 Gohm tie defines the pin at DC while the switch is open, where it otherwise rests on
+* junctions that carry femtoamperes at -40 C. The slow corner's operating point failed without it,
+* and with 1 Tohm, in both states of the switch.
+rtie vref vcore 1e9
 
 * operating point steering
 * As in the reference's loop bench, every start-up node is nodeset to its value at the end of a
