@@ -30,7 +30,7 @@ rtrim3 trimhigh trim3 10k
 rtrim4 0 trim4 10k
 
 * gate drives
-* ideal levels; a control of 1 opens the switch or turns the header off
+* ideal levels, where a control of 1 opens the switch or turns the header off
 * The header's gate falls to 0.1 V above vdd less 3.3 V. The switch's off level stops at 2.5 V,
 * because the core's output dips to -0.37 V as the rail dies at 3.6 V, and because the switch's
 * drain leakage grows with its gate-to-drain voltage.
@@ -58,6 +58,7 @@ vopen3 open3node 0 {open3}
 * diode alone drains 5 pA from the held pin, about 12 mV over a hold, some hundred times its own
 * leakage at the typical corner. It is lowered to 1e-15 S, which leaves about 0.05 pA.
 .option gmin=1e-15
+
 * time points
 * The step is coarse through each hold. Pulse trains force points every microsecond through the
 * power-up and every 0.1 us for 200 us from each wake, because at slow and -40 C longer steps stop

@@ -24,7 +24,7 @@ rtrim3 trimhigh trim3 10k
 rtrim4 0 trim4 10k
 
 * gate drives
-* ideal levels; a control of 1 opens the switch or turns the header off
+* ideal levels, where a control of 1 opens the switch or turns the header off
 * The header's gate falls to 0.1 V above vdd less 3.3 V. The switch's off level stops at 2.5 V,
 * because the core's output dips to -0.37 V as the rail dies at 3.6 V, and because the switch's
 * drain leakage grows with its gate-to-drain voltage.
