@@ -51,12 +51,12 @@ rtie vref vcore 1e9
 + v(xstartup.holdsource)={ns_holdsource}
 + v(xstartup.stackfeed)={ns_stackfeed} v(xstartup.stack)={ns_stack} v(xstartup.tail)={ns_tail}
 + v(xstartup.pairsource)={ns_pairsource} v(xstartup.pull)={ns_pull} v(xstartup.pulldrain)={ns_pulldrain}
-* The header's rail and middle node are nodeset and compared too. The core's output, the pin and
-* the hold capacitor are nodeset to the core's settled output, since the solver fails on the
-* reference behind the header without them. The pin is not compared, because with the switch
-* open it rests where the power-up left it.
+* The header's rail and middle node are nodeset and compared too, and the pin and the hold
+* capacitor are nodeset to the core's settled output, since the solver fails on the reference
+* behind the header without them. The pin is not compared, because with the switch open it
+* rests where the power-up left it.
 .param ns_vddr=0 ns_middle=0 ns_pin=0 ns_hold=0
-.nodeset v(vcore)={ns_pin} v(vddr)={ns_vddr} v(xheader.middle)={ns_middle} v(vref)={ns_pin}
+.nodeset v(vddr)={ns_vddr} v(xheader.middle)={ns_middle} v(vref)={ns_pin}
 + v(xsample.hold)={ns_hold}
 
 .control

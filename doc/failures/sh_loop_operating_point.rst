@@ -5,4 +5,4 @@ The sample-and-hold loop bench first failed its operating point at every load at
 
 The slow corner still failed. The switch's gate there sat at -1.2 V instead of 0 V, because the behavioural source's level was written as a brace expression in front of a function, which ngspice read as 1 - closed times the level, and the open case of the earlier runs had the gate at 1 V instead of its off level. With the drive written in parentheses the closed switch converged at every corner, but the open switch failed at the slow corner, where the pin rests on junctions that carry femtoamperes.
 
-The core's output is now nodeset as well, and a 1 Gohm tie from the pin to the core's output defines the pin at DC. At the slow corner the operating point failed with no tie (switch open), with a 1 Tohm tie (both states) and with 1 Pohm (switch closed), and converged with 1 Gohm in both states, so it is on a narrow edge there.
+A 1 Gohm tie from the pin to the core's output now defines the pin at DC. At the slow corner the operating point failed with no tie (switch open), with a 1 Tohm tie (both states) and with 1 Pohm (switch closed), and converged with 1 Gohm in both states. A nodeset on the core's output, tried on the way, made the typical and fast corners fail with the switch open and was taken out. The operating point of the reference behind the header is on a narrow edge, and each of these changes moved it.
