@@ -23,9 +23,9 @@ xsample vdd 0 vcore vref smp_g smp_gb pigvolt_sample
 cload vref 0 2p
 xwell vref 0 ddnwpsub w=6u l=8u
 vcrossing crossingnode 0 {crossing}
-* The step is held to a twentieth of a short ramp. At slow and -40 C a longer one stops the run on a
+* The step is held to a fiftieth of a short ramp. At -40 C a longer one stops the run on a
 * time step in the core while the header still holds the rail near 0 V.
-.tran 1u {ramp+600u} 0 {min(1u, ramp/20)}
+.tran 1u {ramp+600u} 0 {min(1u, ramp/50)}
 .control
 save v(vref) v(vddr) v(vcore) v(xref.xstartup.second) v(crossingnode) @q.xref.xcore.xq1a.qnpn13g2[ic] @n.xref.xstartup.xmsv.nsg13_hv_pmos[ids] @n.xref.xstartup.xmsc.nsg13_hv_pmos[ids]
 run
