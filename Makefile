@@ -18,7 +18,7 @@ VDDD := 1.2
 export PATH := $(abspath $(VENV))/bin:$(PATH)
 
 .PHONY: sim check test signoff model mismatch300 plots ksweep crossings layout extracted klayout-lvs layout-rules layout-plot \
-        seq-test seq-netlist seq-gates seq-vvp seq-cosim
+        seq-test seq-netlist seq-gates seq-vvp seq-cosim sleep-current sleep-current-full
 
 sim: extracted model
 	signoff sim signoff/pigvolt.toml trim $(TYPICAL)
@@ -163,3 +163,24 @@ seq-cosim: build/seq/pigvolt_seq.vvp
 	cd build/seq && ngspice -b seq_cosim.sp > seq_cosim.log 2>&1 || { tail -20 seq_cosim.log; exit 1; }
 	@! grep -E "^(Error|ERROR)|error:|failed" build/seq/seq_cosim.log
 	@grep -E "^[a-z_]+ = " build/seq/seq_cosim.log
+
+# sequencer's supply current at transistor level, typical corner
+# The sequence bench is run only for the header and the start-up file that signoff writes for the
+# typical corner, which the decks of the sleep-current command need outside a signoff run.
+SLEEP_SETUP := build/sleep/setup
+SLEEP_RUN = SIGNOFF_HEADER=$(CURDIR)/$(SLEEP_SETUP)/spec/sequence/typical/header.spice \
+	SIGNOFF_VDDD=$(VDDD) SPICE_USERINIT_DIR=$(CURDIR)/$(SLEEP_SETUP)/spice $(PYTHON) -m pigvolt.sleep_current
+
+$(SLEEP_SETUP)/spice/.spiceinit: signoff/pigvolt_sh.toml $(VENV)/installed
+	signoff sim signoff/pigvolt_sh.toml sequence --corner typical --samples 0 -j 1 --out $(SLEEP_SETUP) > /dev/null
+
+sleep-current: build/seq/pigvolt_seq.spice $(SLEEP_SETUP)/spice/.spiceinit
+	mkdir -p build/sleep
+	$(SLEEP_RUN) --out build/sleep/windows > build/sleep/windows.txt; status=$$?; \
+	cat build/sleep/windows.txt; exit $$status
+
+# one whole period from reset, several hours on one thread, so it is kept out of CI
+sleep-current-full: build/seq/pigvolt_seq.spice $(SLEEP_SETUP)/spice/.spiceinit
+	mkdir -p build/sleep
+	$(SLEEP_RUN) --full --out build/sleep/full > build/sleep/full.txt; status=$$?; \
+	cat build/sleep/full.txt; exit $$status

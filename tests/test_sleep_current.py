@@ -1,0 +1,200 @@
+import os
+import stat
+
+import numpy as np
+import pytest
+
+from pigvolt import sleep_current as bench
+from pigvolt.sleep_current import PERIOD, BenchError
+
+VDDD = 1.2
+
+
+def netlist(drop=None, extra="", jumpers=True):
+    """A netlist of the synthesised form: buses as NUMBER.BIT, the state's top bits through jumpers."""
+    flops = [("2.0", "sleep"), ("2.1", "2.0"), ("3.0", "running_d"), ("3.1", "3.0"),
+             ("19.0", "40"), ("19.1", "41"), ("hdr_off", "42"), ("smp_open", "43"), ("ready", "44"),
+             ("66.0", "45"), ("66.1", "46"), *((f"62.{bit}", str(50 + bit)) for bit in range(14))]
+    lines = [".SUBCKT pigvolt_seq vddd vss clk rst_n sleep hold0 hold1 running_d hdr_off smp_open ready"]
+    for index, (output, data) in enumerate(flops):
+        if output != drop:
+            lines.append(f"X{100 + index} {output} clk {data} rst_n vddd vss sg13g2_dfrbpq_1")
+    lines.append("X1 40 19.0 vddd vss sg13g2_inv_1")
+    if jumpers:
+        lines += ["V0 smp_open 19.2 DC 0", "V1 hdr_off 19.3 DC 0"]
+    lines += [extra, ".ENDS pigvolt_seq"]
+    return "\n".join(lines) + "\n"
+
+
+def test_registers_name_every_bit():
+    register = bench.registers(netlist())
+    assert len(register.flops) == 25
+    assert register.flops["sleep_sync[0]"] == "X100"
+    assert register.flops["running_sync[1]"] == "X103"
+    assert register.outputs["state[0]"] == "19.0"
+    assert register.flops["state[3]"] == "X106"
+    assert register.outputs["count[13]"] == "62.13"
+    assert register.outputs["hold_code[1]"] == "66.1"
+
+
+@pytest.mark.parametrize("text", [
+    netlist(drop="62.5"),
+    netlist(drop="ready"),
+    netlist(jumpers=False),
+    netlist(extra="X999 70.0 clk 71 rst_n vddd vss sg13g2_dfrbpq_1").replace("X124 62.13", "X124 63.0"),
+    netlist().replace("clk sleep rst_n", "clk 80 rst_n"),
+    netlist().replace("62.13 clk", "62.14 clk"),
+])
+def test_garbled_netlists_fail(text):
+    with pytest.raises(BenchError):
+        bench.registers(text)
+
+
+def test_register_values_and_initial_conditions():
+    register = bench.registers(netlist())
+    values = bench.register_values("holding", 8)
+    assert [values[f"state[{bit}]"] for bit in (3, 2, 1, 0)] == [1, 1, 0, 0]
+    assert sum(values[f"count[{bit}]"] << bit for bit in range(14)) == 8
+    assert values["hold_code[0]"] == 1 and values["hold_code[1]"] == 0
+    lines = bench.initial_conditions(register, values, VDDD)
+    assert len(lines) == 25
+    assert ".ic v(xseq.x106.net5)=1.2 v(xseq.x106.net2)=0 v(xseq.x106.net1)=0" in lines
+    assert ".ic v(xseq.x104.net5)=0 v(xseq.x104.net2)=1.2 v(xseq.x104.net1)=1.2" in lines
+
+
+@pytest.mark.parametrize("call", [
+    lambda: bench.register_values("dozing", 0),
+    lambda: bench.register_values("holding", 2 ** 14),
+    lambda: bench.register_values("holding", 0, hold_code=4),
+    lambda: bench.initial_conditions(bench.registers(netlist()), {"ready": 1}, VDDD),
+    lambda: bench.windows(bench.registers(netlist()), PERIOD / 4),
+])
+def test_garbled_values_fail(call):
+    with pytest.raises(ValueError):
+        call()
+
+
+def test_clock_and_level_points():
+    points = bench.clock_points(2)
+    assert points[0] == (0.0, 0)
+    assert points[1:5] == [(PERIOD / 2, 0), (PERIOD / 2 + bench.EDGE, 1), (PERIOD, 1), (PERIOD + bench.EDGE, 0)]
+    assert len(points) == 9
+    assert bench.level_changes([0, 1e-6, 5e-6]) == [(0.0, 0), (1e-6, 0), (1e-6 + bench.EDGE, 1),
+                                                   (5e-6, 1), (5e-6 + bench.EDGE, 0)]
+
+
+def test_wake_window_runs_to_the_first_hold_clock():
+    register = bench.registers(netlist())
+    wake = {window.name: window for window in bench.windows(register, 100e-6)}["wake"]
+    # running_d rises 84.7 us into the window, is first seen at the edge at 106.8 us (index 3)
+    assert wake.clocks == 3 + 2 + bench.SETTLE + bench.SAMPLE + 2
+    assert wake.running[1] == pytest.approx(100e-6 - PERIOD / 2)
+
+
+def synthetic(states, logic_charge, leakage, clock_charge=0.0, points=400):
+    """A record of `states` after each edge, each edge drawing `logic_charge` from vddd over 20 ns
+    and `clock_charge` from the clock driver, on top of `leakage`."""
+    clocks = len(states)
+    edges = PERIOD / 2 + PERIOD * np.arange(clocks)
+    time = np.linspace(0, (clocks + 0.3) * PERIOD, points * clocks + 1)
+    time = np.unique(np.concatenate([time, edges, edges + 20e-9]))
+    current = np.full_like(time, leakage)
+    clock = np.zeros_like(time)
+    for edge in edges:
+        pulse = (time > edge) & (time < edge + 20e-9)
+        current[pulse] += logic_charge / 20e-9
+        clock[pulse] += clock_charge / 20e-9
+    bits = {name: np.zeros_like(time) for name in ("v(hdr_off)", "v(smp_open)", "v(xseq.19.1)", "v(xseq.19.0)")}
+    for edge, state in zip(edges, states):
+        after = time >= edge + 1e-9
+        for name, bit in zip(bits, bench.STATES[state]):
+            bits[name][after] = bit * VDDD
+    return {"time": time, "i(vddd)": -current, "i(vclk)": -clock, **bits}
+
+
+def test_record_and_state_charge():
+    register = bench.registers(netlist())
+    states = ["waking"] * 3 + ["settling"] * 8 + ["sampling"] * 4 + ["opened", "holding"]
+    data = synthetic(states, 100e-15, 2e-9, clock_charge=60e-15)
+    record = bench.record(data, register, VDDD)
+    assert record.states == states
+    assert bench.leakage(record) == pytest.approx(2e-9, rel=1e-9)
+    clocks, logic, clock = bench.state_charge(record, "settling", 2e-9)
+    assert clocks == 8
+    assert logic == pytest.approx(100e-15, rel=0.05)
+    assert clock == pytest.approx(60e-15, rel=0.05)
+    assert bench.runs(states, "sampling") == [(11, 4)]
+
+
+def test_records_out_of_their_states_fail():
+    register = bench.registers(netlist())
+    data = synthetic(["holding"] * 4, 100e-15, 2e-9)
+    data["v(xseq.19.0)"] = np.full_like(data["time"], 0.6)
+    with pytest.raises(BenchError):
+        bench.record(data, register, VDDD)
+    data = synthetic(["holding"] * 4, 100e-15, 2e-9)
+    data["v(hdr_off)"] = np.full_like(data["time"], VDDD)
+    data["v(smp_open)"] = np.zeros_like(data["time"])
+    with pytest.raises(BenchError):
+        bench.record(data, register, VDDD)
+    record = bench.record(synthetic(["waking", "settling", "waking"], 100e-15, 2e-9), register, VDDD)
+    with pytest.raises(BenchError):
+        bench.state_charge(record, "waking", 2e-9)
+
+
+def write_hold_record(path, periods=2, rows=None):
+    period = 1040 * PERIOD
+    time = np.linspace(0, (periods + 0.5) * period, 20001)
+    phase = (time - 0.2 * period) % period
+    header = np.where((time > 0.2 * period) & (phase < 1024 * PERIOD), 1.2, 0.0)
+    # 20 nA while awake, 1 nA while held
+    current = np.where(header > 0.6, 1e-9, 20e-9)
+    lines = ["time i(vdd) v(hdr_off)"]
+    lines += [f"{t:.12e} {-i:.12e} {h:.6e}" for t, i, h in zip(time, current, header)]
+    if rows:
+        lines += rows
+    path.write_text("\n".join(lines) + "\n")
+    return (1024 * 1e-9 + 16 * 20e-9) / 1040
+
+
+def test_vdd_average_over_whole_periods(tmp_path):
+    expected = write_hold_record(tmp_path / "hold.txt")
+    assert bench.vdd_average(tmp_path / "hold.txt") == pytest.approx(expected, rel=2e-3)
+
+
+def test_garbled_vdd_records_fail(tmp_path):
+    write_hold_record(tmp_path / "short.txt", periods=0.6)
+    with pytest.raises(BenchError):
+        bench.vdd_average(tmp_path / "short.txt")
+    write_hold_record(tmp_path / "nan.txt", rows=["1 nan 0"])
+    with pytest.raises(ValueError):
+        bench.vdd_average(tmp_path / "nan.txt")
+    (tmp_path / "columns.txt").write_text("time i(vddd)\n0 1\n1 1\n")
+    with pytest.raises(ValueError):
+        bench.vdd_average(tmp_path / "columns.txt")
+
+
+def fake_ngspice(folder, text):
+    script = folder / "ngspice"
+    script.write_text(f"#!/bin/sh\n{text}\n")
+    script.chmod(script.stat().st_mode | stat.S_IEXEC)
+
+
+@pytest.mark.parametrize("text", [
+    'echo "doAnalyses: TRAN:  Timestep too small; time = 1e-5"',
+    "exit 3",
+    "echo done",
+])
+def test_failed_simulations_fail(tmp_path, monkeypatch, text):
+    fake_ngspice(tmp_path, text)
+    monkeypatch.setenv("PATH", f"{tmp_path}{os.pathsep}{os.environ['PATH']}")
+    with pytest.raises(ValueError if text == "echo done" else BenchError):
+        bench.run_deck(tmp_path, "window", "title\n.end\n")
+
+
+def test_missing_settings_fail_without_figures(monkeypatch, capsys, tmp_path):
+    monkeypatch.delenv("SIGNOFF_HEADER", raising=False)
+    assert bench.main(["--out", str(tmp_path)]) == 1
+    out, err = capsys.readouterr()
+    assert out == ""
+    assert "SIGNOFF_HEADER" in err
