@@ -385,6 +385,30 @@ def full(folder, running_delay):
     return {"full_logic_na": (logic + clock) * 1e9, "full_clock_pin_na": clock * 1e9, "full_period_clocks": clocks}
 
 
+def tail(folder, running_delay):
+    """The last clocks of a hold, from .ic, through a wake that starts on its own edge, to the next opening."""
+    header, cells, vddd = environment()
+    netlist = netlist_path()
+    register = registers(netlist.read_text())
+    folder.mkdir(parents=True, exist_ok=True)
+    last = 7
+    waking = last
+    first_seen = math.ceil((running_delay + EDGE) / PERIOD - 1)
+    reopened = waking + first_seen + 3 + SETTLE + SAMPLE
+    window = Window("tail", reopened + 1, register_values("holding", HOLD_CLOCKS - 1 - last),
+                    running=[0, PERIOD / 2 + waking * PERIOD + running_delay])
+    data = run_deck(folder, window.name, deck(window, register, header, cells, netlist, vddd))
+    run = record(data, register, vddd)
+    expected = (["holding"] * last + ["waking"] * (first_seen + 3) + ["settling"] * SETTLE
+                + ["sampling"] * SAMPLE + ["opened"])
+    if run.states != expected:
+        raise BenchError(f"the tail ran {run.states}")
+    start = PERIOD / 4 + waking * PERIOD
+    clocks = reopened + 1 - waking
+    wake = average_current(run.time, run.current + run.clock, start, PERIOD, clocks)
+    return {"tail_wake_na": wake * 1e9, "tail_wake_clocks": clocks}
+
+
 def progress(folder):
     """How far a whole-period run has got, and the mean current of the hold clocks it has finished."""
     netlist = netlist_path()
@@ -439,14 +463,14 @@ def vdd_average(path):
     return average_current(time, current, edges[0], float(np.mean(periods)), len(periods))
 
 
-def bench(folder, running_delay, vdd_record=None):
+def bench(folder, running_delay, vdd_record=None, jobs=WORKERS):
     header, cells, vddd = environment()
     netlist = netlist_path()
     register = registers(netlist.read_text())
     folder.mkdir(parents=True, exist_ok=True)
 
     chosen = windows(register, running_delay)
-    with ThreadPoolExecutor(WORKERS) as pool:
+    with ThreadPoolExecutor(jobs) as pool:
         futures = {window.name: pool.submit(run_deck, folder, window.name,
                                             deck(window, register, header, cells, netlist, vddd))
                    for window in chosen}
@@ -506,8 +530,11 @@ def main(argv=None):
     parser.add_argument("--vdd-record", type=Path,
                         help="wrdata file of the hold bench with time, i(vdd) and v(hdr_off)")
     parser.add_argument("--out", type=Path, help="folder for the decks and records")
+    parser.add_argument("--jobs", type=int, default=WORKERS, help="ngspice runs at once")
     parser.add_argument("--full", action="store_true",
                         help="simulate one whole period from reset in place of the windows")
+    parser.add_argument("--tail", action="store_true",
+                        help="simulate the end of a hold and a whole wake to the next opening")
     parser.add_argument("--progress", action="store_true",
                         help="read how far the whole-period run in --out has got")
     arguments = parser.parse_args(argv)
@@ -515,10 +542,12 @@ def main(argv=None):
     try:
         if arguments.progress:
             figures = progress(folder.resolve())
+        elif arguments.tail:
+            figures = tail(folder.resolve(), arguments.running_delay)
         elif arguments.full:
             figures = full(folder.resolve(), arguments.running_delay)
         else:
-            figures = bench(folder.resolve(), arguments.running_delay, arguments.vdd_record)
+            figures = bench(folder.resolve(), arguments.running_delay, arguments.vdd_record, arguments.jobs)
     except (BenchError, ValueError) as error:
         print(f"sleep_current: {error}", file=sys.stderr)
         return 1
