@@ -26,6 +26,7 @@ RUNNING_DELAY = 100e-6
 RUNNING_FALL = 10e-6
 STEP = 100e-9
 MAX_STEP = 2e-6
+SHUNT = 1e-17
 WORKERS = 2
 MINUTES = 20
 FULL_MINUTES = 600
@@ -171,9 +172,6 @@ def clock_points(clocks):
 
 
 def deck(window, register, header, cells, netlist, vddd):
-    # The clock is a PWL with every edge listed. A pulse source works out its edges from the
-    # period as it runs, and one of them landed 2.5e-18 s from the time reached, which stopped
-    # the transient on a time step too small.
     clock = pwl(clock_points(window.clocks), vddd) if window.clocks else "0"
     reset = f"pwl(0 0 {window.reset:.9g} 0 {window.reset + EDGE:.9g} {vddd:g})" if window.reset else f"{vddd:g}"
     probes = ["v(hdr_off)", "v(smp_open)", "v(ready)",
@@ -183,6 +181,9 @@ def deck(window, register, header, cells, netlist, vddd):
         f".include {header}",
         f".include {cells}",
         f".include {netlist}",
+        # a clock edge can otherwise collapse the step to below its least, on a node that is not
+        # switching; 1e-17 F a node shifts the charge a clock by well under a percent
+        f".option cshunt={SHUNT:g}",
         f"vddd vddd 0 {vddd:g}",
         f"vclk clk 0 {clock}",
         f"vrst_n rst_n 0 {reset}",
@@ -416,6 +417,9 @@ def progress(folder):
     data = read_raw(folder / "full.raw", partial=True)
     vddd = float(os.environ.get("SIGNOFF_VDDD") or np.max(data["v(ready)"]))
     run = record(data, register, vddd)
+    _, expected, _, _ = full_window(register, RUNNING_DELAY)
+    if run.states != expected[:len(run.states)]:
+        raise BenchError(f"the whole-period run left its sequence: {run.states}")
     figures = {"full_reached_ms": data["time"][-1] * 1e3, "full_clocks_done": len(run.states)}
     found = runs(run.states, "holding")
     if found and found[0][1] > 2:

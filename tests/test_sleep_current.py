@@ -198,3 +198,47 @@ def test_missing_settings_fail_without_figures(monkeypatch, capsys, tmp_path):
     out, err = capsys.readouterr()
     assert out == ""
     assert "SIGNOFF_HEADER" in err
+
+
+def write_raw(path, names, table, points=None, flags="real"):
+    header = ["Title: test", "Plotname: Transient Analysis", f"Flags: {flags}",
+              f"No. Variables: {len(names)}", f"No. Points: {len(table) if points is None else points}",
+              "Variables:", *(f"\t{index}\t{name}\tvoltage" for index, name in enumerate(names)), "Binary:"]
+    path.write_bytes(("\n".join(header) + "\n").encode() + np.asarray(table, dtype="<f8").tobytes())
+
+
+def test_raw_files_whole_and_cut_short(tmp_path):
+    table = [[0.0, 1.0], [1e-6, 2.0], [2e-6, 3.0]]
+    write_raw(tmp_path / "whole.raw", ["time", "v(a)"], table)
+    data = bench.read_raw(tmp_path / "whole.raw")
+    assert list(data["v(a)"]) == [1.0, 2.0, 3.0]
+    # a run cut short leaves the header's count as written at the start, and part of a point
+    path = tmp_path / "cut.raw"
+    write_raw(path, ["time", "v(a)"], table, points=400)
+    path.write_bytes(path.read_bytes() + np.float64(3e-6).tobytes())
+    assert list(bench.read_raw(path, partial=True)["time"]) == [0.0, 1e-6, 2e-6]
+    with pytest.raises(BenchError):
+        bench.read_raw(path)
+
+
+@pytest.mark.parametrize("names, table, flags", [
+    (["v(a)", "time"], [[1.0, 0.0], [2.0, 1e-6]], "real"),
+    (["time", "v(a)"], [[0.0, 1.0], [1e-6, np.nan]], "real"),
+    (["time", "v(a)"], [[0.0, 1.0]], "real"),
+    (["time", "v(a)"], [[0.0, 1.0], [1e-6, 2.0]], "complex"),
+])
+def test_garbled_raw_files_fail(tmp_path, names, table, flags):
+    write_raw(tmp_path / "bad.raw", names, table, flags=flags)
+    with pytest.raises(BenchError):
+        bench.read_raw(tmp_path / "bad.raw", partial=True)
+    (tmp_path / "text.raw").write_text("Title: test\nValues:\n0 0\n")
+    with pytest.raises(BenchError):
+        bench.read_raw(tmp_path / "text.raw")
+
+
+def test_whole_period_sequence():
+    window, expected, opened, reopened = bench.full_window(bench.registers(netlist()), 100e-6)
+    assert expected[opened] == "opened" and expected[reopened] == "opened"
+    assert expected.count("holding") == bench.HOLD_CLOCKS
+    assert reopened - opened == 1 + bench.HOLD_CLOCKS + 6 + bench.SETTLE + bench.SAMPLE
+    assert window.clocks == len(expected) and window.raw

@@ -1,0 +1,111 @@
+Sleep current of the sequencer
+==============================
+
+The row sleep_current holds the average current from vdd and vddd in sleep mode at hold code 1 and the typical corner. The sequencer's share is its vddd current, taken from the synthesised netlist (build/seq/pigvolt_seq.spice) on the kit's standard-cell SPICE at transistor level. A whole period of the logic at transistor level runs for hours, so ``python3 -m pigvolt.sleep_current`` simulates short windows of it instead and scales them to one refresh period by the clocks that each state takes in it.
+
+Refresh period
+--------------
+
+At hold code 1 the period runs from one opening of the switch to the next:
+
+.. list-table::
+   :header-rows: 1
+
+   * - State
+     - Clocks
+     - Set by
+   * - OPENED
+     - 1
+     - the sequencer
+   * - HOLDING
+     - 1024
+     - the hold count of code 1
+   * - WAKING
+     - 6
+     - running_d, which rises 100 us after the header turns on, then two clocks in the synchroniser
+   * - SETTLING
+     - 8
+     - SETTLE
+   * - SAMPLING
+     - 4
+     - SAMPLE
+
+That is 1043 clocks (31.83 ms) in all. The 100 us running delay is a placeholder until the hold bench gives the reference's own, and ``--running-delay`` changes it. The average is taken over the whole period, not over the 1024 clocks of the hold alone.
+
+Windows
+-------
+
+Each window starts its flip-flops in a state through .ic on the slave latch of every sg13g2_dfrbpq_1, with rst_n high. The masters follow their inputs, since the clock is low at the start. The register bits are found in the netlist from the synchronisers' inputs, the jumpers of hdr_off and smp_open and the widths of the count and hold-code buses, so the command fails if a new synthesis names them otherwise.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Window
+     - Start
+     - Clocks
+     - Gives
+   * - holding
+     - HOLDING, count 8, running_d low
+     - 8
+     - the charge a hold clock and the hold's leakage
+   * - wake
+     - WAKING, count 0, half a clock after the header turned on
+     - 19
+     - the charge a clock of WAKING, SETTLING, SAMPLING and OPENED, and the leakage of WAKING
+   * - settling_leakage, sampling_leakage, opened_leakage
+     - each state, running_d high
+     - none
+     - the leakage of each state
+
+Counting from 8 to 16 toggles two count bits a clock, the mean of a whole hold. The leakage is the mean current from 0.1 to 0.4 clocks, before the first edge, with the clock stopped low. The charge a clock is the mean current over the state's clocks, each taken from a quarter clock before its rising edge, less that leakage, divided by the clock frequency. It includes the charge that the clock source sends into the clock pins, which a clock driver on vddd draws from the supply. The drivers of sleep, running_d and rst_n are not counted. The state after each edge is read from hdr_off, smp_open and the two low state bits, and the command fails if a window leaves its expected sequence.
+
+The wake window begins after the edge that enters the wake, so the clock in which the count returns from 1023 to 0 is not simulated there. The period counts it with the mean charge of the other waking clocks. The tail run below measures it.
+
+Each deck includes $SIGNOFF_HEADER (method=gear, reltol=1e-4, trtol=1), the kit's sg13g2_stdcell.spice and the netlist. The clock and the inputs are PWL sources with 1 ns edges, each edge listed, and the transient runs with a 100 ns print step and a largest step of 2 us (see the note on the sequencer's time step in doc/failures). Each window is its own ngspice run with one thread, two at a time.
+
+Figures
+-------
+
+The command prints these lines on stdout, and messages on stderr:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Meaning
+   * - logic_na
+     - the sequencer's mean vddd current over the period
+   * - logic_leakage_na
+     - its leakage part, each state's leakage weighted by its clocks
+   * - logic_charge_fc
+     - the mean charge a clock above leakage
+   * - clock_pin_charge_fc
+     - the part of a hold clock's charge that the clock source sends into the clock pins
+   * - period_clocks, waking_clocks
+     - the clocks of the period and of its wake
+   * - STATE_charge_fc, STATE_leakage_na
+     - the charge a clock and the leakage of each state
+   * - vdd_na, average_na
+     - with ``--vdd-record``: the mean vdd current of a hold record, and the sum of it and logic_na
+
+It exits non-zero, with no figures, when ngspice reports an error or a time step too small, when a record is missing or holds a value that is not a number, or when a window leaves its sequence. It builds the netlist with ``make seq-netlist`` when build/seq/pigvolt_seq.spice is missing.
+
+The row's figure is average_na, the sum of the vdd and vddd shares. Until the hold bench exists the command is run without ``--vdd-record``, prints no average_na, and the row stays on the pending list. The record for ``--vdd-record`` is an ngspice wrdata file (wr_singlescale and wr_vecnames) with the columns time, i(vdd) and v(hdr_off), where vdd is the name of the supply source. The vdd current is averaged over the whole periods between the first and the last rise of hdr_off.
+
+Outside signoff, ``make sleep-current`` takes the typical corner's header and ngspice start-up file from ``signoff sim signoff/pigvolt_sh.toml sequence --corner typical`` and runs the command into build/sleep/windows.
+
+Whole period
+------------
+
+``make sleep-current-full`` runs one deck from reset: continuous mode until ready rises, sleep, and the whole period to the next opening of the switch, 1057 clocks, with the same sources and step control as the windows. It writes its raw file as it runs, and ``python3 -m pigvolt.sleep_current --progress --out build/sleep/full`` reads how far it has got, checks the states so far against the expected sequence and prints the mean current of the hold clocks completed. ``python3 -m pigvolt.sleep_current --tail`` runs the last seven clocks of a hold from .ic through a wake that starts on its own edge to the next opening, and prints the mean current of the wake (tail_wake_na).
+
+Results
+-------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Result
+   * - ``make sleep-current`` on commit COMMIT
+     - RESULT
