@@ -176,7 +176,7 @@ The planted fault tests/faults/seq_sample_one_clock_early.patch ends the settlin
 Synthesis
 ---------
 
-``make seq-netlist`` runs synth/pigvolt_seq.tcl in yosys. It reads the RTL with read_slang, synthesises onto the kit's standard cells with the typical Liberty (1.20 V, 25 C), and writes build/seq/pigvolt_seq.v and build/seq/pigvolt_seq.spice. synth/stdcells.py first reads the cells' subcircuits from the kit's SPICE and their pin directions from the Liberty, and writes blackbox cells with the SPICE port order and a map that ties each cell's VDD and VSS. write_spice then puts every cell on the subcircuit's supply ports, ``.subckt pigvolt_seq vddd vss clk rst_n sleep hold0 hold1 running_d hdr_off smp_open ready``, the same ports as the d_cosim wrapper. Two zero-volt sources join hdr_off and smp_open to their state bits, the jumpers that write_spice writes for an alias. The gate-level Verilog passes the testbench on the kit's cell models (``make seq-gates``). The SPICE netlist runs at transistor level with method=gear from an operating point taken with rst_n low and with its clock and inputs driven by PWL sources. A run with uic, and a run clocked by a pulse source, stopped on a time step too small (see the note on the sequencer's time step in doc/failures). With ngspice's default trapezoidal method the kit's sg13g2_dfrbpq_1 alone failed to capture its input with the largest step held at 10 ns or 100 ns, and captured it at 2 ns. The netlist's supply current is measured by the sleep-current command (doc/sleep_current.rst).
+``make seq-netlist`` runs synth/pigvolt_seq.tcl in yosys. It reads the RTL with read_slang, synthesises onto the kit's standard cells with the typical Liberty (1.20 V, 25 C), and writes build/seq/pigvolt_seq.v and build/seq/pigvolt_seq.spice. synth/stdcells.py first reads the cells' subcircuits from the kit's SPICE and their pin directions from the Liberty, and writes blackbox cells with the SPICE port order and a map that ties each cell's VDD and VSS. write_spice then puts every cell on the subcircuit's supply ports, ``.subckt pigvolt_seq vddd vss clk rst_n sleep hold0 hold1 running_d hdr_off smp_open ready``, the same ports as the d_cosim wrapper. Two zero-volt sources join hdr_off and smp_open to their state bits, the jumpers that write_spice writes for an alias. The gate-level Verilog passes the testbench on the kit's cell models (``make seq-gates``). The SPICE netlist runs at transistor level with method=gear from an operating point taken with rst_n low, or with its flip-flops set through .ic, and with 1e-17 F from every node to ground. A run with uic stopped at its first time point, and runs without the shunt stopped at a clock edge, on a time step too small (see the note on the sequencer's time step in doc/failures). With ngspice's default trapezoidal method the kit's sg13g2_dfrbpq_1 alone failed to capture its input with the largest step held at 10 ns or 100 ns, and captured it at 2 ns. The netlist's supply current is measured by the sleep-current command (doc/sleep_current.rst).
 
 D-cosim
 -------

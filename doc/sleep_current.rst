@@ -61,7 +61,7 @@ Counting from 8 to 16 toggles two count bits a clock, the mean of a whole hold. 
 
 The wake window begins after the edge that enters the wake, so the clock in which the count returns from 1023 to 0 is not simulated there. The period counts it with the mean charge of the other waking clocks. The tail run below measures it.
 
-Each deck includes $SIGNOFF_HEADER (method=gear, reltol=1e-4, trtol=1), the kit's sg13g2_stdcell.spice and the netlist. The clock and the inputs are PWL sources with 1 ns edges, each edge listed, and the transient runs with a 100 ns print step and a largest step of 2 us (see the note on the sequencer's time step in doc/failures). Each window is its own ngspice run with one thread, two at a time.
+Each deck includes $SIGNOFF_HEADER (method=gear, reltol=1e-4, trtol=1), the kit's sg13g2_stdcell.spice and the netlist. The clock and the inputs are PWL sources with 1 ns edges, each edge listed, and the transient runs with a 100 ns print step and a largest step of 2 us. Every node has 1e-17 F to ground (cshunt), without which runs stopped on a time step too small at a clock edge (see the note on the sequencer's time step in doc/failures). Each window is its own ngspice run with one thread, two at a time. Nearly every time point falls within 100 ns of a clock edge, so a clock costs about 19 s on one thread. With two runs at a time the wake window sets the command's time, about 6 minutes in a trial of that window alone.
 
 Figures
 -------
@@ -102,10 +102,38 @@ Whole period
 Results
 -------
 
+The windows, with the command of ``make sleep-current`` and ``--jobs 1``, on commit aec99de (8.5 minutes on one thread):
+
 .. list-table::
    :header-rows: 1
 
-   * - Run
-     - Result
-   * - ``make sleep-current`` on commit COMMIT
-     - RESULT
+   * - State
+     - Clocks in the period
+     - Charge a clock (fC)
+     - Leakage (nA)
+   * - HOLDING
+     - 1024
+     - 668.86
+     - 24.12
+   * - WAKING
+     - 6
+     - 697.16
+     - 24.26
+   * - SETTLING
+     - 8
+     - 710.61
+     - 24.38
+   * - SAMPLING
+     - 4
+     - 772.91
+     - 24.18
+   * - OPENED
+     - 1
+     - 925.39
+     - 24.09
+
+The sequencer draws 46.08 nA from vddd over the period (logic_na), 24.13 nA of it leakage and 669.99 fC a clock (logic_charge_fc), of which 116.41 fC goes into the clock pins. The budgets of the sample-and-hold in Revision 3 of the architecture give the sequencer 35 to 45 nA. The same windows on the decks of commit 93c7bfe, without the shunt, gave 46.05 nA.
+
+The tail run (``--tail``) on commit aec99de ran 26 clocks in 7.2 minutes, and its wake, from the edge that turns the header on to the next opening of the switch, drew 49.53 nA over 19 clocks. The windows' figures for the same clocks give 48.23 nA. The 1.3 nA between them is mostly the edge that enters the wake, which the wake window does not simulate (its count returns from 1023 to 0), and it adds 0.02 nA to the mean over the period.
+
+``make sleep-current-full`` on commit 93c7bfe, without the shunt, ran from reset through continuous mode (13 clocks), OPENED and 75 clocks of the hold, 90 clocks in 23 minutes on one thread, in the expected sequence. Its hold clocks drew 45.84 nA, against 46.01 nA for a hold clock from the hold window on the same decks (24.12 nA and 667.98 fC a clock). It was stopped there to free its thread for the tail runs, since the whole period of 1057 clocks takes about 4.5 hours at that rate, longer than was left. The whole period has therefore not been compared with the scaled figure.

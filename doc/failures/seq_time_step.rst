@@ -23,7 +23,7 @@ At a clock edge. With a print step of 100 ns and a largest step of 2 us, two run
      - 213.623 us, the seventh falling edge, 0.3 ns into the 1 ns edge
      - xseq.x0.b
 
-The same wake window with the PWL clock ran all its 19 clocks, which first suggested the pulse source, but the tail run then stopped with the PWL clock. The stop repeats exactly on the same deck, also when only the stop time is shortened, and it moves with anything that changes the step history. The tail deck ran past the failing edge with either of two changes: a largest step of 0.5 us (smallest step 5e-18 s), or a capacitor of 1e-17 F from every node to ground (ngspice's cshunt). The first changes only the step control and cost no time, since nearly every point falls within 100 ns of a clock edge, where the steps go down to a picosecond. RESULT_OF_FULL_TAILS
+The same wake window with the PWL clock ran all its 19 clocks, which first suggested the pulse source, but the tail run then stopped with the PWL clock. The stop repeats exactly on the same deck, also when only the stop time is shortened, and it moves with anything that changes the step history. The tail deck ran past the failing edge with either of two changes: a largest step of 0.5 us (smallest step 5e-18 s), or a capacitor of 1e-17 F from every node to ground (ngspice's cshunt). Run to its end, the tail with the smaller step stopped again at 762.94 us, on a falling edge, with a step of 6.25e-19 s on node hdr_off, while the tail with the shunt ran all its 26 clocks to the next opening of the switch. The decks of the sleep-current command therefore keep the 2 us largest step and add the shunt. The shunt moved the charge a hold clock of the hold window from 667.98 to 668.86 fC and left its leakage at 24.12 nA. What in the cells' models leaves the solver without a solution at such an edge was not found, so a later deck that stops the same way is a failure of the command, not a figure.
 
 The step control also decides whether a run finishes at all. With a print step of 10 ns, which ngspice also takes as the largest step, 600 us from reset did not finish in 10 minutes. With a largest step of 1 us, or of 5 us, it took 4 minutes. A clock costs about 19 s on one thread.
 
