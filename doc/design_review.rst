@@ -1,7 +1,7 @@
 Design review
 =============
 
-The table holds the faults found in the plan before design and the cases of a second reading of the plan. Each row names the fix as built and the bench or run that covers it. Rows whose run does not exist yet are listed in ``signoff/pending``. The figures of rows R4, R6 and R12 come from ``signoff sim signoff/pigvolt.toml BENCH --corner NAME -j 2`` at each corner, and those of R9 from ``signoff sim signoff/pigvolt.toml trim --samples 20 -j 2``, all on the schematic. The figures of rows R18 to R21 come from ``signoff run signoff/pigvolt.toml`` on commit 4bc4a5d, with the core extracted, and those of rows R27 to R31 from the same command on commit a47ce82, with the core and the amplifier extracted. R22 to R26 and R33 belong to the sample-and-hold top, which is not built yet, and stand in ``signoff/pending``.
+The table holds the faults found in the plan before design and the cases of a second reading of the plan. Each row names the fix as built and the bench or run that covers it. Rows whose run does not exist yet are listed in ``signoff/pending``. The figures of rows R4, R6 and R12 come from ``signoff sim signoff/pigvolt.toml BENCH --corner NAME -j 2`` at each corner, and those of R9 from ``signoff sim signoff/pigvolt.toml trim --samples 20 -j 2``, all on the schematic. The figures of rows R18 to R21 come from ``signoff run signoff/pigvolt.toml`` on commit 4bc4a5d, with the core extracted, and those of rows R27 to R31 from the same command on commit a47ce82, with the core and the amplifier extracted. The figures of rows R22 to R26 and R33 come from ``signoff run signoff/pigvolt_sh.toml -j 4`` with the netlists, benches and configuration of commit ebb3f2f, a first cut of the sample-and-hold in which the benches drive the header's and the switch's gates from ideal sources. Their open parts stand in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -117,6 +117,36 @@ The table holds the faults found in the plan before design and the cases of a se
      - medium
      - The hold's sink carried no current at that instant, so the diode's current was the charging current of the Miller capacitor as out1 follows the supply, not a copy of the bias. A ramp feed on out1, gated from a capacitor behind a diode copy, now supplies it on a fast ramp (doc/failures/output_stage_hold.rst).
      - overshoot_stress at every corner: 5.4, 5.8 and 6.1% at typical, slow and fast.
+   * - R22
+     - A sample switch with its well on vdd is barely on, so its conductance moves about 300 times over 2.2 to 3.6 V.
+     - high
+     - The switch (w=1u, l=0.5u) and the dummy of pigvolt_sample have their wells on the pin.
+     - Project row switch_conductance_spread and the sh_switch bench: 58.4, 53.3 and 63.0 uS at typical, slow and fast, the same within 1% from 2.2 to 3.6 V. sh_startup_time 41.0, 85.2 and 24.7 us.
+   * - R23
+     - Oxide overstress in every hold, at the switch gate, the header's gate and the trim switches.
+     - high
+     - The header is a cascoded pair whose cascode gate stops about 1 V below vdd. The benches drive the switch's off level at 2.5 V at most. The shifters and the trim leaf's dead-rail path are not in the project yet.
+     - Project rows sh_gate_stress_source and sh_gate_stress_drain on the header and sample leaves: 3.20 V at every corner. The shifters and the trim leaf in a hold have no run, and signoff/pending lists them.
+   * - R24
+     - The hold capacitor could break the start-up at slow and the phase margin at fast.
+     - high
+     - The 10 pF hold capacitor sits behind 1.76 Mohm of rhigh and is connected from the start, since the pin starts in time without gating.
+     - sh_startup_time 85.2 us at slow and sh_phase_margin 65.8 degrees at fast with 5 pF.
+   * - R25
+     - The running node cannot be shifted down by voltage.
+     - high
+     - Not in the project yet. The shift by current comes with pigvolt_shift.
+     - None yet, listed in signoff/pending.
+   * - R26
+     - A whole period of the synthesised sequencer at transistor level takes too long for CI, and the logic draws more than budgeted.
+     - medium
+     - ``python3 -m pigvolt.sleep_current`` takes the charge a clock and the leakage of each state from short transistor-level windows and scales them to a period. ``make sleep-current-full`` runs a whole period outside CI.
+     - The sequencer's share is 46.08 nA at the typical corner (doc/sleep_current.rst). The command takes 8.5 minutes, the vdd share is not yet added, and the whole-period run was stopped after 90 clocks, so sleep_current stands in signoff/pending.
+   * - R33
+     - The hold branch loads the loop at the pin inside the crossover, and sh_loop covered only the closed switch.
+     - high
+     - The hold resistor is 1.76 Mohm, which puts the branch's corner near 9 kHz. sh_loop breaks the loop at out1 and at the stage's gate with the switch closed at 0, 2 and 5 pF and with the switch open.
+     - sh_phase_margin 65.8 degrees at fast with 5 pF, 15.8 degrees above the row, and the project rows sh_gain_margin, sh_stage_phase_margin, sh_stage_gain_margin and the four open-switch rows, all met at every corner.
    * - R27
      - The gain margin was 2.4 dB at slow with no load, 3.8 dB at typical and 5.4 dB at fast, and a 20 nA load step at slow with no load rang at about 1 MHz. The phase margin row read 64 to 112 degrees and hid it.
      - high

@@ -73,7 +73,7 @@ The datasheet (doc/datasheet.rst) gives the electrical characteristics, the trim
 | comparator_margin (project), copy over sink | at least 6 | 38.7 | 42.7 | 36.6 | |
 | second_return (project), from VREF held at 2.4 V | at most 400 | 50.8 | 62.5 | 34.4 | us |
 
-Every row is met, and the run ends in SIGNOFF PASS. `signoff run signoff/pigvolt_amp.toml` on commit eba91f0, whose netlists and benches are those of a47ce82, passes DRC, LVS and the amplifier's phase_margin with the extracted amplifier closed around the schematic core, 63.96 degrees at the fast corner with 5 pF, the worst of its nine runs, and `signoff run signoff/pigvolt_core.toml` on the same commit passes as before. `signoff/pending` lists the sample-and-hold top and its review rows R22 to R26 and R33, which are not built yet. The crossing corners are recorded in doc/crossings.rst. A 300-sample mismatch run outside CI (`make mismatch300`, doc/mismatch.rst) on commit 0176ffe trimmed 299 samples within 1.1957 to 1.2050 V and under 43.8 ppm/C, and the run of one sample stopped on a time step. It was not repeated after the start-up and compensation changes, which leave the DC operating point alone, because it takes about three and a half hours.
+Every row is met, and the run ends in SIGNOFF PASS. `signoff run signoff/pigvolt_amp.toml` on commit eba91f0, whose netlists and benches are those of a47ce82, passes DRC, LVS and the amplifier's phase_margin with the extracted amplifier closed around the schematic core, 63.96 degrees at the fast corner with 5 pF, the worst of its nine runs, and `signoff run signoff/pigvolt_core.toml` on the same commit passes as before. `signoff/pending` lists only items of the sample-and-hold top, which is a first cut (below). The crossing corners are recorded in doc/crossings.rst. A 300-sample mismatch run outside CI (`make mismatch300`, doc/mismatch.rst) on commit 0176ffe trimmed 299 samples within 1.1957 to 1.2050 V and under 43.8 ppm/C, and the run of one sample stopped on a time step. It was not repeated after the start-up and compensation changes, which leave the DC operating point alone, because it takes about three and a half hours.
 
 ## Ports
 
@@ -83,6 +83,55 @@ Every row is met, and the run ends in SIGNOFF PASS. `signoff run signoff/pigvolt
 | vss | supply | ground |
 | vref | output | 1.200 V after trim, for a load of up to 5 pF, and starts into up to 1.2 Mohm to ground |
 | trim0 to trim4 | input | static CMOS levels of vdd, trim0 the least significant bit; the centre code is 15 and VREF falls as the code rises |
+
+## Sample-and-hold top (pigvolt_sh)
+
+pigvolt_sh keeps VREF on its pin while the reference sleeps, so that an always-on domain can hold a reference for its comparators and converters at a small part of the reference's own current. The reference leaves run on a switched rail, vddr, behind a PMOS header. A sample switch joins the reference's output, vcore, to the pin, and a hold capacitor behind a resistor keeps the pin while the switch is open. A sequencer on the microcontroller's 1.2 V logic supply and 32.768 kHz clock opens the switch, turns the header off, counts the hold, wakes the reference, waits for its start-up to finish and settle, and closes the switch for a few clocks to refresh the pin. With the logic supply at 0 V, in reset or with the logic outputs low, the header is on and the switch closed, and the pin follows the reference as in pigvolt.
+
+```
+ vdd --+------ pigvolt_header ------ vddr --> core, trim, amplifier, start-up --- vcore
+       |            ^ hdr_g                          | first, bias                 |
+       |     pigvolt_shift (up: hdr_off, smp_open; down by current: running_d)    v
+       |            ^ hdr_off, smp_open      | running_d              pigvolt_sample ---> vref (pin)
+ vddd -+--> pigvolt_seq (clk, rst_n, sleep, hold0, hold1) ---> ready    switch, dummy, R and hold C
+```
+
+| Port | Direction | Description |
+|---|---|---|
+| vdd | supply | 2.2 to 3.6 V |
+| vddd | supply | logic supply, 1.08 to 1.32 V, or 0 V for continuous mode |
+| vss | supply | ground |
+| vref | output | the pin, 1.200 V after trim |
+| trim0 to trim4 | input | as in pigvolt |
+| clk | input | 32.768 kHz on vddd |
+| rst_n | input | asynchronous reset into continuous mode, active low |
+| sleep | input | high for sleep mode, taken once ready is high |
+| hold0, hold1 | input | hold of 256 times four to the power of hold[1:0] clocks |
+| ready | output | high while the pin follows a settled core or holds a valid sample |
+
+The leaves pigvolt_header (a cascoded PMOS pair of about 1.6 kohm) and pigvolt_sample (a PMOS switch and a half-width dummy with their wells on the pin, and 10 pF of cap_cmim behind 1.76 Mohm of rhigh) and the sequencer rtl/pigvolt_seq.sv (25 flip-flops, doc/sequencer.rst) are built. The level shifters, the top spice/pigvolt_sh.spice with the sequencer in d_cosim, and the sleep-current bench are not yet in the runs below: the hold, start-up, loop and stress benches instantiate pigvolt on vddr with the two leaves and drive the header's and the switch's gates from ideal sources at the shifters' levels. signoff/pending lists what is missing.
+
+Every figure below is from `signoff run signoff/pigvolt_sh.toml -j 4` with the netlists, benches and configuration of commit ebb3f2f, with the core and the amplifier extracted. The run ends in SIGNOFF FAIL, because the fast corner's hold rows are missed and listed in signoff/pending with the rows not yet built. Rows marked project are the project's own.
+
+| Row | Limit | Typical | Slow | Fast | Unit |
+|---|---|---|---|---|---|
+| held_vref_typical and held_vref, two holds at hold[1:0] = 1 | at most 1 | 0.18 | 0.15 | 8.32 (missed) | mV |
+| refresh_step (project), within 10 us of a switch edge | at most 0.2 | 0.135 | 0.139 | 8.63 (missed) | mV |
+| droop (project), over one hold | at most 0.3 | 0.027 | 0.011 | 8.28 (missed) | mV |
+| sh_startup_time, -40 and 85 C, 1 us and 10 ms ramps, 2 pF | at most 200 | 41.0 | 85.2 | 24.7 | us |
+| sh_phase_margin, switch closed, 0, 2 and 5 pF | at least 50 | 74.9 | 82.4 | 65.8 | deg |
+| sh_gain_margin (project), out1 break, switch closed | at least 10 | 17.1 | 14.6 | 17.1 | dB |
+| sh_stage_phase_margin (project), gate break, switch closed | at least 50 | 69.2 | 70.4 | 64.4 | deg |
+| sh_stage_gain_margin (project), gate break, switch closed | at least 10 | 32.9 | 35.8 | 30.4 | dB |
+| sh_open_phase_margin and sh_open_gain_margin (project), switch open | at least 50, at least 10 | 87.1, 16.2 | 92.1, 13.9 | 80.0, 17.7 | deg, dB |
+| sh_open_stage_phase_margin and sh_open_stage_gain_margin (project) | at least 50, at least 10 | 84.5, 22.8 | 83.7, 25.6 | 86.5, 20.3 | deg, dB |
+| sh_gate_stress_source and sh_gate_stress_drain (project), header and sample leaves, 3.6 V | at most 3.3 | 3.20 | 3.20 | 3.20 | V |
+| switch conductance, 2.2 to 3.6 V (largest over smallest at most 2, project) | printed | 58.4 (1.00) | 53.3 (1.00) | 63.0 (1.00) | uS |
+| header_drop (project), 3 uA at 2.2 V | at most 20 | 4.85 | 4.99 | 4.74 | mV |
+| header_off_draw (project), 3.6 V, vddr at 0 V | at most 1000 | 1.1 | 0.007 | 122.9 | pA |
+| seq_failures and reset_unknown, Icarus | 0 | 0 | not held | not held | |
+
+At 85 C the kit's models leak about 2.2 pA through the pin's well junction and 1.5 pA through the switch's drain from the hold node, about forty times the budget, so the fast corner's hold rows are missed (doc/failures/hold_leakage_hot.rst). The sequencer's share of sleep_current is 46.08 nA at the typical corner from transistor-level windows of its synthesised netlist (doc/sleep_current.rst), and the row waits for the vdd share.
 
 ## Use
 
@@ -100,7 +149,7 @@ This command sets up what it needs and passes the tests, the pytest cases follow
 
 | Folder | Contents |
 |---|---|
-| spice | the four leaf blocks and the top, one subcircuit a file |
+| spice | the leaf blocks and the tops pigvolt and pigvolt_sh, one subcircuit a file, and the sequencer's d_cosim wrapper |
 | benches | ngspice decks, one per bench of the specification and of the project's own rows |
 | pigvolt | measurement, trim and model-fit code run by the benches, and the sweep that fixed k |
 | model | the Verilog-A model, compiled by `make model` with OpenVAF |
