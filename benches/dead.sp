@@ -18,9 +18,9 @@ rtrim3 trimhigh trim3 10k
 rtrim4 0 trim4 10k
 
 xcore vdd 0 vref vbase casc out1 pgate emitter t3 t2 t1 t0 r2top pigvolt_core
-xtrim 0 low mirror emitter t3 t2 t1 t0 r2top trim0 trim1 trim2 trim3 trim4 pigvolt_trim
+xtrim 0 low mirror emitter t3 t2 t1 t0 r2top trim0 trim1 trim2 trim3 trim4 vdd pigvolt_trim
 xamp vdd 0 out1 out1 vref vbase pgate casc pigvolt_amp
-xstartup vdd 0 pgate vref casc low mirror out1 pigvolt_startup
+xstartup vdd 0 pgate vref casc low mirror out1 first bias pigvolt_startup
 cload vref 0 2p
 
 * out1 and vref holds
@@ -48,7 +48,7 @@ vreleasesecond releasesecondnode 0 {release_second}
 * The step limit keeps the quiet stretches sampled finely enough for the 1% settle time.
 .tran 1u {stop} 0 1u
 .control
-save v(vref) v(vdd) v(out1) v(pgate) v(casc) v(xstartup.second) v(xstartup.sense) v(xstartup.bias)
+save v(vref) v(vdd) v(out1) v(pgate) v(casc) v(xstartup.second) v(xstartup.sense) v(bias)
 + v(firstcrossingnode) v(releasefirstnode) v(dipstartnode) v(dipendnode) v(releasesecondnode)
 + @q.xcore.xq1a.qnpn13g2[ic] @n.xstartup.xmsv.nsg13_hv_pmos[ids] @n.xstartup.xmsc.nsg13_hv_pmos[ids]
 run
@@ -60,7 +60,7 @@ let supply = v(vdd)
 set wr_singlescale
 set wr_vecnames
 wrdata settle.txt v(vref) i_core i_inject switch_vref switch_casc supply
-wrdata nodes.txt v(vref) v(out1) v(pgate) v(casc) v(xstartup.second) v(xstartup.sense) v(xstartup.bias)
+wrdata nodes.txt v(vref) v(out1) v(pgate) v(casc) v(xstartup.second) v(xstartup.sense) v(bias)
 let firstcrossing = v(firstcrossingnode)[0]
 let releasefirst = v(releasefirstnode)[0]
 let dipstart = v(dipstartnode)[0]

@@ -13,13 +13,13 @@ rtrim2 vdd trim2 10k
 rtrim3 vdd trim3 10k
 rtrim4 0 trim4 10k
 xcore vdd 0 vref vbase casc x pgate emitter t3 t2 t1 t0 r2top pigvolt_core
-xtrim 0 low mirror emitter t3 t2 t1 t0 r2top trim0 trim1 trim2 trim3 trim4 pigvolt_trim
+xtrim 0 low mirror emitter t3 t2 t1 t0 r2top trim0 trim1 trim2 trim3 trim4 vdd pigvolt_trim
 vprobe x out1 dc 0 ac 0
 iprobe 0 x dc 0 ac 0
 vgate out1 gate dc 0 ac 0
 igate 0 out1 dc 0 ac 0
 xamp vdd 0 out1 gate vref vbase pgate casc pigvolt_amp
-xstartup vdd 0 pgate vref casc low mirror out1 pigvolt_startup
+xstartup vdd 0 pgate vref casc low mirror out1 first bias pigvolt_startup
 cload vref 0 {cload}
 
 * operating point steering
@@ -39,10 +39,10 @@ cload vref 0 {cload}
 .param ns_sense=0 ns_bias=0 ns_degenerate=0 ns_held=0 ns_heldfeed=0 ns_heldgate=0 ns_heldsource=0
 + ns_kick=0 ns_first=0 ns_second=0 ns_starve=0 ns_jv=0 ns_jc=0 ns_holdfeed=0 ns_holdgate=0
 + ns_holdsource=0 ns_stackfeed=0 ns_stack=0 ns_tail=0 ns_pairsource=0 ns_pull=0 ns_pulldrain=0
-.nodeset v(xstartup.sense)={ns_sense} v(xstartup.bias)={ns_bias}
+.nodeset v(xstartup.sense)={ns_sense} v(bias)={ns_bias}
 + v(xstartup.degenerate)={ns_degenerate} v(xstartup.held)={ns_held}
 + v(xstartup.heldfeed)={ns_heldfeed} v(xstartup.heldgate)={ns_heldgate}
-+ v(xstartup.heldsource)={ns_heldsource} v(xstartup.kick)={ns_kick} v(xstartup.first)={ns_first}
++ v(xstartup.heldsource)={ns_heldsource} v(xstartup.kick)={ns_kick} v(first)={ns_first}
 + v(xstartup.second)={ns_second} v(xstartup.starve)={ns_starve} v(xstartup.jv)={ns_jv}
 + v(xstartup.jc)={ns_jc} v(xstartup.holdfeed)={ns_holdfeed} v(xstartup.holdgate)={ns_holdgate}
 + v(xstartup.holdsource)={ns_holdsource}
@@ -51,7 +51,8 @@ cload vref 0 {cload}
 
 * The start-up nodes, the ports and vref are compared.
 .control
-set inner = ( sense bias degenerate held heldfeed heldgate heldsource kick first second starve jv jc holdfeed holdgate holdsource stackfeed stack tail pairsource pull pulldrain )
+set inner = ( sense degenerate held heldfeed heldgate heldsource kick second starve jv jc holdfeed holdgate holdsource stackfeed stack tail pairsource pull pulldrain )
+set joined = ( bias first )
 set free = ( ramp )
 set ports = ( pgate casc low mirror out1 vbase )
 tran 1u 1m uic
@@ -59,6 +60,11 @@ optran 1 1 1 0 1u 0
 let last = length(time) - 1
 foreach node $inner
   let settled = v(xstartup.$node)[last]
+  echo "$node = $&settled" >> settled.txt
+  alterparam ns_$node = $&settled
+end
+foreach node $joined
+  let settled = v($node)[last]
   echo "$node = $&settled" >> settled.txt
   alterparam ns_$node = $&settled
 end
@@ -78,6 +84,10 @@ option itl1=1000
 op
 foreach node $inner
   let point = v(xstartup.$node)
+  echo "$node = $&point" >> operating_point.txt
+end
+foreach node $joined
+  let point = v($node)
   echo "$node = $&point" >> operating_point.txt
 end
 foreach node $free

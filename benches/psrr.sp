@@ -39,11 +39,11 @@ vtoneperiods toneperiodsnode 0 {tone_periods}
 .param ns_sense=0 ns_bias=0 ns_degenerate=0 ns_held=0 ns_heldfeed=0 ns_heldgate=0 ns_heldsource=0
 + ns_kick=0 ns_first=0 ns_second=0 ns_starve=0 ns_jv=0 ns_jc=0 ns_holdfeed=0 ns_holdgate=0
 + ns_holdsource=0 ns_stackfeed=0 ns_stack=0 ns_tail=0 ns_pairsource=0 ns_pull=0 ns_pulldrain=0
-.nodeset v(xdut.xstartup.sense)={ns_sense} v(xdut.xstartup.bias)={ns_bias}
+.nodeset v(xdut.xstartup.sense)={ns_sense} v(xdut.bias)={ns_bias}
 + v(xdut.xstartup.degenerate)={ns_degenerate} v(xdut.xstartup.held)={ns_held}
 + v(xdut.xstartup.heldfeed)={ns_heldfeed} v(xdut.xstartup.heldgate)={ns_heldgate}
 + v(xdut.xstartup.heldsource)={ns_heldsource} v(xdut.xstartup.kick)={ns_kick}
-+ v(xdut.xstartup.first)={ns_first} v(xdut.xstartup.second)={ns_second}
++ v(xdut.first)={ns_first} v(xdut.xstartup.second)={ns_second}
 + v(xdut.xstartup.starve)={ns_starve} v(xdut.xstartup.jv)={ns_jv} v(xdut.xstartup.jc)={ns_jc}
 + v(xdut.xstartup.holdfeed)={ns_holdfeed} v(xdut.xstartup.holdgate)={ns_holdgate}
 + v(xdut.xstartup.holdsource)={ns_holdsource}
@@ -63,12 +63,18 @@ echo "tone_start = $&tonestart" > psrr_params.txt
 echo "tone_frequency = $&tonefrequency" >> psrr_params.txt
 echo "tone_periods = $&toneperiods" >> psrr_params.txt
 
-set inner = ( sense bias degenerate held heldfeed heldgate heldsource kick first second starve jv jc holdfeed holdgate holdsource stackfeed stack tail pairsource pull pulldrain )
+set inner = ( sense degenerate held heldfeed heldgate heldsource kick second starve jv jc holdfeed holdgate holdsource stackfeed stack tail pairsource pull pulldrain )
+set joined = ( bias first )
 set free = ( ramp )
 set ports = ( pgate casc low mirror out1 vbase )
 let before = floor(mean(time lt tonestart) * length(time) + 0.5) - 1
 foreach node $inner
   let settled = v(xdut.xstartup.$node)[before]
+  echo "$node = $&settled" >> settled.txt
+  alterparam ns_$node = $&settled
+end
+foreach node $joined
+  let settled = v(xdut.$node)[before]
   echo "$node = $&settled" >> settled.txt
   alterparam ns_$node = $&settled
 end
@@ -89,6 +95,10 @@ option itl1=1000
 op
 foreach node $inner
   let point = v(xdut.xstartup.$node)
+  echo "$node = $&point" >> operating_point.txt
+end
+foreach node $joined
+  let point = v(xdut.$node)
   echo "$node = $&point" >> operating_point.txt
 end
 foreach node $free

@@ -37,13 +37,15 @@ save v(xdut.pgate) v(vdd) v(xdut.out1) v(xdut.casc) v(xdut.xcore.c1) v(xdut.xcor
 + v(xdut.vbase) v(xdut.emitter) v(xdut.xcore.emitter2) v(xdut.xtrim.trimgate4) v(xdut.t3)
 + v(xdut.xtrim.trimgate3) v(xdut.t2) v(xdut.xtrim.trimgate2) v(xdut.t1) v(xdut.xtrim.trimgate1)
 + v(xdut.t0) v(xdut.xtrim.trimgate0) v(xdut.r2top) v(trim0) v(trim1) v(trim2) v(trim3) v(trim4)
-+ v(xdut.mirror) v(xdut.low) v(vref) v(xdut.xstartup.sense) v(xdut.xstartup.bias)
++ v(xdut.mirror) v(xdut.low) v(vref) v(xdut.xstartup.sense) v(xdut.bias)
 + v(xdut.xstartup.degenerate) v(xdut.xstartup.held) v(xdut.xstartup.heldfeed)
 + v(xdut.xstartup.heldgate) v(xdut.xstartup.heldsource) v(xdut.xstartup.kick)
-+ v(xdut.xstartup.second) v(xdut.xstartup.first) v(xdut.xstartup.starve) v(xdut.xstartup.jv)
++ v(xdut.xstartup.second) v(xdut.first) v(xdut.xstartup.starve) v(xdut.xstartup.jv)
 + v(xdut.xstartup.jc) v(xdut.xstartup.holdfeed) v(xdut.xstartup.holdgate)
 + v(xdut.xstartup.holdsource) v(xdut.xstartup.ramp) v(xdut.xstartup.sinkgate) v(xdut.xstartup.stackfeed) v(xdut.xstartup.stack) v(xdut.xstartup.tail)
 + v(xdut.xstartup.pairsource) v(xdut.xstartup.pull) v(xdut.xstartup.pulldrain) v(rampvalue) v(codevalue) v(supplyvalue)
++ v(xdut.xtrim.limit0) v(xdut.xtrim.limit1) v(xdut.xtrim.limit2) v(xdut.xtrim.limit3)
++ v(xdut.xtrim.limit4) v(xdut.xtrim.feedgate) v(xdut.xtrim.pinhigh)
 run
 set wr_singlescale
 set wr_vecnames
@@ -52,12 +54,14 @@ wrdata stress.txt v(xdut.pgate) v(vdd) v(xdut.out1) v(xdut.casc) v(xdut.xcore.c1
 + v(xdut.t3) v(xdut.xtrim.trimgate3) v(xdut.t2) v(xdut.xtrim.trimgate2) v(xdut.t1)
 + v(xdut.xtrim.trimgate1) v(xdut.t0) v(xdut.xtrim.trimgate0) v(xdut.r2top) v(trim0) v(trim1)
 + v(trim2) v(trim3) v(trim4) v(xdut.mirror) v(xdut.low) v(vref) v(xdut.xstartup.sense)
-+ v(xdut.xstartup.bias) v(xdut.xstartup.degenerate) v(xdut.xstartup.held)
++ v(xdut.bias) v(xdut.xstartup.degenerate) v(xdut.xstartup.held)
 + v(xdut.xstartup.heldfeed) v(xdut.xstartup.heldgate) v(xdut.xstartup.heldsource)
-+ v(xdut.xstartup.kick) v(xdut.xstartup.second) v(xdut.xstartup.first) v(xdut.xstartup.starve)
++ v(xdut.xstartup.kick) v(xdut.xstartup.second) v(xdut.first) v(xdut.xstartup.starve)
 + v(xdut.xstartup.jv) v(xdut.xstartup.jc) v(xdut.xstartup.holdfeed) v(xdut.xstartup.holdgate)
 + v(xdut.xstartup.holdsource) v(xdut.xstartup.ramp) v(xdut.xstartup.sinkgate) v(xdut.xstartup.stackfeed) v(xdut.xstartup.stack) v(xdut.xstartup.tail)
 + v(xdut.xstartup.pairsource) v(xdut.xstartup.pull) v(xdut.xstartup.pulldrain)
++ v(xdut.xtrim.limit0) v(xdut.xtrim.limit1) v(xdut.xtrim.limit2) v(xdut.xtrim.limit3)
++ v(xdut.xtrim.limit4) v(xdut.xtrim.feedgate) v(xdut.xtrim.pinhigh)
 let ramp_value = v(rampvalue)[0]
 let code_value = v(codevalue)[0]
 let supply_value = v(supplyvalue)[0]

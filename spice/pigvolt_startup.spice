@@ -1,6 +1,6 @@
 * pigvolt_startup
 
-.subckt pigvolt_startup vdd vss pgate vref casc low mirror out1
+.subckt pigvolt_startup vdd vss pgate vref casc low mirror out1 first bias
 
 * current sensor
 * full-branch copy of the mirror device, so the copy over the sink is 6 or more at slow and -40 C
