@@ -7,22 +7,26 @@ xmhi1p hdrn hdr_off vddd vddd sg13_lv_pmos w=0.5u l=0.13u
 xmhi1n hdrn hdr_off vss vss sg13_lv_nmos w=0.3u l=0.13u
 xmsi1p smpn smp_open vddd vddd sg13_lv_pmos w=0.5u l=0.13u
 xmsi1n smpn smp_open vss vss sg13_lv_nmos w=0.3u l=0.13u
-* The second stage is hv, because the common-gate inputs below lift its output to about
-* 0.6 V through the pmos junction while vddd is at 0 V.
+* The second stage is hv, because the latches' common-gate inputs push their current into it.
 xmhi2p hdrin hdrn vddd vddd sg13_hv_pmos w=2u l=0.5u
 xmhi2n hdrin hdrn vss vss sg13_hv_nmos w=2u l=0.6u
 xmsi2p smpin smpn vddd vddd sg13_hv_pmos w=2u l=0.5u
 xmsi2n smpin smpn vss vss sg13_hv_nmos w=2u l=0.6u
 
-* common-gate bias
-* An nmos diode over a pmos diode with its well on vdd, fed by the leakage of an off pmos,
-* holds the gate of the common-gate inputs at 1.1 to 1.7 V, mostly from body effect. That
-* turns the inputs on with their sources at 0 V and leaves them off with their sources at vddd
-* at every corner. The capacitor lifts it with vdd at power-up.
-xmzl cgate vdd vdd vdd sg13_hv_pmos w=4u l=0.5u
-xmz1 cgate cgate cgatemid vss sg13_hv_nmos w=0.5u l=4u
-xmz2 cgatemid vss vss vdd sg13_hv_pmos w=1u l=1u
-xcz vdd cgate cap_cmim w=5u l=5u
+* hold rail
+* An nmos follower from vdd gives vdd less a body-effect threshold with no static current,
+* 1.4 V or more at 2.2 V and 3.0 V or less at 3.6 V. It feeds the sample latch and the
+* switch gates and biases every cascode.
+xmr vdd vdd vhold vss sg13_hv_nmos w=10u l=0.6u
+xcr vhold vss cap_cmim w=8u l=8u
+
+* vddd detector
+* While vddd is up the nmos holds the node at vss. At 0 V only the leakage of the wide off
+* pmos acts on it, so it rises to the hold rail, and the capacitor lifts it with the rail at
+* power-up so that the safe state needs no leakage there.
+xmal absent vhold vhold vhold sg13_hv_pmos w=4u l=0.5u
+xman absent vddd vss vss sg13_hv_nmos w=0.5u l=4u
+xca vhold absent cap_cmim w=5u l=5u
 
 * header latch on vdd
 * The pull-ups are weak, so the inputs win through the floors at slow, 2.2 V and -40 C.
@@ -30,47 +34,39 @@ xmhp hdrq hdrqb vdd vdd sg13_hv_pmos w=0.5u l=4u
 xmhpb hdrqb hdrq vdd vdd sg13_hv_pmos w=0.5u l=4u
 * floors
 * A pmos diode with its well on vdd stops each pull-down 0.7 to 1.2 V above vss by body
-* effect, so no gate on these nodes sees more than 3.3 V at 3.6 V and no current flows once
+* effect, so no gate on these nodes sees more than 3.3 V at 3.6 V, and no current flows once
 * the node has fallen.
 xmhf hdrq hdrf hdrf vdd sg13_hv_pmos w=1u l=0.5u
 xmhfb hdrqb hdrfb hdrfb vdd sg13_hv_pmos w=1u l=0.5u
-* input, 1.08 V of drive at slow and -40 C, under a cascode that keeps its drain below the
-* common-gate bias while the floor diode leaks the node up towards vdd
-xmhk hdrf cgate hdrk vss sg13_hv_nmos w=2u l=0.6u
+* cascodes on the hold rail keep the inputs' drains low while a floor diode leaks its node up
+xmhk hdrf vhold hdrk vss sg13_hv_nmos w=2u l=0.6u
+xmhkb hdrfb vhold hdrkb vss sg13_hv_nmos w=2u l=0.6u
+* input, 1.08 V of drive at slow and -40 C
 xmhn hdrk hdrin vss vss sg13_hv_nmos w=2u l=0.6u
-* The common-gate pair holds the safe state: one takes its source from the buffered input,
-* the other from vddd itself, so it pulls whenever vddd is at 0 V. Each has its own floor
-* diode, which blocks the current that the second would otherwise pass from a live vddd.
-xmhc hdrfb cgate hdrin vss sg13_hv_nmos w=2u l=0.6u
-xmhfd hdrqb hdrfd hdrfd vdd sg13_hv_pmos w=1u l=0.5u
-xmhcd hdrfd cgate vddd vss sg13_hv_nmos w=2u l=0.6u
+* The common-gate input has vddd on its gate and the buffered input on its source, so it
+* conducts exactly when hdr_off is low and is off at vddd.
+xmhc hdrkb vddd hdrin vss sg13_hv_nmos w=2u l=0.6u
+xmha hdrkb absent vss vss sg13_hv_nmos w=1u l=0.6u
 * power-up bias towards the safe state
 xchq vdd hdrq cap_cmim w=3u l=3u
 xchqb hdrqb vss cap_cmim w=3u l=3u
 
 * header gate
-* strong pull-up, so the header turns off within a few hundred nanoseconds
+* strong pull-up, so the header turns off within a few tens of nanoseconds
 xmhu hdr_g hdrq vdd vdd sg13_hv_pmos w=4u l=0.5u
 xmhgf hdr_g hdrgf hdrgf vdd sg13_hv_pmos w=1u l=0.5u
-* weak pull-downs, one from the buffered input and one while vddd is at 0 V
-xmhsk hdrgf cgate hdrsk vss sg13_hv_nmos w=0.5u l=0.6u
-xmhs hdrsk hdrn vss vss sg13_hv_nmos w=0.5u l=20u
-xmhgd hdr_g hdrgd hdrgd vdd sg13_hv_pmos w=1u l=0.5u
-xmhsd hdrgd cgate vddd vss sg13_hv_nmos w=0.5u l=20u
-
-* hold rail
-* An nmos follower from vdd gives vdd less a body-effect threshold with no static current,
-* which keeps the switch gates at or below 3.0 V at 3.6 V.
-xmr vdd vdd vhold vss sg13_hv_nmos w=10u l=0.6u
-xcr vhold vss cap_cmim w=8u l=8u
+xmhsk hdrgf vhold hdrsk vss sg13_hv_nmos w=1u l=0.6u
+* Weak pull-downs: the one driven from vddd sets the fall at 20 to 200 nA, the other turns
+* the header on while vddd is at 0 V.
+xmhs hdrsk hdrn vss vss sg13_hv_nmos w=0.5u l=100u
+xmhsa hdrsk absent vss vss sg13_hv_nmos w=0.5u l=100u
 
 * sample latch on the hold rail
 xmsp smps smpsb vhold vhold sg13_hv_pmos w=1u l=2u
 xmspb smpsb smps vhold vhold sg13_hv_pmos w=1u l=2u
 xmsn smps smpin vss vss sg13_hv_nmos w=2u l=0.6u
-xmsc smpsb cgate smpin vss sg13_hv_nmos w=2u l=0.6u
-xmsfd smpsb smpfd smpfd vhold sg13_hv_pmos w=1u l=0.5u
-xmscd smpfd cgate vddd vss sg13_hv_nmos w=2u l=0.6u
+xmsc smpsb vddd smpin vss sg13_hv_nmos w=2u l=0.6u
+xmsa smpsb absent vss vss sg13_hv_nmos w=1u l=0.6u
 xcsq vhold smps cap_cmim w=3u l=3u
 xcsqb smpsb vss cap_cmim w=3u l=3u
 
@@ -83,7 +79,8 @@ xmgbn smp_gb smpsb vss vss sg13_hv_nmos w=1u l=0.6u
 * running signal
 * An eighth of the start-up bias, passed only while the first inverter is low, against a
 * sixteenth of it mirrored into a vddd pull-up, so running_d needs the switches open and the
-* bias up.
+* bias up. The gate switch sits above the copy, so that the copy holds its drain and neither
+* gate sees more than 3.3 V while first is at vddr.
 xmrg runfeed first vddr vddr sg13_hv_pmos w=1u l=1u
 xmrb runmirror bias runfeed vddr sg13_hv_pmos w=0.5u l=32u
 xmrd runmirror runmirror vss vss sg13_hv_nmos w=1u l=4u
@@ -95,6 +92,11 @@ xmkp keepgate keepgate vddd vddd sg13_lv_pmos w=1u l=2u
 xmku runsense keepgate vddd vddd sg13_lv_pmos w=0.5u l=2u
 * The sense node is set high while the header is off, because the mirrors carry nothing then.
 xmkr runsense hdrn vddd vddd sg13_lv_pmos w=0.5u l=0.13u
+* An off pmos keeps it high while the bias has not started; its leakage is far below the
+* mirror's current and far above that of the off nmos.
+xmkl runsense vddd vddd vddd sg13_lv_pmos w=0.3u l=1u
+* the capacitor lifts it with vddd at power-up, before the keeper mirror has a bias
+xcrs vddd runsense cap_cmim w=3u l=3u
 xmop running_d runsense vddd vddd sg13_lv_pmos w=0.5u l=0.13u
 xmon running_d runsense vss vss sg13_lv_nmos w=0.3u l=0.13u
 
