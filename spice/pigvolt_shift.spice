@@ -91,10 +91,11 @@ xmkn keepgate keepmirror vss vss sg13_hv_nmos w=1u l=4u
 xmkp keepgate keepgate vddd vddd sg13_lv_pmos w=1u l=2u
 xmku runsense keepgate vddd vddd sg13_lv_pmos w=0.5u l=2u
 * The sense node is set high while the header is off, because the mirrors carry nothing then.
-xmkr runsense hdrn vddd vddd sg13_lv_pmos w=0.5u l=0.13u
+* hv, because an lv device's leakage at fast and 85 C matches the mirror's current.
+xmkr runsense hdrn vddd vddd sg13_hv_pmos w=1u l=0.5u
 * An off pmos keeps it high while the bias has not started; its leakage is far below the
 * mirror's current and far above that of the off nmos.
-xmkl runsense vddd vddd vddd sg13_lv_pmos w=0.3u l=1u
+xmkl runsense vddd vddd vddd sg13_hv_pmos w=2u l=0.5u
 * the capacitor lifts it with vddd at power-up, before the keeper mirror has a bias
 xcrs vddd runsense cap_cmim w=3u l=3u
 xmop running_d runsense vddd vddd sg13_lv_pmos w=0.5u l=0.13u
