@@ -26,7 +26,7 @@ xcr vhold vss cap_cmim w=8u l=8u
 * power-up so that the safe state needs no leakage there.
 xmal absent vhold vhold vhold sg13_hv_pmos w=4u l=0.5u
 xman absent vddd vss vss sg13_hv_nmos w=0.5u l=4u
-xca vhold absent cap_cmim w=5u l=5u
+xca vhold absent cap_cmim w=8u l=8u
 
 * header latch on vdd
 * The pull-ups are weak, so the inputs win through the floors at slow, 2.2 V and -40 C.
@@ -56,10 +56,10 @@ xchqb hdrqb vss cap_cmim w=3u l=3u
 xmhu hdr_g hdrq vdd vdd sg13_hv_pmos w=4u l=0.5u
 xmhgf hdr_g hdrgf hdrgf vdd sg13_hv_pmos w=1u l=0.5u
 xmhsk hdrgf vhold hdrsk vss sg13_hv_nmos w=1u l=0.6u
-* Weak pull-downs: the one driven from vddd sets the fall at 20 to 200 nA, the other turns
-* the header on while vddd is at 0 V.
+* Weak pull-downs: the long one, driven from vddd, sets the fall at 30 to 120 nA, and the
+* one from the vddd detector turns the header on while vddd is at 0 V.
 xmhs hdrsk hdrn vss vss sg13_hv_nmos w=0.5u l=100u
-xmhsa hdrsk absent vss vss sg13_hv_nmos w=0.5u l=100u
+xmhsa hdrsk absent vss vss sg13_hv_nmos w=0.5u l=2u
 
 * sample latch on the hold rail
 xmsp smps smpsb vhold vhold sg13_hv_pmos w=1u l=2u
