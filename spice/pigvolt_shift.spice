@@ -55,10 +55,13 @@ xchqb hdrqb vss cap_cmim w=3u l=3u
 * strong pull-up, so the header turns off within a few tens of nanoseconds
 xmhu hdr_g hdrq vdd vdd sg13_hv_pmos w=4u l=0.5u
 xmhgf hdr_g hdrgf hdrgf vdd sg13_hv_pmos w=1u l=0.5u
+* The weak pull-down is a long device with vddd on its gate, 30 to 120 nA, switched at its
+* source by a short one. Its gate stays still, because switching a gate of 50 um2 pumps
+* about 70 fC of channel charge into the small nodes beside it.
+xmhs hdrgf vddd hdrsw vss sg13_hv_nmos w=0.5u l=100u
+xmhsw hdrsw hdrn vss vss sg13_hv_nmos w=0.5u l=0.6u
+* while vddd is at 0 V the detector turns the header on, under a cascode on the hold rail
 xmhsk hdrgf vhold hdrsk vss sg13_hv_nmos w=1u l=0.6u
-* Weak pull-downs: the long one, driven from vddd, sets the fall at 30 to 120 nA, and the
-* one from the vddd detector turns the header on while vddd is at 0 V.
-xmhs hdrsk hdrn vss vss sg13_hv_nmos w=0.5u l=100u
 xmhsa hdrsk absent vss vss sg13_hv_nmos w=0.5u l=2u
 
 * sample latch on the hold rail
@@ -82,10 +85,14 @@ xmgbn smp_gb smpsb vss vss sg13_hv_nmos w=1u l=0.6u
 * bias up. The gate switch sits above the copy, so that the copy holds its drain and neither
 * gate sees more than 3.3 V while first is at vddr.
 xmrg runfeed first vddr vddr sg13_hv_pmos w=1u l=1u
-xmrb runmirror bias runfeed vddr sg13_hv_pmos w=0.5u l=32u
+xmrb runcopy bias runfeed vddr sg13_hv_pmos w=0.5u l=32u
+* The cascodes on the hold rail keep each copy's drain high, because the bias gate sits near
+* vddr for a moment as the header turns on.
+xmrc runcopy vhold runmirror vss sg13_hv_nmos w=1u l=0.6u
 xmrd runmirror runmirror vss vss sg13_hv_nmos w=1u l=4u
 xmro runsense runmirror vss vss sg13_hv_nmos w=1u l=4u
-xmkb keepmirror bias vddr vddr sg13_hv_pmos w=0.5u l=64u
+xmkb keepcopy bias vddr vddr sg13_hv_pmos w=0.5u l=64u
+xmkc keepcopy vhold keepmirror vss sg13_hv_nmos w=1u l=0.6u
 xmkd keepmirror keepmirror vss vss sg13_hv_nmos w=1u l=4u
 xmkn keepgate keepmirror vss vss sg13_hv_nmos w=1u l=4u
 xmkp keepgate keepgate vddd vddd sg13_lv_pmos w=1u l=2u
