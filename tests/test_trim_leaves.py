@@ -36,3 +36,49 @@ def test_unknown_leaf_stops_the_command(capsys):
     with pytest.raises(SystemExit) as stop:
         trim.main(["--leaves", "pigvolt_missing"])
     assert stop.value.code != 0
+
+
+# ports of the leaves and every instance of them
+
+def subcircuit_ports(path, name):
+    for line in path.read_text().splitlines():
+        tokens = line.split()
+        if tokens[:2] == [".subckt", name]:
+            return tokens[2:]
+    raise AssertionError(f"{path} does not define {name}")
+
+
+def instances(name):
+    found = []
+    for path in sorted((trim.SPICE.parent / "benches").glob("*.sp")) + sorted(trim.SPICE.glob("*.spice")):
+        for number, line in enumerate(path.read_text().splitlines(), start=1):
+            tokens = line.split()
+            if tokens and tokens[0].lower().startswith("x") and name in tokens:
+                found.append((f"{path.name}:{number}", tokens[1:tokens.index(name)]))
+    return found
+
+
+def test_trim_leaf_takes_its_rail_last():
+    ports = subcircuit_ports(trim.SPICE / "pigvolt_trim.spice", "pigvolt_trim")
+    assert ports == ["vss", "low", "mirror", "emitter", "t3", "t2", "t1", "t0", "r2top",
+                     "trim0", "trim1", "trim2", "trim3", "trim4", "vddr"]
+
+
+def test_startup_brings_out_first_and_bias():
+    ports = subcircuit_ports(trim.SPICE / "pigvolt_startup.spice", "pigvolt_startup")
+    assert ports == ["vdd", "vss", "pgate", "vref", "casc", "low", "mirror", "out1", "first", "bias"]
+
+
+@pytest.mark.parametrize("name, file", [("pigvolt_trim", "pigvolt_trim.spice"),
+                                        ("pigvolt_startup", "pigvolt_startup.spice")])
+def test_every_instance_matches_the_ports(name, file):
+    ports = subcircuit_ports(trim.SPICE / file, name)
+    found = instances(name)
+    assert found
+    for where, nodes in found:
+        assert len(nodes) == len(ports), where
+
+
+def test_top_feeds_the_trim_rail_from_vdd():
+    nodes = dict(instances("pigvolt_trim"))["pigvolt.spice:5"]
+    assert nodes[-1] == "vdd"
