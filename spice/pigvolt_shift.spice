@@ -54,13 +54,15 @@ xchqb hdrqb vss cap_cmim w=3u l=3u
 * header gate
 * strong pull-up, so the header turns off within a few tens of nanoseconds
 xmhu hdr_g hdrq vdd vdd sg13_hv_pmos w=4u l=0.5u
-xmhgf hdr_g hdrgf hdrgf vdd sg13_hv_pmos w=1u l=0.5u
 * The weak pull-down is a long device with vddd on its gate, 30 to 120 nA, switched at its
-* source by a short one. Its gate stays still, because switching a gate of 50 um2 pumps
-* about 70 fC of channel charge into the small nodes beside it.
-xmhs hdrgf vddd hdrsw vss sg13_hv_nmos w=0.5u l=100u
-xmhsw hdrsw hdrn vss vss sg13_hv_nmos w=0.5u l=0.6u
+* source by a short one below the floor diode. Its gate stays still and its drain is the
+* header gate, because a gate of 50 um2 moves about 70 fC of channel charge, which lifted a
+* small floating node beside it above vdd.
+xmhs hdr_g vddd hdrsa vss sg13_hv_nmos w=0.5u l=100u
+xmhsf hdrsa hdrsb hdrsb vdd sg13_hv_pmos w=1u l=0.5u
+xmhsw hdrsb hdrn vss vss sg13_hv_nmos w=0.5u l=0.6u
 * while vddd is at 0 V the detector turns the header on, under a cascode on the hold rail
+xmhgf hdr_g hdrgf hdrgf vdd sg13_hv_pmos w=1u l=0.5u
 xmhsk hdrgf vhold hdrsk vss sg13_hv_nmos w=1u l=0.6u
 xmhsa hdrsk absent vss vss sg13_hv_nmos w=0.5u l=2u
 
@@ -82,17 +84,20 @@ xmgbn smp_gb smpsb vss vss sg13_hv_nmos w=1u l=0.6u
 * running signal
 * An eighth of the start-up bias, passed only while the first inverter is low, against a
 * sixteenth of it mirrored into a vddd pull-up, so running_d needs the switches open and the
-* bias up. The gate switch sits above the copy, so that the copy holds its drain and neither
-* gate sees more than 3.3 V while first is at vddr.
-xmrg runfeed first vddr vddr sg13_hv_pmos w=1u l=1u
-xmrb runcopy bias runfeed vddr sg13_hv_pmos w=0.5u l=32u
-* The cascodes on the hold rail keep each copy's drain high, because the bias gate sits near
-* vddr for a moment as the header turns on.
-xmrc runcopy vhold runmirror vss sg13_hv_nmos w=1u l=0.6u
+* bias up.
+xmrb runcopy bias vddr vddr sg13_hv_pmos w=0.5u l=32u
+xmrg runswitch first runcopy vddr sg13_hv_pmos w=1u l=1u
+* A pmos diode with its well on vddr keeps the switch's drain 0.7 V or more above vss, so
+* the switch's gate-drain voltage stays within 3.3 V while first is at vddr.
+xmrc runswitch runmirror runmirror vddr sg13_hv_pmos w=1u l=0.5u
+* Each copy's drain rises with vddr through a capacitor, because the bias gate follows vddr
+* for a moment as the header turns on, while no current flows.
+xcrc vddr runcopy cap_cmim w=8u l=8u
 xmrd runmirror runmirror vss vss sg13_hv_nmos w=1u l=4u
 xmro runsense runmirror vss vss sg13_hv_nmos w=1u l=4u
 xmkb keepcopy bias vddr vddr sg13_hv_pmos w=0.5u l=64u
-xmkc keepcopy vhold keepmirror vss sg13_hv_nmos w=1u l=0.6u
+xmkc keepcopy keepmirror keepmirror vddr sg13_hv_pmos w=1u l=0.5u
+xckc vddr keepcopy cap_cmim w=8u l=8u
 xmkd keepmirror keepmirror vss vss sg13_hv_nmos w=1u l=4u
 xmkn keepgate keepmirror vss vss sg13_hv_nmos w=1u l=4u
 xmkp keepgate keepgate vddd vddd sg13_lv_pmos w=1u l=2u
