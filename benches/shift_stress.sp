@@ -43,7 +43,7 @@ save v(xdut.hdrn) v(hdr_off) v(vddd) v(xdut.smpn) v(smp_open) v(xdut.hdrin) v(xd
 + v(xdut.vhold) v(xdut.absent) v(xdut.hdrq) v(xdut.hdrqb) v(xdut.hdrf) v(xdut.hdrfb) v(xdut.hdrk)
 + v(xdut.hdrkb) v(hdr_g) v(xdut.hdrgf) v(xdut.hdrsk) v(xdut.smps) v(xdut.smpsb) v(smp_g) v(smp_gb)
 + v(xdut.runswitch) v(first) v(vddr) v(xdut.runmirror) v(bias) v(xdut.runsense) v(xdut.keepmirror)
-+ v(xdut.keepgate) v(running_d) v(xdut.hdrsa) v(xdut.hdrsb) v(xdut.runcopy) v(xdut.keepcopy) v(stopnode)
++ v(xdut.keepgate) v(running_d) v(xdut.hdrsw) v(xdut.runcopy) v(xdut.keepcopy) v(stopnode)
 run
 set wr_singlescale
 set wr_vecnames
@@ -51,7 +51,7 @@ wrdata shift_stress.txt v(xdut.hdrn) v(hdr_off) v(vddd) v(xdut.smpn) v(smp_open)
 + v(xdut.smpin) v(vdd) v(xdut.vhold) v(xdut.absent) v(xdut.hdrq) v(xdut.hdrqb) v(xdut.hdrf)
 + v(xdut.hdrfb) v(xdut.hdrk) v(xdut.hdrkb) v(hdr_g) v(xdut.hdrgf) v(xdut.hdrsk) v(xdut.smps)
 + v(xdut.smpsb) v(smp_g) v(smp_gb) v(xdut.runswitch) v(first) v(vddr) v(xdut.runmirror) v(bias)
-+ v(xdut.runsense) v(xdut.keepmirror) v(xdut.keepgate) v(running_d) v(xdut.hdrsa) v(xdut.hdrsb) v(xdut.runcopy)
++ v(xdut.runsense) v(xdut.keepmirror) v(xdut.keepgate) v(running_d) v(xdut.hdrsw) v(xdut.runcopy)
 + v(xdut.keepcopy)
 let stop_value = v(stopnode)[0]
 echo "stop = $&stop_value" > shift_stress_params.txt

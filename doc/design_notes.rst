@@ -138,3 +138,52 @@ The ``second`` bench therefore starts from the level of that state rather than f
 The figures come from the full ``signoff run signoff/pigvolt.toml`` on commit a47ce82, with the core and the amplifier extracted. The return is 2 to 18 us longer than in the run on commit 4bc4a5d, before the compensation and the start-up's ramp sink changed. The supply current while held is the current drawn from vdd, without what the hold source delivers into vref.
 
 The loop and noise benches power the reference up from rest over 1 ms, nodeset the start-up nodes to their settled values and take an ordinary operating point, which the post script compares with the settled transient (doc/failures/transient_operating_point.rst). The psrr bench measures a 100 Hz supply tone in a transient, and takes the same kind of operating point after it only for that comparison.
+
+Trim leaf on a dead rail
+------------------------
+
+In the sample-and-hold top the trim leaf runs on vddr, which is at 0 V through every hold while the trim pins stay at vdd. Each level limiter reaches its switch gate through a feed pmos, and a leaker nmos on each switch gate shares the feed gate. While vddr is dead, a pmos gated from vddr passes to the feed gate the level of nmos diodes from the pins, which body effect holds 0.65 V or more below the highest pin even at leakage currents. The feeds are then off, the leakers hold the switch gates at the low rail, which is at vss, and no gate of the leaf sees more than 3.3 V at 3.6 V. In operation a half-strength bias copy pulls the feed gate to the low rail, so the feeds conduct and the leakers are off. The feeds are wide and short, so the switch gate at the slow corner, 2.2 V and -40 C is less than 0.1 mV lower than without them. In pigvolt the leaf's vddr is vdd (doc/failures/trim_dead_rail.rst).
+
+Level shifters of the sample-and-hold
+-------------------------------------
+
+pigvolt_shift turns the sequencer's two outputs on vddd into the gate drives of the header and the sample switch, and the start-up's state on vddr into running_d on vddd.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Description
+   * - vdd, vss
+     - supply
+     - 2.2 to 3.6 V, ground
+   * - vddd
+     - supply
+     - logic supply, 1.08 to 1.32 V, or 0 V while the always-on regulator is off
+   * - vddr
+     - input
+     - the reference's switched rail
+   * - hdr_off, smp_open
+     - input
+     - sequencer outputs at vddd levels
+   * - hdr_g
+     - output
+     - header gate: vdd for off; for on, a weak fall to a floor 0.7 to 1.2 V above vss
+   * - smp_g, smp_gb
+     - output
+     - switch and dummy gates: 0 V for closed; for open, the hold rail, vdd less a body-effect threshold
+   * - first, bias
+     - input
+     - the start-up's first inverter output and its pmos bias gate, both on vddr
+   * - running_d
+     - output
+     - high at vddd once the start-up has opened its switches
+
+The header side is a latch of weak pmos devices on vdd. Each node is pulled down through a pmos diode whose well is on vdd, which body effect stops 0.7 to 1.2 V above vss once no current flows, so no gate on those nodes sees more than 3.3 V at 3.6 V, while the weak pull-ups still lose to the inputs at 2.2 V. The inputs are hv nmos devices driven from vddd under cascodes on the hold rail. One side is driven by a common-source input, the other by a common-gate input with vddd on its gate and the buffered input on its source, so the latch is driven in both states and carries no current in either. The header gate is pulled up by a strong pmos and pulled down by a long nmos with vddd on its gate, 30 to 120 nA, switched at its source and stopped by the same kind of floor diode.
+
+The hold rail is an nmos follower from vdd, which gives vdd less a body-effect threshold with no static current. The sample latch, the switch and dummy drivers and every cascode run from it, so the open level of smp_g is at most 3.0 V at 3.6 V. At low supply it is below the 2.2 V that keeps the switch gate 1 V above the pin (about 1.44 V at the slow corner and 2.2 V), which is a known shortfall of this rail.
+
+A detector node holds the safe state while vddd is at 0 V. An nmos gated from vddd holds it at vss while vddd is up. Otherwise it rises to the hold rail, lifted at power-up by a capacitor from the rail and later by the leakage of a wide off pmos, and it pulls both latches to the safe state and the header gate low. After power-up with vddd at 0 V the header is on and the switch closed at every corner. If vddd is lost while the supply stays up, the node rises only on leakage, which takes long when cold.
+
+running_d is shifted by current (R25). An eighth of the start-up bias, copied on vddr and passed only while first is low, drives an nmos mirror that pulls the sense node on vddd against a sixteenth of the bias mirrored into a vddd pmos. A pmos sets the node high while hdr_off is high, because the mirrors carry nothing in the hold. With vddr dead, with the start-up armed, or with the bias not yet running, running_d is low, and it rises within a few tens of microseconds of the switches opening. The path draws a few nanoamperes while the reference runs and leakage otherwise.

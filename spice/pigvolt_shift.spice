@@ -55,14 +55,14 @@ xchqb hdrqb vss cap_cmim w=3u l=3u
 * strong pull-up, so the header turns off within a few tens of nanoseconds
 xmhu hdr_g hdrq vdd vdd sg13_hv_pmos w=4u l=0.5u
 * The weak pull-down is a long device with vddd on its gate, 30 to 120 nA, switched at its
-* source by a short one below the floor diode. Its gate stays still and its drain is the
-* header gate, because a gate of 50 um2 moves about 70 fC of channel charge, which lifted a
-* small floating node beside it above vdd.
-xmhs hdr_g vddd hdrsa vss sg13_hv_nmos w=0.5u l=100u
-xmhsf hdrsa hdrsb hdrsb vdd sg13_hv_pmos w=1u l=0.5u
-xmhsw hdrsb hdrn vss vss sg13_hv_nmos w=0.5u l=0.6u
-* while vddd is at 0 V the detector turns the header on, under a cascode on the hold rail
+* source by a short one, below the floor diode. Its gate stays still, because a gate of
+* 50 um2 moves about 70 fC of channel charge, which lifted the small node above it beyond
+* vdd. The capacitor takes what its source step still moves.
 xmhgf hdr_g hdrgf hdrgf vdd sg13_hv_pmos w=1u l=0.5u
+xchg hdrgf vss cap_cmim w=8u l=8u
+xmhs hdrgf vddd hdrsw vss sg13_hv_nmos w=0.5u l=100u
+xmhsw hdrsw hdrn vss vss sg13_hv_nmos w=0.5u l=0.6u
+* while vddd is at 0 V the detector turns the header on, under a cascode on the hold rail
 xmhsk hdrgf vhold hdrsk vss sg13_hv_nmos w=1u l=0.6u
 xmhsa hdrsk absent vss vss sg13_hv_nmos w=0.5u l=2u
 

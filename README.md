@@ -100,7 +100,7 @@ This command sets up what it needs and passes the tests, the pytest cases follow
 
 | Folder | Contents |
 |---|---|
-| spice | the four leaf blocks and the top, one subcircuit a file |
+| spice | the four leaf blocks of the reference, its top and the level shifters of the sample-and-hold, one subcircuit a file |
 | benches | ngspice decks, one per bench of the specification and of the project's own rows |
 | pigvolt | measurement, trim and model-fit code run by the benches, and the sweep that fixed k |
 | model | the Verilog-A model, compiled by `make model` with OpenVAF |
