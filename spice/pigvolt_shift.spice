@@ -90,13 +90,16 @@ xmrg runswitch first runcopy vddr sg13_hv_pmos w=1u l=1u
 * A pmos diode with its well on vddr keeps the switch's drain 0.7 V or more above vss, so
 * the switch's gate-drain voltage stays within 3.3 V while first is at vddr.
 xmrc runswitch runmirror runmirror vddr sg13_hv_pmos w=1u l=0.5u
-* Each copy's drain rises with vddr through a capacitor, because the bias gate follows vddr
-* for a moment as the header turns on, while no current flows.
-xcrc vddr runcopy cap_cmim w=8u l=8u
+* The copy's drain follows first through a small capacitor, because the bias gate follows
+* vddr for a moment as the header turns on while no current flows. A capacitor from vddr or
+* from the bias gate lifted the drain above first, which lags vddr, so the switch passed
+* that charge into the mirror and set running_d for about 3 us at the wake.
+xcrc first runcopy cap_cmim w=3u l=3u
 xmrd runmirror runmirror vss vss sg13_hv_nmos w=1u l=4u
 xmro runsense runmirror vss vss sg13_hv_nmos w=1u l=4u
 xmkb keepcopy bias vddr vddr sg13_hv_pmos w=0.5u l=64u
 xmkc keepcopy keepmirror keepmirror vddr sg13_hv_pmos w=1u l=0.5u
+* the keeper's copy may take its lift from vddr, since that charge holds running_d low
 xckc vddr keepcopy cap_cmim w=8u l=8u
 xmkd keepmirror keepmirror vss vss sg13_hv_nmos w=1u l=4u
 xmkn keepgate keepmirror vss vss sg13_hv_nmos w=1u l=4u
