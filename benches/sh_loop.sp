@@ -20,13 +20,13 @@ bdummy smp_gb 0 v=closed*min(v(vdd), 2.5)
 xheader vdd 0 vddr hdr_g pigvolt_header
 
 xcore vddr 0 vcore vbase casc x pgate emitter t3 t2 t1 t0 r2top pigvolt_core
-xtrim 0 low mirror emitter t3 t2 t1 t0 r2top trim0 trim1 trim2 trim3 trim4 pigvolt_trim
+xtrim 0 low mirror emitter t3 t2 t1 t0 r2top trim0 trim1 trim2 trim3 trim4 vddr pigvolt_trim
 vprobe x out1 dc 0 ac 0
 iprobe 0 x dc 0 ac 0
 vgate out1 gate dc 0 ac 0
 igate 0 out1 dc 0 ac 0
 xamp vddr 0 out1 gate vcore vbase pgate casc pigvolt_amp
-xstartup vddr 0 pgate vcore casc low mirror out1 pigvolt_startup
+xstartup vddr 0 pgate vcore casc low mirror out1 first bias pigvolt_startup
 xsample vdd 0 vcore vref smp_g smp_gb pigvolt_sample
 xwell vref 0 ddnwpsub w=6u l=8u
 cload vref 0 {cload}
@@ -42,10 +42,10 @@ rtie vref vcore 1e9
 .param ns_sense=0 ns_bias=0 ns_degenerate=0 ns_held=0 ns_heldfeed=0 ns_heldgate=0 ns_heldsource=0
 + ns_kick=0 ns_first=0 ns_second=0 ns_starve=0 ns_jv=0 ns_jc=0 ns_holdfeed=0 ns_holdgate=0
 + ns_holdsource=0 ns_stackfeed=0 ns_stack=0 ns_tail=0 ns_pairsource=0 ns_pull=0 ns_pulldrain=0
-.nodeset v(xstartup.sense)={ns_sense} v(xstartup.bias)={ns_bias}
+.nodeset v(xstartup.sense)={ns_sense} v(bias)={ns_bias}
 + v(xstartup.degenerate)={ns_degenerate} v(xstartup.held)={ns_held}
 + v(xstartup.heldfeed)={ns_heldfeed} v(xstartup.heldgate)={ns_heldgate}
-+ v(xstartup.heldsource)={ns_heldsource} v(xstartup.kick)={ns_kick} v(xstartup.first)={ns_first}
++ v(xstartup.heldsource)={ns_heldsource} v(xstartup.kick)={ns_kick} v(first)={ns_first}
 + v(xstartup.second)={ns_second} v(xstartup.starve)={ns_starve} v(xstartup.jv)={ns_jv}
 + v(xstartup.jc)={ns_jc} v(xstartup.holdfeed)={ns_holdfeed} v(xstartup.holdgate)={ns_holdgate}
 + v(xstartup.holdsource)={ns_holdsource}
@@ -55,12 +55,17 @@ rtie vref vcore 1e9
 * capacitor are nodeset to the core's settled output, since the solver fails on the reference
 * behind the header without them. The pin is not compared, because with the switch open it
 * rests where the power-up left it.
+* The trim leaf's feed gate and the pins' high node rest on leakage in operation, so they are
+* nodeset too, since the solver failed at the slow corner with the switch open without them.
+.param ns_feedgate=0 ns_pinhigh=0
+.nodeset v(xtrim.feedgate)={ns_feedgate} v(xtrim.pinhigh)={ns_pinhigh}
 .param ns_vddr=0 ns_middle=0 ns_pin=0 ns_hold=0
 .nodeset v(vddr)={ns_vddr} v(xheader.middle)={ns_middle} v(vref)={ns_pin}
 + v(xsample.hold)={ns_hold}
 
 .control
-set inner = ( sense bias degenerate held heldfeed heldgate heldsource kick first second starve jv jc holdfeed holdgate holdsource stackfeed stack tail pairsource pull pulldrain )
+set inner = ( sense degenerate held heldfeed heldgate heldsource kick second starve jv jc holdfeed holdgate holdsource stackfeed stack tail pairsource pull pulldrain )
+set joined = ( bias first )
 set free = ( ramp )
 set ports = ( pgate casc low mirror out1 vbase )
 tran 1u 1m uic
@@ -68,6 +73,11 @@ optran 1 1 1 0 1u 0
 let last = length(time) - 1
 foreach node $inner
   let settled = v(xstartup.$node)[last]
+  echo "$node = $&settled" >> settled.txt
+  alterparam ns_$node = $&settled
+end
+foreach node $joined
+  let settled = v($node)[last]
   echo "$node = $&settled" >> settled.txt
   alterparam ns_$node = $&settled
 end
@@ -90,12 +100,20 @@ alterparam ns_middle = $&settled
 let settled = v(vcore)[last]
 alterparam ns_pin = $&settled
 alterparam ns_hold = $&settled
+let settled = v(xtrim.feedgate)[last]
+alterparam ns_feedgate = $&settled
+let settled = v(xtrim.pinhigh)[last]
+alterparam ns_pinhigh = $&settled
 reset
 option itl1=1000
 
 op
 foreach node $inner
   let point = v(xstartup.$node)
+  echo "$node = $&point" >> operating_point.txt
+end
+foreach node $joined
+  let point = v($node)
   echo "$node = $&point" >> operating_point.txt
 end
 foreach node $free
