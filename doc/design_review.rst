@@ -1,7 +1,7 @@
 Design review
 =============
 
-The table holds the faults found in the plan before design and the cases of a second reading of the plan. Each row names the fix as built and the bench or run that covers it. Rows whose run does not exist yet are listed in ``signoff/pending``. The figures of rows R4, R6 and R12 come from ``signoff sim signoff/pigvolt.toml BENCH --corner NAME -j 2`` at each corner, and those of R9 from ``signoff sim signoff/pigvolt.toml trim --samples 20 -j 2``, all on the schematic. The figures of rows R18 to R21 come from ``signoff run signoff/pigvolt.toml`` on commit 4bc4a5d, with the core extracted, and those of rows R27 to R31 from the same command on commit a47ce82, with the core and the amplifier extracted. The figures of rows R22 to R26 and R33 come from ``signoff run signoff/pigvolt_sh.toml -j 4`` with the netlists, benches and configuration of commit ebb3f2f, a first cut of the sample-and-hold in which the benches drive the header's and the switch's gates from ideal sources. Their open parts stand in ``signoff/pending``.
+The table holds the faults found in the plan before design and the cases of a second reading of the plan. Each row names the fix as built and the bench or run that covers it. Rows whose run does not exist yet are listed in ``signoff/pending``. The figures of rows R4, R6 and R12 come from ``signoff sim signoff/pigvolt.toml BENCH --corner NAME -j 2`` at each corner, and those of R9 from ``signoff sim signoff/pigvolt.toml trim --samples 20 -j 2``, all on the schematic. The figures of rows R18 to R21 come from ``signoff run signoff/pigvolt.toml`` on commit 4bc4a5d, with the core extracted, and those of rows R27 to R31 from the same command on commit a47ce82, with the core and the amplifier extracted. The figures of rows R22 to R26 and R33 come from ``signoff run signoff/pigvolt_sh.toml`` on commit 60113bd, a first cut of the sample-and-hold in which the benches drive the header's and the switch's gates from ideal sources. Their open parts stand in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -121,22 +121,22 @@ The table holds the faults found in the plan before design and the cases of a se
      - A sample switch with its well on vdd is barely on, so its conductance moves about 300 times over 2.2 to 3.6 V.
      - high
      - The switch (w=1u, l=0.5u) and the dummy of pigvolt_sample have their wells on the pin.
-     - Project row switch_conductance_spread and the sh_switch bench: 58.4, 53.3 and 63.0 uS at typical, slow and fast, the same within 1% from 2.2 to 3.6 V. sh_startup_time 41.0, 85.2 and 24.7 us.
+     - Project row switch_conductance_spread and the sh_switch bench: 58.4, 53.3 and 63.0 uS at typical, slow and fast, the same within 1% from 2.2 to 3.6 V. sh_startup_time 40.7, 84.5 and 24.4 us.
    * - R23
      - Oxide overstress in every hold, at the switch gate, the header's gate and the trim switches.
      - high
-     - The header is a cascoded pair whose cascode gate stops about 1 V below vdd. The benches drive the switch's off level at 2.5 V at most. The shifters and the trim leaf's dead-rail path are not in the project yet.
-     - Project rows sh_gate_stress_source and sh_gate_stress_drain on the header and sample leaves: 3.20 V at every corner. The shifters and the trim leaf in a hold have no run, and signoff/pending lists them.
+     - The header is a cascoded pair whose cascode gate stops about 1 V below vdd. The shifters have cascoded outputs and take the switch's off level from a hold rail a threshold below vdd. Each trim limiter feeds its switch gate through a pmos that is cut off while vddr is dead, and a leaker holds each switch gate at vss.
+     - Project rows sh_gate_stress_source and sh_gate_stress_drain on the header and sample leaves (3.20 V at every corner), shift_gate_stress_source and shift_gate_stress_drain on the shifters (3.08 V at most) and trim_dead_gate_stress on the trim leaf with vddr at 0 V (2.97 V at most). The switch's off level is 1.44 V at slow and 2.2 V, short of the plan's 2.2 V, which signoff/pending lists.
    * - R24
      - The hold capacitor could break the start-up at slow and the phase margin at fast.
      - high
      - The 10 pF hold capacitor sits behind 1.76 Mohm of rhigh and is connected from the start, since the pin starts in time without gating.
-     - sh_startup_time 85.2 us at slow and sh_phase_margin 65.8 degrees at fast with 5 pF.
+     - sh_startup_time 84.5 us at slow and sh_phase_margin 65.8 degrees at fast with 5 pF.
    * - R25
      - The running node cannot be shifted down by voltage.
      - high
-     - Not in the project yet. The shift by current comes with pigvolt_shift.
-     - None yet, listed in signoff/pending.
+     - An eighth of the start-up's bias is copied on vddr and passed only while first is low, into an nmos mirror that pulls a vddd node against a weak pull-up.
+     - Project rows running_dead and running_armed (0.1 mV at most) and running_high (vddd at every corner). The wake whose core never starts belongs to sh_modes, which has no bench yet.
    * - R26
      - A whole period of the synthesised sequencer at transistor level takes too long for CI, and the logic draws more than budgeted.
      - medium

@@ -109,23 +109,30 @@ pigvolt_sh keeps VREF on its pin while the reference sleeps, so that an always-o
 | hold0, hold1 | input | hold of 256 times four to the power of hold[1:0] clocks |
 | ready | output | high while the pin follows a settled core or holds a valid sample |
 
-The leaves pigvolt_header (a cascoded PMOS pair of about 1.6 kohm) and pigvolt_sample (a PMOS switch and a half-width dummy with their wells on the pin, and 10 pF of cap_cmim behind 1.76 Mohm of rhigh) and the sequencer rtl/pigvolt_seq.sv (25 flip-flops, doc/sequencer.rst) are built. The level shifters, the top spice/pigvolt_sh.spice with the sequencer in d_cosim, and the sleep-current bench are not yet in the runs below: the hold, start-up, loop and stress benches instantiate pigvolt on vddr with the two leaves and drive the header's and the switch's gates from ideal sources at the shifters' levels. signoff/pending lists what is missing.
+The leaves pigvolt_header (a cascoded PMOS pair of about 1.6 kohm), pigvolt_sample (a PMOS switch and a dummy with their wells on the pin, and 10 pF of cap_cmim behind 1.76 Mohm of rhigh) and pigvolt_shift (up-shifters with cascoded outputs and a detector that forces the safe state without vddd, and running_d shifted down by current), the start-up's first and bias ports, the trim leaf's dead-rail path and the sequencer rtl/pigvolt_seq.sv (25 flip-flops, doc/sequencer.rst) are built. The top spice/pigvolt_sh.spice is drafted but not yet simulated. The hold, start-up, loop and stress benches instantiate pigvolt on vddr with the header and sample leaves and drive their gates from ideal sources at the shifters' levels, and the shifter's benches use stand-ins for the header and the switch. signoff/pending lists what is missing.
 
-Every figure below is from `signoff run signoff/pigvolt_sh.toml -j 4` with the netlists, benches and configuration of commit ebb3f2f, with the core and the amplifier extracted. The run ends in SIGNOFF FAIL, because the fast corner's hold rows are missed and listed in signoff/pending with the rows not yet built. Rows marked project are the project's own.
+Every figure below is from `signoff run signoff/pigvolt_sh.toml` on commit 60113bd, with the core and the amplifier extracted. The run ends in SIGNOFF OPEN, because the fast corner's hold rows are missed and sleep_current has no bench yet, all listed in signoff/pending. Rows marked project are the project's own.
 
 | Row | Limit | Typical | Slow | Fast | Unit |
 |---|---|---|---|---|---|
 | held_vref_typical and held_vref, two holds at hold[1:0] = 1 | at most 1 | 0.18 | 0.15 | 8.32 (missed) | mV |
-| refresh_step (project), within 10 us of a switch edge | at most 0.2 | 0.135 | 0.139 | 8.63 (missed) | mV |
+| refresh_step (project), within 10 us of a switch edge | at most 0.2 | 0.135 | 0.139 | 8.65 (missed) | mV |
 | droop (project), over one hold | at most 0.3 | 0.027 | 0.011 | 8.28 (missed) | mV |
-| sh_startup_time, -40 and 85 C, 1 us and 10 ms ramps, 2 pF | at most 200 | 41.0 | 85.2 | 24.7 | us |
+| sh_startup_time, -40 and 85 C, 1 us and 10 ms ramps, 2 pF | at most 200 | 40.7 | 84.5 | 24.4 | us |
 | sh_phase_margin, switch closed, 0, 2 and 5 pF | at least 50 | 74.9 | 82.4 | 65.8 | deg |
-| sh_gain_margin (project), out1 break, switch closed | at least 10 | 17.1 | 14.6 | 17.1 | dB |
-| sh_stage_phase_margin (project), gate break, switch closed | at least 50 | 69.2 | 70.4 | 64.4 | deg |
+| sh_gain_margin (project), out1 break, switch closed | at least 10 | 17.0 | 14.5 | 17.2 | dB |
+| sh_stage_phase_margin (project), gate break, switch closed | at least 50 | 69.3 | 70.4 | 64.5 | deg |
 | sh_stage_gain_margin (project), gate break, switch closed | at least 10 | 32.9 | 35.8 | 30.4 | dB |
-| sh_open_phase_margin and sh_open_gain_margin (project), switch open | at least 50, at least 10 | 87.1, 16.2 | 92.1, 13.9 | 80.0, 17.7 | deg, dB |
-| sh_open_stage_phase_margin and sh_open_stage_gain_margin (project) | at least 50, at least 10 | 84.5, 22.8 | 83.7, 25.6 | 86.5, 20.3 | deg, dB |
+| sh_open_phase_margin and sh_open_gain_margin (project), switch open | at least 50, at least 10 | 87.1, 16.2 | 92.1, 13.8 | 80.0, 17.7 | deg, dB |
+| sh_open_stage_phase_margin and sh_open_stage_gain_margin (project) | at least 50, at least 10 | 84.0, 22.8 | 83.2, 25.6 | 86.2, 20.3 | deg, dB |
 | sh_gate_stress_source and sh_gate_stress_drain (project), header and sample leaves, 3.6 V | at most 3.3 | 3.20 | 3.20 | 3.20 | V |
+| shift_gate_stress_source and shift_gate_stress_drain (project), shifters, 3.6 V | at most 3.3 | 2.97 | 2.78 | 3.08 | V |
+| trim_dead_gate_stress (project), vddr at 0 V, pins high, 3.6 V | at most 3.3 | 2.92 | 2.87 | 2.97 | V |
+| safe_header_on (project), vdd less hdr_g with vddd at 0 V | at least 0.9 | 1.19 | 1.09 | 1.28 | V |
+| safe_switch_closed (project), smp_g with vddd at 0 V | at most 0.1 | 0.00003 | 0.00002 | 0.00004 | V |
+| safe_dummy_off (project), smp_gb with vddd at 0 V | at least 1.2 | 1.36 | 1.27 | 1.45 | V |
+| running_dead and running_armed (project), running_d | at most 0.1 | 0.00007 | 0.0000004 | 0.0001 | V |
+| running_high (project), running_d with the reference running | at least 0.97 | 1.20 | 1.08 | 1.32 | V |
 | switch conductance, 2.2 to 3.6 V (largest over smallest at most 2, project) | printed | 58.4 (1.00) | 53.3 (1.00) | 63.0 (1.00) | uS |
 | header_drop (project), 3 uA at 2.2 V | at most 20 | 4.85 | 4.99 | 4.74 | mV |
 | header_off_draw (project), 3.6 V, vddr at 0 V | at most 1000 | 1.1 | 0.007 | 122.9 | pA |
