@@ -18,7 +18,7 @@ rtrim3 trimhigh trim3 10k
 rtrim4 0 trim4 10k
 
 xcore vdd 0 vref vbase casc out1 pgate emitter t3 t2 t1 t0 r2top pigvolt_core
-xtrim 0 low mirror emitter t3 t2 t1 t0 r2top trim0 trim1 trim2 trim3 trim4 vdd pigvolt_trim
+xtrim 0 low mirror emitter t3 t2 t1 t0 r2top trim0 trim1 trim2 trim3 trim4 pigvolt_trim
 xamp vdd 0 out1 out1 vref vbase pgate casc pigvolt_amp
 xstartup vdd 0 pgate vref casc low mirror out1 first bias pigvolt_startup
 cload vref 0 2p

@@ -13,7 +13,7 @@ rtrim2 vdd trim2 10k
 rtrim3 vdd trim3 10k
 rtrim4 0 trim4 10k
 xcore vdd 0 vref vbase casc x pgate emitter t3 t2 t1 t0 r2top pigvolt_core
-xtrim 0 low mirror emitter t3 t2 t1 t0 r2top trim0 trim1 trim2 trim3 trim4 vdd pigvolt_trim
+xtrim 0 low mirror emitter t3 t2 t1 t0 r2top trim0 trim1 trim2 trim3 trim4 pigvolt_trim
 vprobe x out1 dc 0 ac 0
 iprobe 0 x dc 0 ac 0
 vgate out1 gate dc 0 ac 0

@@ -38,11 +38,6 @@ cload vref 0 2p
 + v(xdut.xstartup.stackfeed)={ns_stackfeed} v(xdut.xstartup.stack)={ns_stack}
 + v(xdut.xstartup.tail)={ns_tail} v(xdut.xstartup.pairsource)={ns_pairsource}
 + v(xdut.xstartup.pull)={ns_pull} v(xdut.xstartup.pulldrain)={ns_pulldrain}
-* The trim leaf's feed gate and the pins' high node rest on leakage in operation, so they are
-* nodeset too, since the solver failed at the slow corner without them once the leaf had its
-* dead-rail path.
-.param ns_feedgate=0 ns_pinhigh=0
-.nodeset v(xdut.xtrim.feedgate)={ns_feedgate} v(xdut.xtrim.pinhigh)={ns_pinhigh}
 
 .control
 set inner = ( sense degenerate held heldfeed heldgate heldsource kick second starve jv jc holdfeed holdgate holdsource stackfeed stack tail pairsource pull pulldrain )
@@ -72,10 +67,6 @@ foreach node $ports
 end
 let settled = v(vref)[last]
 echo "vref = $&settled" >> settled.txt
-let settled = v(xdut.xtrim.feedgate)[last]
-alterparam ns_feedgate = $&settled
-let settled = v(xdut.xtrim.pinhigh)[last]
-alterparam ns_pinhigh = $&settled
 reset
 option itl1=1000
 

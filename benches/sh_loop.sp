@@ -20,7 +20,7 @@ bdummy smp_gb 0 v=closed*min(v(vdd), 2.5)
 xheader vdd 0 vddr hdr_g pigvolt_header
 
 xcore vddr 0 vcore vbase casc x pgate emitter t3 t2 t1 t0 r2top pigvolt_core
-xtrim 0 low mirror emitter t3 t2 t1 t0 r2top trim0 trim1 trim2 trim3 trim4 vddr pigvolt_trim
+xtrim 0 low mirror emitter t3 t2 t1 t0 r2top trim0 trim1 trim2 trim3 trim4 pigvolt_trim
 vprobe x out1 dc 0 ac 0
 iprobe 0 x dc 0 ac 0
 vgate out1 gate dc 0 ac 0
@@ -55,10 +55,6 @@ rtie vref vcore 1e9
 * capacitor are nodeset to the core's settled output, since the solver fails on the reference
 * behind the header without them. The pin is not compared, because with the switch open it
 * rests where the power-up left it.
-* The trim leaf's feed gate and the pins' high node rest on leakage in operation, so they are
-* nodeset too, since the solver failed at the slow corner with the switch open without them.
-.param ns_feedgate=0 ns_pinhigh=0
-.nodeset v(xtrim.feedgate)={ns_feedgate} v(xtrim.pinhigh)={ns_pinhigh}
 .param ns_vddr=0 ns_middle=0 ns_pin=0 ns_hold=0
 .nodeset v(vddr)={ns_vddr} v(xheader.middle)={ns_middle} v(vref)={ns_pin}
 + v(xsample.hold)={ns_hold}
@@ -100,10 +96,6 @@ alterparam ns_middle = $&settled
 let settled = v(vcore)[last]
 alterparam ns_pin = $&settled
 alterparam ns_hold = $&settled
-let settled = v(xtrim.feedgate)[last]
-alterparam ns_feedgate = $&settled
-let settled = v(xtrim.pinhigh)[last]
-alterparam ns_pinhigh = $&settled
 reset
 option itl1=1000
 

@@ -44,8 +44,6 @@ save v(xdut.pgate) v(vdd) v(xdut.out1) v(xdut.casc) v(xdut.xcore.c1) v(xdut.xcor
 + v(xdut.xstartup.jc) v(xdut.xstartup.holdfeed) v(xdut.xstartup.holdgate)
 + v(xdut.xstartup.holdsource) v(xdut.xstartup.ramp) v(xdut.xstartup.sinkgate) v(xdut.xstartup.stackfeed) v(xdut.xstartup.stack) v(xdut.xstartup.tail)
 + v(xdut.xstartup.pairsource) v(xdut.xstartup.pull) v(xdut.xstartup.pulldrain) v(rampvalue) v(codevalue) v(supplyvalue)
-+ v(xdut.xtrim.limit0) v(xdut.xtrim.limit1) v(xdut.xtrim.limit2) v(xdut.xtrim.limit3)
-+ v(xdut.xtrim.limit4) v(xdut.xtrim.feedgate) v(xdut.xtrim.pinhigh)
 run
 set wr_singlescale
 set wr_vecnames
@@ -60,8 +58,6 @@ wrdata stress.txt v(xdut.pgate) v(vdd) v(xdut.out1) v(xdut.casc) v(xdut.xcore.c1
 + v(xdut.xstartup.jv) v(xdut.xstartup.jc) v(xdut.xstartup.holdfeed) v(xdut.xstartup.holdgate)
 + v(xdut.xstartup.holdsource) v(xdut.xstartup.ramp) v(xdut.xstartup.sinkgate) v(xdut.xstartup.stackfeed) v(xdut.xstartup.stack) v(xdut.xstartup.tail)
 + v(xdut.xstartup.pairsource) v(xdut.xstartup.pull) v(xdut.xstartup.pulldrain)
-+ v(xdut.xtrim.limit0) v(xdut.xtrim.limit1) v(xdut.xtrim.limit2) v(xdut.xtrim.limit3)
-+ v(xdut.xtrim.limit4) v(xdut.xtrim.feedgate) v(xdut.xtrim.pinhigh)
 let ramp_value = v(rampvalue)[0]
 let code_value = v(codevalue)[0]
 let supply_value = v(supplyvalue)[0]

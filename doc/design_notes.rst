@@ -142,7 +142,7 @@ The loop and noise benches power the reference up from rest over 1 ms, nodeset t
 Trim leaf on a dead rail
 ------------------------
 
-In the sample-and-hold top the trim leaf runs on vddr, which is at 0 V through every hold while the trim pins stay at vdd. Each level limiter reaches its switch gate through a feed pmos, and a leaker nmos on each switch gate shares the feed gate. While vddr is dead, a pmos gated from vddr passes to the feed gate the level of nmos diodes from the pins, which body effect holds 0.65 V or more below the highest pin even at leakage currents. The feeds are then off, the leakers hold the switch gates at the low rail, which is at vss, and no gate of the leaf sees more than 3.3 V at 3.6 V. In operation a half-strength bias copy pulls the feed gate to the low rail, so the feeds conduct and the leakers are off. The feeds are wide and short, so the switch gate at the slow corner, 2.2 V and -40 C is less than 0.1 mV lower than without them. In pigvolt the leaf's vddr is vdd (doc/failures/trim_dead_rail.rst).
+In the sample-and-hold top the trim leaf runs on vddr, which is at 0 V through every hold while the trim pins stay at vdd, so a high pin charges its switch gate through the limiter diode to within 0.23 V of the pin. A dead-rail path that fed each limiter through a pmos cut off while vddr is dead held the leaf within 2.97 V in a hold, but it overstressed its own pmos in pigvolt (doc/failures/trim_dead_rail_stress.rst) and was taken out. The leaf is therefore as in pigvolt, and this case is open in signoff/pending.
 
 Level shifters of the sample-and-hold
 -------------------------------------

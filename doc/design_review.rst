@@ -125,8 +125,8 @@ The table holds the faults found in the plan before design and the cases of a se
    * - R23
      - Oxide overstress in every hold, at the switch gate, the header's gate and the trim switches.
      - high
-     - The header is a cascoded pair whose cascode gate stops about 1 V below vdd. The shifters have cascoded outputs and take the switch's off level from a hold rail a threshold below vdd. Each trim limiter feeds its switch gate through a pmos that is cut off while vddr is dead, and a leaker holds each switch gate at vss.
-     - Project rows sh_gate_stress_source and sh_gate_stress_drain on the header and sample leaves (3.20 V at every corner), shift_gate_stress_source and shift_gate_stress_drain on the shifters (3.08 V at most) and trim_dead_gate_stress on the trim leaf with vddr at 0 V (2.97 V at most). The switch's off level is 1.44 V at slow and 2.2 V, short of the plan's 2.2 V, which signoff/pending lists.
+     - The header is a cascoded pair whose cascode gate stops about 1 V below vdd. The shifters have cascoded outputs and take the switch's off level from a hold rail a threshold below vdd. A dead-rail path in the trim leaf was tried and taken out, because it overstressed its own pmos in pigvolt (doc/failures/trim_dead_rail_stress.rst).
+     - Project rows sh_gate_stress_source and sh_gate_stress_drain on the header and sample leaves (3.20 V at every corner), shift_gate_stress_source and shift_gate_stress_drain on the shifters (3.08 V at most). The trim leaf in a hold is open, and the switch's off level is 1.44 V at slow and 2.2 V, short of the plan's 2.2 V, which signoff/pending lists.
    * - R24
      - The hold capacitor could break the start-up at slow and the phase margin at fast.
      - high

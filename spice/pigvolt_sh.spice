@@ -4,7 +4,7 @@
 
 * reference on the switched rail
 xcore vddr vss vcore vbase casc out1 pgate emitter t3 t2 t1 t0 r2top pigvolt_core
-xtrim vss low mirror emitter t3 t2 t1 t0 r2top trim0 trim1 trim2 trim3 trim4 vddr pigvolt_trim
+xtrim vss low mirror emitter t3 t2 t1 t0 r2top trim0 trim1 trim2 trim3 trim4 pigvolt_trim
 xamp vddr vss out1 out1 vcore vbase pgate casc pigvolt_amp
 xstartup vddr vss pgate vcore casc low mirror out1 first bias pigvolt_startup
 

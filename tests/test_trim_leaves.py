@@ -58,12 +58,6 @@ def instances(name):
     return found
 
 
-def test_trim_leaf_takes_its_rail_last():
-    ports = subcircuit_ports(trim.SPICE / "pigvolt_trim.spice", "pigvolt_trim")
-    assert ports == ["vss", "low", "mirror", "emitter", "t3", "t2", "t1", "t0", "r2top",
-                     "trim0", "trim1", "trim2", "trim3", "trim4", "vddr"]
-
-
 def test_startup_brings_out_first_and_bias():
     ports = subcircuit_ports(trim.SPICE / "pigvolt_startup.spice", "pigvolt_startup")
     assert ports == ["vdd", "vss", "pgate", "vref", "casc", "low", "mirror", "out1", "first", "bias"]
@@ -77,8 +71,3 @@ def test_every_instance_matches_the_ports(name, file):
     assert found
     for where, nodes in found:
         assert len(nodes) == len(ports), where
-
-
-def test_top_feeds_the_trim_rail_from_vdd():
-    nodes = dict(instances("pigvolt_trim"))["pigvolt.spice:5"]
-    assert nodes[-1] == "vdd"

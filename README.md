@@ -109,9 +109,9 @@ pigvolt_sh keeps VREF on its pin while the reference sleeps, so that an always-o
 | hold0, hold1 | input | hold of 256 times four to the power of hold[1:0] clocks |
 | ready | output | high while the pin follows a settled core or holds a valid sample |
 
-The leaves pigvolt_header (a cascoded PMOS pair of about 1.6 kohm), pigvolt_sample (a PMOS switch and a dummy with their wells on the pin, and 10 pF of cap_cmim behind 1.76 Mohm of rhigh) and pigvolt_shift (up-shifters with cascoded outputs and a detector that forces the safe state without vddd, and running_d shifted down by current), the start-up's first and bias ports, the trim leaf's dead-rail path and the sequencer rtl/pigvolt_seq.sv (25 flip-flops, doc/sequencer.rst) are built. The top spice/pigvolt_sh.spice is drafted but not yet simulated. The hold, start-up, loop and stress benches instantiate pigvolt on vddr with the header and sample leaves and drive their gates from ideal sources at the shifters' levels, and the shifter's benches use stand-ins for the header and the switch. signoff/pending lists what is missing.
+The leaves pigvolt_header (a cascoded PMOS pair of about 1.6 kohm), pigvolt_sample (a PMOS switch and a dummy with their wells on the pin, and 10 pF of cap_cmim behind 1.76 Mohm of rhigh) and pigvolt_shift (up-shifters with cascoded outputs and a detector that forces the safe state without vddd, and running_d shifted down by current), the start-up's first and bias ports and the sequencer rtl/pigvolt_seq.sv (25 flip-flops, doc/sequencer.rst) are built. The top spice/pigvolt_sh.spice is drafted but not yet simulated. The hold, start-up, loop and stress benches instantiate pigvolt on vddr with the header and sample leaves and drive their gates from ideal sources at the shifters' levels, and the shifter's benches use stand-ins for the header and the switch. signoff/pending lists what is missing.
 
-Every figure below is from `signoff run signoff/pigvolt_sh.toml` on commit 60113bd, with the core and the amplifier extracted. The run ends in SIGNOFF OPEN, because the fast corner's hold rows are missed and sleep_current has no bench yet, all listed in signoff/pending. Rows marked project are the project's own.
+Every figure below is from `signoff run signoff/pigvolt_sh.toml` on commit 60113bd, with the core and the amplifier extracted. That commit also held a dead-rail path in the trim leaf, which was taken out afterwards because it overstressed a device in pigvolt (doc/failures/trim_dead_rail_stress.rst). The table was not rerun as a whole after that. sh_loop at the slow corner, shift_running at typical and shift_stress at fast with a 1 us ramp were run again with `signoff sim` and moved by at most 0.1 dB and 0.01 V. The run ends in SIGNOFF OPEN, because the fast corner's hold rows are missed and sleep_current has no bench yet, all listed in signoff/pending. Rows marked project are the project's own.
 
 | Row | Limit | Typical | Slow | Fast | Unit |
 |---|---|---|---|---|---|
@@ -127,7 +127,6 @@ Every figure below is from `signoff run signoff/pigvolt_sh.toml` on commit 60113
 | sh_open_stage_phase_margin and sh_open_stage_gain_margin (project) | at least 50, at least 10 | 84.0, 22.8 | 83.2, 25.6 | 86.2, 20.3 | deg, dB |
 | sh_gate_stress_source and sh_gate_stress_drain (project), header and sample leaves, 3.6 V | at most 3.3 | 3.20 | 3.20 | 3.20 | V |
 | shift_gate_stress_source and shift_gate_stress_drain (project), shifters, 3.6 V | at most 3.3 | 2.97 | 2.78 | 3.08 | V |
-| trim_dead_gate_stress (project), vddr at 0 V, pins high, 3.6 V | at most 3.3 | 2.92 | 2.87 | 2.97 | V |
 | safe_header_on (project), vdd less hdr_g with vddd at 0 V | at least 0.9 | 1.19 | 1.09 | 1.28 | V |
 | safe_switch_closed (project), smp_g with vddd at 0 V | at most 0.1 | 0.00003 | 0.00002 | 0.00004 | V |
 | safe_dummy_off (project), smp_gb with vddd at 0 V | at least 1.2 | 1.36 | 1.27 | 1.45 | V |
