@@ -30,7 +30,7 @@ check: test layout-rules klayout-lvs signoff
 test: $(VENV)/installed
 	$(PYTHON) -m pytest -q tests
 
-signoff: extracted model $(VENV)/installed
+signoff: extracted model $(VENV)/installed build/seq/pigvolt_seq.vvp build/seq/pigvolt_seq.spice
 	@echo "open items in signoff/pending:"
 	@cat signoff/pending
 	@for config in $(CONFIGS); do signoff run $$config || exit 1; done

@@ -1,5 +1,6 @@
-pigvolt sample-and-hold start-up from a supply ramp
-.include spice/pigvolt.spice
+pigvolt_sh start-up from a supply ramp
+.include spice/pigvolt_sh.spice
+.include spice/pigvolt_seq_cosim.spice
 .param crossing='ramp*2.2/vdd'
 vsupply source 0 pwl(0 0 {ramp} {vdd})
 rsupply source vdd 10
@@ -10,30 +11,31 @@ rtrim2 trimhigh trim2 10k
 rtrim3 trimhigh trim3 10k
 rtrim4 0 trim4 10k
 
-* continuous mode
-* The header's gate sits at 0.1 V above vdd less 3.3 V and the switch is closed from the start,
-* with the dummy at the switch's off level (vdd, at most 2.5 V).
-bheader hdr_g 0 v=max(0, v(vdd)-3.2)
-vsample smp_g 0 0
-bdummy smp_gb 0 v=min(v(vdd), 2.5)
+* continuous mode by default
+* The logic supply stays at 0 V with rst_n low, so the shifters alone hold the header on and
+* the switch closed.
+vlogic vddd 0 0
+vclk clk 0 0
+vrst_n rst_n 0 0
+vsleep sleep 0 0
+vhold0 hold0 0 0
+vhold1 hold1 0 0
 
-xheader vdd 0 vddr hdr_g pigvolt_header
-xref vddr 0 vcore trim0 trim1 trim2 trim3 trim4 pigvolt
-xsample vdd 0 vcore vref smp_g smp_gb pigvolt_sample
+xsh vdd vddd 0 vref trim0 trim1 trim2 trim3 trim4 clk rst_n sleep hold0 hold1 ready pigvolt_sh
 cload vref 0 2p
-xwell vref 0 ddnwpsub w=6u l=8u
 vcrossing crossingnode 0 {crossing}
-* The step is held to a fiftieth of a short ramp. At -40 C a longer one stops the run on a
-* time step in the core while the header still holds the rail near 0 V.
-.tran 1u {ramp+600u} 0 {min(1u, ramp/50)}
+* The step is held to a tenth of a short ramp and to 1 us, because at -40 C longer steps stopped
+* the run on a time step in the core while the header still held the rail near 0 V. A fiftieth
+* gave the same settle times within 0.03 us in about three times the run time.
+.tran 1u {ramp+600u} 0 {min(1u, ramp/10)}
 .control
-save v(vref) v(vddr) v(vcore) v(xref.xstartup.second) v(crossingnode) @q.xref.xcore.xq1a.qnpn13g2[ic] @n.xref.xstartup.xmsv.nsg13_hv_pmos[ids] @n.xref.xstartup.xmsc.nsg13_hv_pmos[ids]
+save v(vref) v(xsh.vddr) v(xsh.vcore) v(xsh.xstartup.second) v(crossingnode) @q.xsh.xcore.xq1a.qnpn13g2[ic] @n.xsh.xstartup.xmsv.nsg13_hv_pmos[ids] @n.xsh.xstartup.xmsc.nsg13_hv_pmos[ids]
 run
-let i_core = 8*@q.xref.xcore.xq1a.qnpn13g2[ic]
-let i_inject = abs(@n.xref.xstartup.xmsv.nsg13_hv_pmos[ids]) + abs(@n.xref.xstartup.xmsc.nsg13_hv_pmos[ids])
-let switch_vref = v(xref.xstartup.second)
-let switch_casc = v(xref.xstartup.second)
-let supply = v(vddr)
+let i_core = 8*@q.xsh.xcore.xq1a.qnpn13g2[ic]
+let i_inject = abs(@n.xsh.xstartup.xmsv.nsg13_hv_pmos[ids]) + abs(@n.xsh.xstartup.xmsc.nsg13_hv_pmos[ids])
+let switch_vref = v(xsh.xstartup.second)
+let switch_casc = v(xsh.xstartup.second)
+let supply = v(xsh.vddr)
 set wr_singlescale
 set wr_vecnames
 wrdata settle.txt v(vref) i_core i_inject switch_vref switch_casc supply

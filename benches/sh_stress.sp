@@ -47,10 +47,10 @@ vholdend holdendnode 0 {on1}
 
 * time points
 * The step is coarse through the hold. Pulse trains force points at a twentieth of a short ramp
-* (1 us at most) through the power-up and every 0.1 us for 200 us from the wake, because at slow
-* and -40 C longer steps stop the run on a time step in the core while the header holds its
-* rail near 0 V.
-.param fine='min(1u, ramp/20)'
+* (10 us at most) through the power-up and every 0.1 us for 200 us from the wake, because at
+* slow and -40 C longer steps stop the run on a time step in the core while the header holds its
+* rail near 0 V. Points every 1 us through the 10 ms ramp gave the same figures within 0.1 mV.
+.param fine='min(10u, ramp/20)'
 vfineramp fineramp 0 pulse(0 1 0 {fine} {fine} {fine} {3*fine} {ceil((ramp+200u)/(3*fine))})
 vfinewake finewake 0 pulse(0 1 {on1} 0.1u 0.1u 0.1u 0.3u 667)
 rfineramp fineramp 0 1meg

@@ -36,7 +36,9 @@ cload vref 0 2p
 xdut vdd vddd 0 vddr hdr_off smp_open hdr_g smp_g smp_gb first bias running_d pigvolt_shift
 
 vstop stopnode 0 {stop}
-.tran 0.1u {stop} 0 {min(0.5u, ramp/20)}
+* The step is a twentieth of a short ramp and 5 us at most. A bound of 0.5 us gave the same
+* figures within 0.4 mV on the 10 ms ramp in three times the run time.
+.tran 0.1u {stop} 0 {min(5u, ramp/20)}
 .control
 * every gate, source and drain net of the shifter, and vddd
 save v(xdut.hdrn) v(hdr_off) v(vddd) v(xdut.smpn) v(smp_open) v(xdut.hdrin) v(xdut.smpin) v(vdd)

@@ -6,7 +6,7 @@ from pigvolt.measure import window_mean
 from pigvolt.ngspice_data import read_params, read_wrdata
 from pigvolt.post import VREF_LIMIT, VREF_NOMINAL, run_bench
 
-COLUMNS = ("time", "v(vref)", "v(vcore)", "v(vddr)", "v(xsample.hold)")
+COLUMNS = ("time", "v(vref)", "v(xsh.vcore)", "v(xsh.vddr)", "v(xsh.xsample.hold)")
 EDGES = ("open1", "close1", "open2", "close2", "open3")
 CONTINUOUS_WINDOW = 100e-6
 BEFORE = 1e-6
@@ -37,7 +37,7 @@ def hold(folder):
     holds = ((params["open1"], params["close1"]), (params["open2"], params["close2"]))
     for number, (begin, end) in enumerate(holds, start=1):
         inside = (time > begin) & (time < end)
-        lowest = float(np.min(np.abs(data["v(vcore)"][inside])))
+        lowest = float(np.min(np.abs(data["v(xsh.vcore)"][inside])))
         if not lowest < DEAD_CORE:
             raise ValueError(f"vcore stays at {lowest:.3g} V or more in hold {number}, header not off")
 

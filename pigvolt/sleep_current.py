@@ -15,6 +15,8 @@ from pigvolt.ngspice_data import read_wrdata
 
 ROOT = Path(__file__).resolve().parent.parent
 NETLIST = ROOT / "build" / "seq" / "pigvolt_seq.spice"
+VVP = ROOT / "build" / "seq" / "pigvolt_seq.vvp"
+HOLD_COLUMNS = ("i(vsupply)", "i(vtrimhigh)", "i(vlogic)", "v(xsh.hdr_off)", "v(xsh.running_d)")
 CELLS = Path("ihp-sg13g2") / "libs.ref" / "sg13g2_stdcell" / "spice" / "sg13g2_stdcell.spice"
 CLOCK_HZ = 32768.0
 PERIOD = 1 / CLOCK_HZ
@@ -27,7 +29,10 @@ RUNNING_FALL = 10e-6
 STEP = 100e-9
 MAX_STEP = 2e-6
 SHUNT = 1e-17
-WORKERS = 2
+WORKERS = 3
+HOLD_WINDOW = 4
+ONE_PERIOD_CLOCKS = 1100
+WAKE_SETTLING = 2
 MINUTES = 20
 FULL_MINUTES = 600
 FLOPS = 25
@@ -171,7 +176,7 @@ def clock_points(clocks):
     return points
 
 
-def deck(window, register, header, cells, netlist, vddd):
+def deck_text(window, register, header, cells, netlist, vddd):
     clock = pwl(clock_points(window.clocks), vddd) if window.clocks else "0"
     reset = f"pwl(0 0 {window.reset:.9g} 0 {window.reset + EDGE:.9g} {vddd:g})" if window.reset else f"{vddd:g}"
     probes = ["v(hdr_off)", "v(smp_open)", "v(ready)",
@@ -333,12 +338,13 @@ def windows(register, running_delay):
     waking = register_values("waking", 0)
     rise = running_delay - PERIOD / 2
     first_seen = math.ceil((rise + EDGE - PERIOD / 2) / PERIOD)
-    wake_clocks = first_seen + 2 + SETTLE + SAMPLE + 2
-    hold_off = PERIOD / 2 + PERIOD * (wake_clocks - 1)
+    wake_clocks = first_seen + 2 + WAKE_SETTLING
     return [
-        # 8 to 16 toggles as many count bits as the mean over a whole hold
-        Window("holding", 8, register_values("holding", 8)),
-        Window("wake", wake_clocks, waking, running=[0, rise, hold_off + RUNNING_FALL]),
+        # from 4 to 8 the count toggles two bits a clock, the mean over a whole hold
+        Window("holding", HOLD_WINDOW, register_values("holding", HOLD_WINDOW)),
+        Window("wake", wake_clocks, waking, running=[0, rise]),
+        # the last four clocks of the settling time, the sample and the next opening
+        Window("sample", SETTLE - 4 + SAMPLE + 2, register_values("settling", 3, running=1), running=[1]),
         Window("settling_leakage", 0, register_values("settling", 4, running=1), running=[1]),
         Window("sampling_leakage", 0, register_values("sampling", 2, running=1), running=[1]),
         Window("opened_leakage", 0, register_values("opened", 0, running=1), running=[1]),
@@ -371,7 +377,7 @@ def full(folder, running_delay):
     register = registers(netlist.read_text())
     folder.mkdir(parents=True, exist_ok=True)
     window, expected, opened, reopened = full_window(register, running_delay)
-    data = run_deck(folder, window.name, deck(window, register, header, cells, netlist, vddd), FULL_MINUTES,
+    data = run_deck(folder, window.name, deck_text(window, register, header, cells, netlist, vddd), FULL_MINUTES,
                     raw=True)
     run = record(data, register, vddd)
     if run.states != expected:
@@ -398,7 +404,7 @@ def tail(folder, running_delay):
     reopened = waking + first_seen + 3 + SETTLE + SAMPLE
     window = Window("tail", reopened + 1, register_values("holding", HOLD_CLOCKS - 1 - last),
                     running=[0, PERIOD / 2 + waking * PERIOD + running_delay])
-    data = run_deck(folder, window.name, deck(window, register, header, cells, netlist, vddd))
+    data = run_deck(folder, window.name, deck_text(window, register, header, cells, netlist, vddd))
     run = record(data, register, vddd)
     expected = (["holding"] * last + ["waking"] * (first_seen + 3) + ["settling"] * SETTLE
                 + ["sampling"] * SAMPLE + ["opened"])
@@ -451,57 +457,148 @@ def netlist_path():
     return NETLIST
 
 
-def vdd_average(path):
-    """Mean vdd current over the whole periods of a hold record: columns time and i(vdd), periods from
-    the first rise of v(hdr_off)."""
-    data = read_wrdata(path, ("i(vdd)", "v(hdr_off)"))
-    time, current, header = data["time"], -data["i(vdd)"], data["v(hdr_off)"]
-    high = 0.5 * np.max(header)
-    rises = np.flatnonzero((header[:-1] < high) & (header[1:] >= high))
-    if len(rises) < 2:
+@dataclass(frozen=True)
+class HoldRecord:
+    vdd: float
+    vddd: float
+    running_delay: float
+    periods: int
+
+
+def crossings(time, signal, rising):
+    """Times at which `signal` crosses half of its largest value, upwards or downwards."""
+    above = signal >= 0.5 * np.max(signal)
+    found = np.flatnonzero(above[1:] & ~above[:-1]) if rising else np.flatnonzero(~above[1:] & above[:-1])
+    return time[found + 1]
+
+
+def hold_figures(path):
+    """Mean supply currents over the whole periods of the hold bench's record, and the mean time
+    from the header turning on to running_d rising.
+
+    The periods run from the first rise of hdr_off to the last. The vdd share holds the trim pins'
+    source, since the pins are driven from the same supply, and the vddd share is the shifters',
+    since the sequencer runs there as a logic model.
+    """
+    data = read_wrdata(path, HOLD_COLUMNS)
+    time = data["time"]
+    offs = crossings(time, data["v(xsh.hdr_off)"], True)
+    ons = crossings(time, data["v(xsh.hdr_off)"], False)
+    if len(offs) < 2:
         raise BenchError(f"{path}: fewer than two rises of hdr_off, so no whole period")
-    edges = time[rises]
-    periods = np.diff(edges)
-    if np.ptp(periods) > PERIOD / 2:
-        raise BenchError(f"{path}: periods from {periods.min():g} to {periods.max():g} s differ")
-    return average_current(time, current, edges[0], float(np.mean(periods)), len(periods))
+    start, end = offs[0], offs[-1]
+    runs = crossings(time, data["v(xsh.running_d)"], True)
+    delays = []
+    for on in ons[(ons > start) & (ons < end)]:
+        later = runs[runs > on]
+        if not len(later):
+            raise BenchError(f"{path}: running_d never rises after the header turns on at {on:g} s")
+        delays.append(later[0] - on)
+    if len(delays) != len(offs) - 1:
+        raise BenchError(f"{path}: {len(delays)} wakes in {len(offs) - 1} periods")
+    vdd = -(data["i(vsupply)"] + data["i(vtrimhigh)"])
+    vddd = -data["i(vlogic)"]
+    return HoldRecord(average_current(time, vdd, start, end - start, 1),
+                      average_current(time, vddd, start, end - start, 1),
+                      float(np.mean(delays)), len(offs) - 1)
 
 
-def bench(folder, running_delay, vdd_record=None, jobs=WORKERS):
+def hold_deck(deck):
+    """The hold bench's deck with the corner's header and the cells, as a signoff run has it."""
+    missing = [name for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST") if not os.environ.get(name)]
+    if missing:
+        raise BenchError(f"{', '.join(missing)} not set")
+    if not VVP.is_file():
+        done = subprocess.run(["make", "-C", str(ROOT), "seq-vvp"], capture_output=True, text=True)
+        if done.returncode != 0 or not VVP.is_file():
+            raise BenchError(f"make seq-vvp failed to write {VVP}:\n{done.stdout[-2000:]}{done.stderr[-2000:]}")
+    title, *lines = (ROOT / deck).read_text().splitlines()
+    # the project's own includes go in whole, since ngspice leaves $ROOT in them as it is
+    body = re.sub(r"(?mi)^\.include\s+(?!/)(\S+)\s*$", lambda match: (ROOT / match[1]).read_text(),
+                  "\n".join(lines)).replace("$ROOT", str(ROOT))
+    # one whole period and the next turning off of the header are enough here
+    body, count = re.subn(r"(?m)^\.param stop=.*$", f".param stop='sleep_at+{ONE_PERIOD_CLOCKS}*clock'", body)
+    if count != 1:
+        raise BenchError(f"{deck} has {count} lines '.param stop=', not one")
+    # the deck's measures look for edges of the second period, which this run leaves out
+    body = re.sub(r"(?mi)^(meas|echo) .*\n", "", body)
+    return "\n".join([title, f".include {os.environ['SIGNOFF_HEADER']}",
+                      f".include {os.environ['SIGNOFF_NETLIST']}", body]) + "\n"
+
+
+def run_hold(folder, deck):
+    path = folder / "hold.sp"
+    log = folder / "hold.log"
+    path.write_text(hold_deck(deck))
+    try:
+        with log.open("w") as output:
+            done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, stdout=output,
+                                  stderr=subprocess.STDOUT, text=True, timeout=60 * MINUTES)
+    except FileNotFoundError as error:
+        raise BenchError("ngspice is not on the PATH") from error
+    except subprocess.TimeoutExpired as error:
+        raise BenchError(f"the hold deck ran past {MINUTES} minutes") from error
+    failures = [line for line in log.read_text(errors="replace").splitlines()
+                if FAILURE.search(line) and "OSDI(debug)" not in line]
+    if done.returncode != 0 or failures:
+        reason = failures[0] if failures else f"ngspice exited {done.returncode}"
+        raise BenchError(f"hold deck: {reason.strip()}; see {log}")
+    return hold_figures(folder / "hold.txt")
+
+
+def bench(folder, running_delay, deck=None, jobs=WORKERS):
+    """The sequencer's vddd current over a period, scaled from its windows. With the hold bench's
+    deck, that deck runs beside them, gives the running delay of the wake window and adds its
+    own supply currents."""
     header, cells, vddd = environment()
     netlist = netlist_path()
     register = registers(netlist.read_text())
     folder.mkdir(parents=True, exist_ok=True)
 
-    chosen = windows(register, running_delay)
-    with ThreadPoolExecutor(jobs) as pool:
-        futures = {window.name: pool.submit(run_deck, folder, window.name,
-                                            deck(window, register, header, cells, netlist, vddd))
-                   for window in chosen}
+    # the wake window waits for the running delay that the hold deck gives
+    with ThreadPoolExecutor(jobs + (deck is not None)) as pool:
+        hold = pool.submit(run_hold, folder, deck) if deck is not None else None
+        submit = lambda window: pool.submit(run_deck, folder, window.name,
+                                            deck_text(window, register, header, cells, netlist, vddd))
+        futures = {window.name: submit(window) for window in windows(register, running_delay)
+                   if window.name != "wake"}
+        supplies = hold.result() if hold is not None else None
+        delay = supplies.running_delay if supplies is not None else running_delay
+        futures["wake"] = submit(next(window for window in windows(register, delay) if window.name == "wake"))
         records = {name: record(future.result(), register, vddd) for name, future in futures.items()}
+    figures = logic_figures(records)
+    figures["running_delay_us"] = delay * 1e6
+    if supplies is not None:
+        figures["vdd_na"] = supplies.vdd * 1e9
+        figures["shift_vddd_na"] = supplies.vddd * 1e9
+        figures["hold_periods"] = supplies.periods
+        figures["average_na"] = (supplies.vdd + supplies.vddd) * 1e9 + figures["logic_na"]
+    return figures
 
+
+def logic_figures(records):
     leak = {"holding": leakage(records["holding"]), "waking": leakage(records["wake"])}
     for name in ("settling", "sampling", "opened"):
         leak[name] = leakage(records[f"{name}_leakage"])
 
-    # the period as the wake window ran it, with the hold count of code 1
     holding = records["holding"]
-    if holding.states != ["holding"] * 8:
+    if holding.states != ["holding"] * HOLD_WINDOW:
         raise BenchError(f"the hold window left its state: {holding.states}")
     wake = records["wake"]
-    expected = ["settling"] * SETTLE + ["sampling"] * SAMPLE + ["opened", "holding"]
-    waking_clocks = len(wake.states) - len(expected)
-    if waking_clocks < 1 or wake.states != ["waking"] * waking_clocks + expected:
+    waking_clocks = len(wake.states) - WAKE_SETTLING
+    if waking_clocks < 1 or wake.states != ["waking"] * waking_clocks + ["settling"] * WAKE_SETTLING:
         raise BenchError(f"the wake window ran {wake.states}")
+    sample = records["sample"]
+    if sample.states != ["settling"] * (SETTLE - 4) + ["sampling"] * SAMPLE + ["opened", "holding"]:
+        raise BenchError(f"the sample window ran {sample.states}")
 
+    # the period of hold code 1, each state with its clocks in it and its charge from its window
+    # The wake window opens a clock after the header turned on, so the wake holds one clock more.
     states, driver = {}, {}
-    clocks, logic, clock = state_charge(holding, "holding", leak["holding"])
-    states["holding"] = (HOLD_CLOCKS, logic + clock, leak["holding"])
-    driver["holding"] = clock
-    for name in ("waking", "settling", "sampling", "opened"):
-        clocks, logic, clock = state_charge(wake, name, leak[name])
-        # the window opens a clock after the header turned on, so the wake holds one clock more
-        clocks += name == "waking"
+    for name, window, clocks in [("holding", holding, HOLD_CLOCKS), ("waking", wake, waking_clocks + 1),
+                                 ("settling", sample, SETTLE), ("sampling", sample, SAMPLE),
+                                 ("opened", sample, 1)]:
+        _, logic, clock = state_charge(window, name, leak[name])
         states[name] = (clocks, logic + clock, leak[name])
         driver[name] = clock
 
@@ -520,10 +617,6 @@ def bench(folder, running_delay, vdd_record=None, jobs=WORKERS):
     for name, (clocks, charge, leakage_current) in states.items():
         figures[f"{name}_charge_fc"] = charge * 1e15
         figures[f"{name}_leakage_na"] = leakage_current * 1e9
-    if vdd_record is not None:
-        vdd = vdd_average(vdd_record)
-        figures["vdd_na"] = vdd * 1e9
-        figures["average_na"] = (vdd + average) * 1e9
     return figures
 
 
@@ -531,8 +624,8 @@ def main(argv=None):
     parser = argparse.ArgumentParser()
     parser.add_argument("--running-delay", type=float, default=RUNNING_DELAY,
                         help="seconds from the header turning on to running_d rising")
-    parser.add_argument("--vdd-record", type=Path,
-                        help="wrdata file of the hold bench with time, i(vdd) and v(hdr_off)")
+    parser.add_argument("--hold-deck", type=Path,
+                        help="the hold bench's deck, run beside the windows for the supply currents and the running delay")
     parser.add_argument("--out", type=Path, help="folder for the decks and records")
     parser.add_argument("--jobs", type=int, default=WORKERS, help="ngspice runs at once")
     parser.add_argument("--full", action="store_true",
@@ -551,7 +644,7 @@ def main(argv=None):
         elif arguments.full:
             figures = full(folder.resolve(), arguments.running_delay)
         else:
-            figures = bench(folder.resolve(), arguments.running_delay, arguments.vdd_record, arguments.jobs)
+            figures = bench(folder.resolve(), arguments.running_delay, arguments.hold_deck, arguments.jobs)
     except (BenchError, ValueError) as error:
         print(f"sleep_current: {error}", file=sys.stderr)
         return 1

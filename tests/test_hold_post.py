@@ -5,7 +5,7 @@ from pigvolt import hold_post, sh_stress
 from conftest import parse_figures
 
 EDGES = {"open1": 1e-3, "close1": 32e-3, "open2": 33e-3, "close2": 64e-3, "open3": 65e-3}
-COLUMNS = ("time", "v(vref)", "v(vcore)", "v(vddr)", "v(xsample.hold)")
+COLUMNS = hold_post.COLUMNS
 
 
 def hold_record(folder, core_dies=True):

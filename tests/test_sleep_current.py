@@ -87,7 +87,7 @@ def test_wake_window_runs_to_the_first_hold_clock():
     register = bench.registers(netlist())
     wake = {window.name: window for window in bench.windows(register, 100e-6)}["wake"]
     # running_d rises 84.7 us into the window, is first seen at the edge at 106.8 us (index 3)
-    assert wake.clocks == 3 + 2 + bench.SETTLE + bench.SAMPLE + 2
+    assert wake.clocks == 3 + 2 + bench.WAKE_SETTLING
     assert wake.running[1] == pytest.approx(100e-6 - PERIOD / 2)
 
 
@@ -142,36 +142,66 @@ def test_records_out_of_their_states_fail():
         bench.state_charge(record, "waking", 2e-9)
 
 
-def write_hold_record(path, periods=2, rows=None):
+def write_hold_record(path, periods=2, rows=None, running=True):
+    """Periods of 1040 clocks: 1024 with the header off drawing 1 nA from vdd, 16 awake drawing
+    20 nA, with running_d up from 40 us after the header turns on; the shifters draw 0.5 nA from
+    vddd and the trim pins 2 nA from their own source."""
     period = 1040 * PERIOD
     time = np.linspace(0, (periods + 0.5) * period, 20001)
     phase = (time - 0.2 * period) % period
     header = np.where((time > 0.2 * period) & (phase < 1024 * PERIOD), 1.2, 0.0)
-    # 20 nA while awake, 1 nA while held
+    awake = (time > 0.2 * period) & (phase > 1024 * PERIOD + 40e-6)
     current = np.where(header > 0.6, 1e-9, 20e-9)
-    lines = ["time i(vdd) v(hdr_off)"]
-    lines += [f"{t:.12e} {-i:.12e} {h:.6e}" for t, i, h in zip(time, current, header)]
+    columns = {"i(vsupply)": -current, "i(vtrimhigh)": np.full_like(time, -2e-9),
+               "i(vlogic)": np.full_like(time, -0.5e-9), "v(xsh.hdr_off)": header,
+               "v(xsh.running_d)": np.where(awake & running, 1.2, 0.0)}
+    lines = ["time " + " ".join(columns)]
+    lines += [" ".join(f"{value:.12e}" for value in row) for row in zip(time, *columns.values())]
     if rows:
         lines += rows
     path.write_text("\n".join(lines) + "\n")
-    return (1024 * 1e-9 + 16 * 20e-9) / 1040
+    return (1024 * 1e-9 + 16 * 20e-9) / 1040 + 2e-9
 
 
-def test_vdd_average_over_whole_periods(tmp_path):
+def test_hold_record_over_whole_periods(tmp_path):
     expected = write_hold_record(tmp_path / "hold.txt")
-    assert bench.vdd_average(tmp_path / "hold.txt") == pytest.approx(expected, rel=2e-3)
+    supplies = bench.hold_figures(tmp_path / "hold.txt")
+    assert supplies.vdd == pytest.approx(expected, rel=2e-3)
+    assert supplies.vddd == pytest.approx(0.5e-9)
+    assert supplies.periods == 2
+    assert supplies.running_delay == pytest.approx(40e-6, abs=2 * 1040 * PERIOD * 2.5 / 20000)
 
 
-def test_garbled_vdd_records_fail(tmp_path):
+def test_garbled_hold_records_fail(tmp_path):
     write_hold_record(tmp_path / "short.txt", periods=0.6)
     with pytest.raises(BenchError):
-        bench.vdd_average(tmp_path / "short.txt")
-    write_hold_record(tmp_path / "nan.txt", rows=["1 nan 0"])
+        bench.hold_figures(tmp_path / "short.txt")
+    write_hold_record(tmp_path / "dead.txt", running=False)
+    with pytest.raises(BenchError):
+        bench.hold_figures(tmp_path / "dead.txt")
+    write_hold_record(tmp_path / "nan.txt", rows=["1 nan 0 0 0 0"])
     with pytest.raises(ValueError):
-        bench.vdd_average(tmp_path / "nan.txt")
+        bench.hold_figures(tmp_path / "nan.txt")
     (tmp_path / "columns.txt").write_text("time i(vddd)\n0 1\n1 1\n")
     with pytest.raises(ValueError):
-        bench.vdd_average(tmp_path / "columns.txt")
+        bench.hold_figures(tmp_path / "columns.txt")
+
+
+def test_hold_deck_takes_the_header_and_cells(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_HEADER", "/run/header.spice")
+    monkeypatch.setenv("SIGNOFF_NETLIST", "/run/cells.spice")
+    text = bench.hold_deck("benches/hold.sp")
+    lines = text.splitlines()
+    assert lines[1:3] == [".include /run/header.spice", ".include /run/cells.spice"]
+    assert ".subckt pigvolt_sh vdd vddd vss vref trim0 trim1 trim2 trim3 trim4 clk rst_n sleep hold0 hold1 ready" in lines
+    assert f'sim_args=["{bench.ROOT}/build/seq/pigvolt_seq.vvp"]' in text
+    assert "$ROOT" not in text
+    assert f".param stop='sleep_at+{bench.ONE_PERIOD_CLOCKS}*clock'" in lines
+    assert not [line for line in lines if line.startswith(("meas ", "echo "))]
+    assert any(line.startswith("wrdata hold.txt") for line in lines)
+    monkeypatch.delenv("SIGNOFF_NETLIST")
+    with pytest.raises(BenchError):
+        bench.hold_deck("benches/hold.sp")
 
 
 def fake_ngspice(folder, text):
