@@ -30,10 +30,16 @@ check: test layout-rules klayout-lvs signoff
 test: $(VENV)/installed
 	$(PYTHON) -m pytest -q tests
 
+# The configurations run side by side, so that the long runs of one fill the cores that the last
+# runs of another leave idle. Each log is printed once all have finished.
 signoff: extracted model $(VENV)/installed build/seq/pigvolt_seq.vvp build/seq/pigvolt_seq.spice
 	@echo "open items in signoff/pending:"
 	@cat signoff/pending
-	@for config in $(CONFIGS); do signoff run $$config || exit 1; done
+	@mkdir -p build/signoff-logs
+	@pids=""; for config in $(CONFIGS); do \
+	    signoff run $$config > build/signoff-logs/$$(basename $$config .toml).log 2>&1 & pids="$$pids $$!"; \
+	done; status=0; for pid in $$pids; do wait $$pid || status=1; done; \
+	for config in $(CONFIGS); do cat build/signoff-logs/$$(basename $$config .toml).log; done; exit $$status
 
 model: build/model/pigvolt.osdi
 

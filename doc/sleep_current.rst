@@ -1,7 +1,7 @@
-Sleep current of the sequencer
-==============================
+Sleep current of the sample-and-hold
+====================================
 
-The row sleep_current holds the average current from vdd and vddd in sleep mode at hold code 1 and the typical corner. The sequencer's share is its vddd current, taken from the synthesised netlist (build/seq/pigvolt_seq.spice) on the kit's standard-cell SPICE at transistor level. A whole period of the logic at transistor level runs for hours, so ``python3 -m pigvolt.sleep_current`` simulates short windows of it instead and scales them to one refresh period by the clocks that each state takes in it.
+The row sleep_current holds the average current from vdd and vddd in sleep mode at hold code 1 and the typical corner. Its bench is a command, ``python3 -m pigvolt.sleep_current --hold-deck benches/hold.sp``, whose cells are every leaf of the top. It runs the hold bench's deck of the top for one whole refresh period and averages the supply currents over it. It takes the sequencer's share from short windows of the synthesised netlist (build/seq/pigvolt_seq.spice) on the kit's standard-cell SPICE at transistor level, since a whole period of the logic at transistor level runs for hours, and scales the windows to one refresh period by the clocks that each state takes in it.
 
 Refresh period
 --------------
@@ -21,8 +21,8 @@ At hold code 1 the period runs from one opening of the switch to the next:
      - 1024
      - the hold count of code 1
    * - WAKING
-     - 6
-     - running_d, which rises 100 us after the header turns on, then two clocks in the synchroniser
+     - 4
+     - running_d, which rises about 37 us after the header turns on at the typical corner, then two clocks in the synchroniser
    * - SETTLING
      - 8
      - SETTLE
@@ -30,7 +30,12 @@ At hold code 1 the period runs from one opening of the switch to the next:
      - 4
      - SAMPLE
 
-That is 1043 clocks (31.83 ms) in all. The 100 us running delay is a placeholder until the hold bench gives the reference's own, and ``--running-delay`` changes it. The average is taken over the whole period, not over the 1024 clocks of the hold alone.
+That is 1041 clocks (31.77 ms) in all at the typical corner, the same as the hold bench's record from one opening of the switch to the next. The average is taken over the whole period, not over the 1024 clocks of the hold alone.
+
+Supply share
+------------
+
+The command builds its deck from benches/hold.sp with the corner's header and cells, as a signoff run does, and puts the project's own includes in whole, since ngspice does not replace $ROOT inside them. It stops the run 1,100 clocks after sleep rises, which holds one whole period from the header turning off to its turning off again, and leaves out the deck's measures of the second period. The vdd share is the mean current of the supply source and of the trim pins' source, which stands for the same supply, from the first rise of hdr_off to the last. The deck's vddd source feeds the shifters alone, since the sequencer runs there in d_cosim, and its mean is the shifters' share. The record also gives the time from the header turning on to running_d rising, which sets the wake window.
 
 Windows
 -------
@@ -45,23 +50,27 @@ Each window starts its flip-flops in a state through .ic on the slave latch of e
      - Clocks
      - Gives
    * - holding
-     - HOLDING, count 8, running_d low
-     - 8
+     - HOLDING, count 4, running_d low
+     - 4
      - the charge a hold clock and the hold's leakage
    * - wake
-     - WAKING, count 0, half a clock after the header turned on
-     - 19
-     - the charge a clock of WAKING, SETTLING, SAMPLING and OPENED, and the leakage of WAKING
+     - WAKING, count 0, half a clock after the header turned on, running_d rising after the delay of the hold record
+     - 5 at the typical corner
+     - the charge a clock of WAKING and its leakage
+   * - sample
+     - SETTLING, count 3, running_d high
+     - 10
+     - the charge a clock of SETTLING, SAMPLING and OPENED
    * - settling_leakage, sampling_leakage, opened_leakage
      - each state, running_d high
      - none
      - the leakage of each state
 
-Counting from 8 to 16 toggles two count bits a clock, the mean of a whole hold. The leakage is the mean current from 0.1 to 0.4 clocks, before the first edge, with the clock stopped low. The charge a clock is the mean current over the state's clocks, each taken from a quarter clock before its rising edge, less that leakage, divided by the clock frequency. It includes the charge that the clock source sends into the clock pins, which a clock driver on vddd draws from the supply. The drivers of sleep, running_d and rst_n are not counted. The state after each edge is read from hdr_off, smp_open and the two low state bits, and the command fails if a window leaves its expected sequence.
+Counting from 4 to 8 toggles two count bits a clock, the mean of a whole hold. The leakage is the mean current from 0.1 to 0.4 clocks, before the first edge, with the clock stopped low. The charge a clock is the mean current over the state's clocks, each taken from a quarter clock before its rising edge, less that leakage, divided by the clock frequency. It includes the charge that the clock source sends into the clock pins, which a clock driver on vddd draws from the supply. The drivers of sleep, running_d and rst_n are not counted. The state after each edge is read from hdr_off, smp_open and the two low state bits, and the command fails if a window leaves its expected sequence.
 
 The wake window begins after the edge that enters the wake, so the clock in which the count returns from 1023 to 0 is not simulated there. The period counts it with the mean charge of the other waking clocks. The tail run below measures it.
 
-Each deck includes $SIGNOFF_HEADER (method=gear, reltol=1e-4, trtol=1), the kit's sg13g2_stdcell.spice and the netlist. The clock and the inputs are PWL sources with 1 ns edges, each edge listed, and the transient runs with a 100 ns print step and a largest step of 2 us. Every node has 1e-17 F to ground (cshunt), without which runs stopped on a time step too small at a clock edge (see the note on the sequencer's time step in doc/failures). Each window is its own ngspice run with one thread, two at a time. Nearly every time point falls within 100 ns of a clock edge, so a clock costs about 19 s on one thread. With two runs at a time the wake window sets the command's time, about 6 minutes in a trial of that window alone.
+Each window's deck includes $SIGNOFF_HEADER (method=gear, reltol=1e-4, trtol=1), the kit's sg13g2_stdcell.spice and the netlist. The clock and the inputs are PWL sources with 1 ns edges, each edge listed, and the transient runs with a 100 ns print step and a largest step of 2 us. Every node has 1e-17 F to ground (cshunt), without which runs stopped on a time step too small at a clock edge (see the note on the sequencer's time step in doc/failures). Each window and the hold deck is its own ngspice run with one thread, four at a time. Nearly every time point of a window falls within 100 ns of a clock edge, so a clock costs about 19 s on one thread. The wake window starts once the hold deck has finished, and the command takes about 6.5 minutes at the typical corner.
 
 Figures
 -------
@@ -85,12 +94,14 @@ The command prints these lines on stdout, and messages on stderr:
      - the clocks of the period and of its wake
    * - STATE_charge_fc, STATE_leakage_na
      - the charge a clock and the leakage of each state
-   * - vdd_na, average_na
-     - with ``--vdd-record``: the mean vdd current of a hold record, and the sum of it and logic_na
+   * - running_delay_us
+     - the time from the header turning on to running_d rising, from the hold deck, or from ``--running-delay`` without it
+   * - vdd_na, shift_vddd_na, hold_periods
+     - with ``--hold-deck``: the mean vdd current of the hold deck's periods, the shifters' vddd current and the number of whole periods
+   * - average_na
+     - with ``--hold-deck``: the sum of vdd_na, shift_vddd_na and logic_na, the row's figure
 
-It exits non-zero, with no figures, when ngspice reports an error or a time step too small, when a record is missing or holds a value that is not a number, or when a window leaves its sequence. It builds the netlist with ``make seq-netlist`` when build/seq/pigvolt_seq.spice is missing.
-
-The row's figure is average_na, the sum of the vdd and vddd shares. Until the hold bench exists the command is run without ``--vdd-record``, prints no average_na, and the row stays on the pending list. The record for ``--vdd-record`` is an ngspice wrdata file (wr_singlescale and wr_vecnames) with the columns time, i(vdd) and v(hdr_off), where vdd is the name of the supply source. The vdd current is averaged over the whole periods between the first and the last rise of hdr_off.
+It exits non-zero, with no figures, when ngspice reports an error or a time step too small, when a record is missing or holds a value that is not a number, when the hold record has no whole period or a wake whose running_d never rises, or when a window leaves its sequence. It builds the netlist with ``make seq-netlist`` and the sequencer's Icarus image with ``make seq-vvp`` when they are missing.
 
 Outside signoff, ``make sleep-current`` takes the typical corner's header and ngspice start-up file from ``signoff sim signoff/pigvolt_sh.toml sequence --corner typical`` and runs the command into build/sleep/windows.
 

@@ -6,7 +6,7 @@ from pigvolt.measure import window_mean
 from pigvolt.ngspice_data import read_params, read_wrdata
 from pigvolt.post import VREF_LIMIT, VREF_NOMINAL, run_bench
 
-COLUMNS = ("time", "v(vref)", "v(xsh.vcore)", "v(xsh.vddr)", "v(xsh.xsample.hold)")
+COLUMNS = ("time", "v(vref)", "v(xsh.vcore)", "v(xsh.vddr)", "v(xsh.xsample.hold)", "v(xsh.hdr_off)")
 EDGES = ("open1", "close1", "open2", "close2", "open3")
 CONTINUOUS_WINDOW = 100e-6
 BEFORE = 1e-6
@@ -14,6 +14,9 @@ STEP_WINDOW = 10e-6
 DROOP_START = 20e-6
 SETTLED_AFTER = 20e-6
 DEAD_CORE = 0.1
+CLOCK = 1 / 32768
+HOLD_CLOCKS = 1024
+CLOCK_SLACK = 0.25
 
 
 def hold(folder):
@@ -32,6 +35,17 @@ def hold(folder):
     continuous, _ = window_mean(time, pin, edges[0] - CONTINUOUS_WINDOW, edges[0])
     if not abs(continuous - VREF_NOMINAL) <= VREF_LIMIT * VREF_NOMINAL:
         raise ValueError(f"the pin averages {continuous:.4g} V before sleep, not a running reference")
+
+    # the sequencer must have counted every clock of each hold, since it runs beside the solver
+    header = data["v(xsh.hdr_off)"]
+    above = header >= 0.5 * np.max(header)
+    rises = time[np.flatnonzero(above[1:] & ~above[:-1]) + 1]
+    falls = time[np.flatnonzero(~above[1:] & above[:-1]) + 1]
+    if len(rises) < 2 or len(falls) < 2 or not rises[0] < falls[0] < rises[1] < falls[1]:
+        raise ValueError("hdr_off does not rise and fall twice in the record")
+    for begin, end in zip(rises[:2], falls[:2]):
+        if abs((end - begin) / CLOCK - HOLD_CLOCKS) > CLOCK_SLACK:
+            raise ValueError(f"a hold lasts {(end - begin) / CLOCK:.2f} clocks, not {HOLD_CLOCKS}")
 
     # each hold must have let the core die, or it held nothing
     holds = ((params["open1"], params["close1"]), (params["open2"], params["close2"]))

@@ -6,9 +6,10 @@ from conftest import parse_figures
 
 EDGES = {"open1": 1e-3, "close1": 32e-3, "open2": 33e-3, "close2": 64e-3, "open3": 65e-3}
 COLUMNS = hold_post.COLUMNS
+CLOCK = 1 / 32768
 
 
-def hold_record(folder, core_dies=True):
+def hold_record(folder, core_dies=True, hold_clocks=1024):
     """A pin at 1.2 V that jumps up 0.1 mV at each opening, droops 0.2 mV over each hold and
     returns to 1.2 V at each closing, with a 0.5 mV spike lasting 1 us after the first opening."""
     time = np.unique(np.concatenate([np.linspace(0, 66e-3, 6601)]
@@ -22,9 +23,13 @@ def hold_record(folder, core_dies=True):
         if core_dies:
             core[inside & (time > begin + 100e-6)] = 0.0
     pin[(time > EDGES["open1"]) & (time < EDGES["open1"] + 1e-6)] = 1.2 + 0.5e-3
+    # the header turns off a clock after each of the first two openings, for hold_clocks
+    header = np.zeros_like(time)
+    for opening in (EDGES["open1"], EDGES["open2"]):
+        header[(time > opening + CLOCK) & (time < opening + CLOCK + hold_clocks * CLOCK)] = 1.2
     names = " ".join(f"{name:<20}" for name in COLUMNS)
     rows = [" ".join(f"{value:<20.12e}" for value in row)
-            for row in zip(time, pin, core, core * 2.75, pin)]
+            for row in zip(time, pin, core, core * 2.75, pin, header)]
     (folder / "hold.txt").write_text(names + "\n" + "\n".join(rows) + "\n")
     (folder / "hold_params.txt").write_text("".join(f"{name} = {value}\n" for name, value in EDGES.items()))
 
@@ -54,6 +59,14 @@ def test_core_that_never_dies_fails(monkeypatch, capsys, tmp_path):
     assert status == 1
     assert figures == {}
     assert "header not off" in error
+
+
+def test_miscounted_hold_fails(monkeypatch, capsys, tmp_path):
+    hold_record(tmp_path, hold_clocks=1000)
+    status, figures, error = run(monkeypatch, capsys, tmp_path)
+    assert status == 1
+    assert figures == {}
+    assert "not 1024" in error
 
 
 def test_missing_edge_fails(monkeypatch, capsys, tmp_path):
