@@ -123,6 +123,16 @@ echo "vddr = $&point" >> operating_point.txt
 let point = v(xheader.middle)
 echo "middle = $&point" >> operating_point.txt
 
+* frozen noise
+* An estimate: the switch opens at an instant, so the hold capacitor keeps the whole noise of its
+* node, which the sample filter has already limited. The supply gets an ac value for the analysis,
+* which without one stopped with "Too many iterations without convergence".
+alter vsupply acmag=1
+noise v(xsample.hold) vsupply dec 10 1 100meg
+let frozen_noise_uv = onoise_total*1e6
+print frozen_noise_uv
+alter vsupply acmag=0
+
 set wr_singlescale
 set wr_vecnames
 alter vprobe acmag=1

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The table holds the faults found in the plan before design and the cases of a second reading of the plan. Each row names the fix as built and the bench or run that covers it. Rows whose run does not exist yet are listed in ``signoff/pending``. The figures of rows R4, R6 and R12 come from ``signoff sim signoff/pigvolt.toml BENCH --corner NAME -j 2`` at each corner, and those of R9 from ``signoff sim signoff/pigvolt.toml trim --samples 20 -j 2``, all on the schematic. The figures of rows R18 to R21 come from ``signoff run signoff/pigvolt.toml`` on commit 4bc4a5d, with the core extracted, and those of rows R27 to R31 from the same command on commit a47ce82, with the core and the amplifier extracted. The figures of rows R22 to R26 and R33 come from ``signoff run signoff/pigvolt_sh.toml`` on commit 60113bd, a first cut of the sample-and-hold in which the benches drive the header's and the switch's gates from ideal sources. Their open parts stand in ``signoff/pending``.
+The table holds the faults found in the plan before design and the cases of a second reading of the plan. Each row names the fix as built and the bench or run that covers it. Rows whose run does not exist yet are listed in ``signoff/pending``. The figures of rows R4, R6 and R12 come from ``signoff sim signoff/pigvolt.toml BENCH --corner NAME -j 2`` at each corner, and those of R9 from ``signoff sim signoff/pigvolt.toml trim --samples 20 -j 2``, all on the schematic. The figures of rows R18 to R21 come from ``signoff run signoff/pigvolt.toml`` on commit 4bc4a5d, with the core extracted, and those of rows R27 to R31 from the same command on commit a47ce82, with the core and the amplifier extracted. The figures of rows R22 to R26 and R33 come from ``signoff run signoff/pigvolt_sh.toml`` on commit c5c6ee0, a first cut of the sample-and-hold in which the hold, sleep_current, sh_startup and sh_modes benches simulate the top with its shifters and the sequencer in d_cosim, and the loop and stress benches drive the header's and the switch's gates from ideal sources. Their open parts stand in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -121,27 +121,27 @@ The table holds the faults found in the plan before design and the cases of a se
      - A sample switch with its well on vdd is barely on, so its conductance moves about 300 times over 2.2 to 3.6 V.
      - high
      - The switch (w=1u, l=0.5u) and the dummy of pigvolt_sample have their wells on the pin.
-     - Project row switch_conductance_spread and the sh_switch bench: 58.4, 53.3 and 63.0 uS at typical, slow and fast, the same within 1% from 2.2 to 3.6 V. sh_startup_time 40.7, 84.5 and 24.4 us.
+     - Project row switch_conductance_spread and the sh_switch bench: 58.4, 53.3 and 63.0 uS at typical, slow and fast, the same within 1% from 2.2 to 3.6 V. sh_startup_time on the top 41.6, 90.9 and 24.8 us.
    * - R23
      - Oxide overstress in every hold, at the switch gate, the header's gate and the trim switches.
      - high
      - The header is a cascoded pair whose cascode gate stops about 1 V below vdd. The shifters have cascoded outputs and take the switch's off level from a hold rail a threshold below vdd. A dead-rail path in the trim leaf was tried and taken out, because it overstressed its own pmos in pigvolt (doc/failures/trim_dead_rail_stress.rst).
-     - Project rows sh_gate_stress_source and sh_gate_stress_drain on the header and sample leaves (3.20 V at every corner), shift_gate_stress_source and shift_gate_stress_drain on the shifters (3.08 V at most). The trim leaf in a hold is open, and the switch's off level is 1.44 V at slow and 2.2 V, short of the plan's 2.2 V, which signoff/pending lists.
+     - Project rows sh_gate_stress_source and sh_gate_stress_drain on the header and sample leaves (3.20 V at every corner), shift_gate_stress_source and shift_gate_stress_drain on the shifters (3.08 V at most), at trim code 15. Codes 0 and 31, the trim leaf in a hold and the switch's off level of 1.44 V at slow and 2.2 V, short of the plan's 2.2 V, are open in signoff/pending.
    * - R24
      - The hold capacitor could break the start-up at slow and the phase margin at fast.
      - high
      - The 10 pF hold capacitor sits behind 1.76 Mohm of rhigh and is connected from the start, since the pin starts in time without gating.
-     - sh_startup_time 84.5 us at slow and sh_phase_margin 65.8 degrees at fast with 5 pF.
+     - sh_startup_time 90.9 us at slow on the top, with vddd at 0 V and the shifters holding the header on and the switch closed, and sh_phase_margin 65.8 degrees at fast with 5 pF.
    * - R25
      - The running node cannot be shifted down by voltage.
      - high
-     - An eighth of the start-up's bias is copied on vddr and passed only while first is low, into an nmos mirror that pulls a vddd node against a weak pull-up.
-     - Project rows running_dead and running_armed (0.1 mV at most) and running_high (vddd at every corner). The wake whose core never starts belongs to sh_modes, which has no bench yet.
+     - An eighth of the start-up's bias is copied on vddr and passed only while first is low, into an nmos mirror that pulls a vddd node against a weak vddd pull-up.
+     - Project rows running_dead and running_armed (0.1 mV at most) and running_high (vddd at every corner). In sh_modes at the typical corner a wake at 0.9 V, where the core cannot start, keeps running_d low and ready falls at the sequencer's timeout (rows sh_modes_dead_wake_running and sh_modes_dead_wake_ready).
    * - R26
      - A whole period of the synthesised sequencer at transistor level takes too long for CI, and the logic draws more than budgeted.
      - medium
-     - ``python3 -m pigvolt.sleep_current`` takes the charge a clock and the leakage of each state from short transistor-level windows and scales them to a period. ``make sleep-current-full`` runs a whole period outside CI.
-     - The sequencer's share is 46.08 nA at the typical corner (doc/sleep_current.rst). The command takes 8.5 minutes, the vdd share is not yet added, and the whole-period run was stopped after 90 clocks, so sleep_current stands in signoff/pending.
+     - The sleep_current bench is a command that runs the hold bench's deck of the top for one whole period for the supply currents, and takes the sequencer's charge a clock and leakage in each state from short transistor-level windows of its synthesised netlist, scaled to the period. ``make sleep-current-full`` runs a whole period outside CI.
+     - sleep_current 72.2 nA at the typical corner against 100 nA: 24.8 nA from vdd and the trim pins, 0.8 nA for the shifters and 46.6 nA for the sequencer (doc/sleep_current.rst). The whole-period run was stopped after 90 clocks, which signoff/pending lists.
    * - R33
      - The hold branch loads the loop at the pin inside the crossover, and sh_loop covered only the closed switch.
      - high

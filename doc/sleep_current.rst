@@ -113,7 +113,23 @@ Whole period
 Results
 -------
 
-The windows, with the command of ``make sleep-current`` and ``--jobs 1``, on commit aec99de (8.5 minutes on one thread):
+The sleep_current bench of ``signoff run signoff/pigvolt_sh.toml`` on commit c5c6ee0, at the typical corner, took 7 minutes:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Share
+     - Current (nA)
+   * - vdd and the trim pins (vdd_na)
+     - 24.78
+   * - the shifters on vddd (shift_vddd_na)
+     - 0.82
+   * - the sequencer on vddd (logic_na)
+     - 46.57
+   * - average_na, against 100
+     - 72.17
+
+The hold record gave a period of 1041 clocks and a running delay of 36.7 us, so the wake holds 4 clocks. The windows gave these figures for the sequencer:
 
 .. list-table::
    :header-rows: 1
@@ -124,26 +140,28 @@ The windows, with the command of ``make sleep-current`` and ``--jobs 1``, on com
      - Leakage (nA)
    * - HOLDING
      - 1024
-     - 668.86
-     - 24.12
+     - 688.38
+     - 23.99
    * - WAKING
-     - 6
-     - 697.16
+     - 4
+     - 720.44
      - 24.26
    * - SETTLING
      - 8
-     - 710.61
+     - 683.19
      - 24.38
    * - SAMPLING
      - 4
-     - 772.91
+     - 772.71
      - 24.18
    * - OPENED
      - 1
-     - 925.39
+     - 926.20
      - 24.09
 
-The sequencer draws 46.08 nA from vddd over the period (logic_na), 24.13 nA of it leakage and 669.99 fC a clock (logic_charge_fc), of which 116.41 fC goes into the clock pins. The budgets of the sample-and-hold in Revision 3 of the architecture give the sequencer 35 to 45 nA. The same windows on the decks of commit 93c7bfe, without the shunt, gave 46.05 nA.
+The sequencer draws 23.99 nA of leakage and 689.02 fC a clock on average, of which 116.36 fC goes into the clock pins. The budgets of the sample-and-hold in Revision 3 of the architecture give the sequencer 35 to 45 nA and the whole 70 to 75 nA.
+
+Earlier, with a hold window of 8 clocks from count 8 and a wake window that ran to the next hold, the command of ``make sleep-current`` with ``--jobs 1`` on commit aec99de gave 46.08 nA for the sequencer, 668.86 fC a hold clock and 24.12 nA of hold leakage, in 8.5 minutes on one thread. The hold window of 4 clocks from count 4 reads 688.38 fC, 3% more, though both windows toggle two count bits a clock on average.
 
 The tail run (``--tail``) on commit aec99de ran 26 clocks in 7.2 minutes, and its wake, from the edge that turns the header on to the next opening of the switch, drew 49.53 nA over 19 clocks. The windows' figures for the same clocks give 48.23 nA. The 1.3 nA between them is mostly the edge that enters the wake, which the wake window does not simulate (its count returns from 1023 to 0), and it adds 0.02 nA to the mean over the period.
 

@@ -109,35 +109,41 @@ pigvolt_sh keeps VREF on its pin while the reference sleeps, so that an always-o
 | hold0, hold1 | input | hold of 256 times four to the power of hold[1:0] clocks |
 | ready | output | high while the pin follows a settled core or holds a valid sample |
 
-The leaves pigvolt_header (a cascoded PMOS pair of about 1.6 kohm), pigvolt_sample (a PMOS switch and a dummy with their wells on the pin, and 10 pF of cap_cmim behind 1.76 Mohm of rhigh) and pigvolt_shift (up-shifters with cascoded outputs and a detector that forces the safe state without vddd, and running_d shifted down by current), the start-up's first and bias ports and the sequencer rtl/pigvolt_seq.sv (25 flip-flops, doc/sequencer.rst) are built. The top spice/pigvolt_sh.spice is drafted but not yet simulated. The hold, start-up, loop and stress benches instantiate pigvolt on vddr with the header and sample leaves and drive their gates from ideal sources at the shifters' levels, and the shifter's benches use stand-ins for the header and the switch. signoff/pending lists what is missing.
+The leaves pigvolt_header (a cascoded PMOS pair of about 1.6 kohm), pigvolt_sample (a PMOS switch and a dummy with their wells on the pin, and 10 pF of cap_cmim behind 1.76 Mohm of rhigh) and pigvolt_shift (up-shifters with cascoded outputs and a detector that forces the safe state without vddd, and running_d shifted down by current), the start-up's first and bias ports and the sequencer rtl/pigvolt_seq.sv (25 flip-flops, doc/sequencer.rst) are built, and the top spice/pigvolt_sh.spice joins them. The hold, sleep_current, sh_startup and sh_modes benches simulate that top with the sequencer in d_cosim under Icarus, bridged at vddd levels into the shifters' transistors. sh_loop and sh_stress wire the leaves with the header's and the switch's gates on ideal sources at the shifters' levels, and the shifter's own benches use stand-ins for the header and the switch. signoff/pending lists what is missing.
 
-Every figure below is from `signoff run signoff/pigvolt_sh.toml` on commit 60113bd, with the core and the amplifier extracted. That commit also held a dead-rail path in the trim leaf, which was taken out afterwards because it overstressed a device in pigvolt (doc/failures/trim_dead_rail_stress.rst). The table was not rerun as a whole after that. sh_loop at the slow corner, shift_running at typical and shift_stress at fast with a 1 us ramp were run again with `signoff sim` and moved by at most 0.1 dB and 0.01 V. The run ends in SIGNOFF OPEN, because the fast corner's hold rows are missed and sleep_current has no bench yet, all listed in signoff/pending. Rows marked project are the project's own.
+Every figure below is from `signoff run signoff/pigvolt_sh.toml` on commit c5c6ee0, with the core and the amplifier extracted, except frozen_noise, which came afterwards and is from `signoff sim signoff/pigvolt_sh.toml sh_loop --at cload=2e-12` at each corner on the commit that added it, where the loop rows read as in the full run. The run ends in SIGNOFF OPEN, and every row that it misses stands in signoff/pending. Rows marked project are the project's own. The sh_modes rows are judged at the typical corner only in this first cut, and so are the four gate-stress rows since that run, to keep CI within 30 minutes.
 
 | Row | Limit | Typical | Slow | Fast | Unit |
 |---|---|---|---|---|---|
-| held_vref_typical and held_vref, two holds at hold[1:0] = 1 | at most 1 | 0.18 | 0.15 | 8.32 (missed) | mV |
-| refresh_step (project), within 10 us of a switch edge | at most 0.2 | 0.135 | 0.139 | 8.65 (missed) | mV |
-| droop (project), over one hold | at most 0.3 | 0.027 | 0.011 | 8.28 (missed) | mV |
-| sh_startup_time, -40 and 85 C, 1 us and 10 ms ramps, 2 pF | at most 200 | 40.7 | 84.5 | 24.4 | us |
+| held_vref_typical and held_vref, two holds at hold[1:0] = 1 | at most 1 | 0.96 | 0.70 | 10.5 (missed) | mV |
+| sleep_current, vdd and vddd, hold[1:0] = 1 | at most 100 | 72.2 | not held | not held | nA |
+| sh_startup_time, -40 and 85 C, 1 us and 10 ms ramps, 2 pF | at most 200 | 41.6 | 90.9 | 24.8 | us |
 | sh_phase_margin, switch closed, 0, 2 and 5 pF | at least 50 | 74.9 | 82.4 | 65.8 | deg |
-| sh_gain_margin (project), out1 break, switch closed | at least 10 | 17.0 | 14.5 | 17.2 | dB |
-| sh_stage_phase_margin (project), gate break, switch closed | at least 50 | 69.3 | 70.4 | 64.5 | deg |
+| seq_failures and reset_unknown, Icarus | 0 | 0 | not held | not held | |
+| refresh_step (project), within 10 us of a switch edge | at most 0.2 | 1.03 (missed) | 0.73 (missed) | 10.6 (missed) | mV |
+| droop (project), over one hold | at most 0.3 | 0.023 | 0.0003 | 10.2 (missed) | mV |
+| sh_modes_recovery (project), reset, loss of vddd and a dip of vdd during a hold | at most 200 | 21.9 | not run | not run | us |
+| sh_modes_lost_logic_safe (project), header on and switch closed 2 ms after vddd falls during a hold | 1 | 0 (missed) | not run | not run | |
+| sh_modes_release (project), sleep falling during a hold | at most 1 | 1.10 (missed) | not run | not run | mV |
+| sh_modes_dead_wake_running and sh_modes_dead_wake_ready (project), a wake at 0.9 V | 0 and 1 | 0 and 1 | not run | not run | |
+| frozen_noise (project), estimate from .noise at the hold node, switch closed, 2 pF | at most 250 | 86.7 | 74.5 | 97.5 | uVrms |
+| sh_gain_margin (project), out1 break, switch closed | at least 10 | 17.1 | 14.6 | 17.1 | dB |
+| sh_stage_phase_margin (project), gate break, switch closed | at least 50 | 69.2 | 70.4 | 64.4 | deg |
 | sh_stage_gain_margin (project), gate break, switch closed | at least 10 | 32.9 | 35.8 | 30.4 | dB |
-| sh_open_phase_margin and sh_open_gain_margin (project), switch open | at least 50, at least 10 | 87.1, 16.2 | 92.1, 13.8 | 80.0, 17.7 | deg, dB |
-| sh_open_stage_phase_margin and sh_open_stage_gain_margin (project) | at least 50, at least 10 | 84.0, 22.8 | 83.2, 25.6 | 86.2, 20.3 | deg, dB |
+| sh_open_phase_margin and sh_open_gain_margin (project), switch open | at least 50, at least 10 | 87.1, 16.2 | 92.1, 13.9 | 80.0, 17.7 | deg, dB |
+| sh_open_stage_phase_margin and sh_open_stage_gain_margin (project) | at least 50, at least 10 | 84.5, 22.8 | 83.7, 25.6 | 86.5, 20.2 | deg, dB |
 | sh_gate_stress_source and sh_gate_stress_drain (project), header and sample leaves, 3.6 V | at most 3.3 | 3.20 | 3.20 | 3.20 | V |
 | shift_gate_stress_source and shift_gate_stress_drain (project), shifters, 3.6 V | at most 3.3 | 2.97 | 2.78 | 3.08 | V |
 | safe_header_on (project), vdd less hdr_g with vddd at 0 V | at least 0.9 | 1.19 | 1.09 | 1.28 | V |
 | safe_switch_closed (project), smp_g with vddd at 0 V | at most 0.1 | 0.00003 | 0.00002 | 0.00004 | V |
 | safe_dummy_off (project), smp_gb with vddd at 0 V | at least 1.2 | 1.36 | 1.27 | 1.45 | V |
-| running_dead and running_armed (project), running_d | at most 0.1 | 0.00007 | 0.0000004 | 0.0001 | V |
+| running_dead and running_armed (project), running_d | at most 0.1 | 0.000002 | 0.00000002 | 0.00005 | V |
 | running_high (project), running_d with the reference running | at least 0.97 | 1.20 | 1.08 | 1.32 | V |
 | switch conductance, 2.2 to 3.6 V (largest over smallest at most 2, project) | printed | 58.4 (1.00) | 53.3 (1.00) | 63.0 (1.00) | uS |
-| header_drop (project), 3 uA at 2.2 V | at most 20 | 4.85 | 4.99 | 4.74 | mV |
+| header_drop (project), 3 uA at 2.2 V | at most 20 | 4.85 | 4.98 | 4.74 | mV |
 | header_off_draw (project), 3.6 V, vddr at 0 V | at most 1000 | 1.1 | 0.007 | 122.9 | pA |
-| seq_failures and reset_unknown, Icarus | 0 | 0 | not held | not held | |
 
-At 85 C the kit's models leak about 2.2 pA through the pin's well junction and 1.5 pA through the switch's drain from the hold node, about forty times the budget, so the fast corner's hold rows are missed (doc/failures/hold_leakage_hot.rst). The sequencer's share of sleep_current is 46.08 nA at the typical corner from transistor-level windows of its synthesised netlist (doc/sleep_current.rst), and the row waits for the vdd share.
+The sleep current is 24.8 nA from vdd and the trim pins, 0.8 nA for the shifters from vddd and 46.6 nA for the sequencer, whose share comes from transistor-level windows of its synthesised netlist (doc/sleep_current.rst). At 85 C the kit's models leak about 2.2 pA through the pin's well junction and 1.5 pA through the switch's drain from the hold node, about forty times the budget, so the fast corner's hold rows are missed (doc/failures/hold_leakage_hot.rst). The shifters' gate edges step the pin by about 1 mV at each switch edge, against 0.2 mV with ideal ramps (doc/failures/sample_gate_edges.rst). When vddd is lost in the middle of a hold the shifters keep the header off (doc/failures/shift_lost_logic_supply.rst).
 
 ## Use
 
