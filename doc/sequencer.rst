@@ -183,6 +183,8 @@ D-cosim
 
 spice/pigvolt_seq_cosim.spice runs the compiled RTL (build/seq/pigvolt_seq.vvp, from ``make seq-vvp``) in Icarus through XSPICE d_cosim. Its inputs pass through adc_bridge against half of vddd, and its outputs through dac_bridge with 10 ns edges. dac_bridge takes its levels as fixed numbers, so it drives 0 to 1 V and a behavioural source multiplies that by v(vddd, vss). The deck benches/seq_cosim.sp (``make seq-cosim``) shows one sleep cycle at hold code 0, with an RC of 100 us from the header standing in for running_d. It takes vddd as a parameter, as a corner gives it, and the make target sets it (``VDDD=1.2`` by default).
 
+The hold, sleep_current, sh_startup and sh_modes benches of signoff/pigvolt_sh.toml run the sequencer the same way inside the top spice/pigvolt_sh.spice, so its outputs drive the shifters' transistors. Their clock has edges of 3 us. The input bridge turns a crossing into an event at whichever time point first sees it, and on slower edges, a triangle or a sine, the sequencer counted too few or too many clocks (doc/failures/cosim_slow_clock.rst). The hold bench's post script therefore checks that each hold lasts 1024 clocks.
+
 Results
 -------
 
