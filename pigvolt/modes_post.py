@@ -99,8 +99,46 @@ def modes(folder):
     return figures
 
 
+RUNNING_COLUMNS = ("time", "v(vref)", "v(smp_open)", "v(hdr_off)", "v(running_seen)")
+RUNNING_PARAMS = ("sleep_at", "fall_at", "fall_end", "vddd")
+CLOCK = 1 / 32768
+REOPEN_CLOCKS = 4
+
+
+def running_fall(folder):
+    """The pin's largest move from 1 us before running_d falls during a sample to the end of the
+    record, which holds the new wake, its sample and the next opening."""
+    data = read_wrdata(folder / "running.txt", RUNNING_COLUMNS)
+    params = read_params(folder / "running_params.txt", RUNNING_PARAMS)
+    time, pin = data["time"], data["v(vref)"]
+    if np.any(np.diff(time) <= 0):
+        raise ValueError("running.txt time is not increasing")
+    sleep_at, fall_at, fall_end, half = (params["sleep_at"], params["fall_at"], params["fall_end"],
+                                         0.5 * params["vddd"])
+    if not time[0] < sleep_at < fall_at < fall_end < time[-1]:
+        raise ValueError("sleep_at, fall_at and fall_end must lie in the record, in that order")
+    switch = data["v(smp_open)"]
+    opened = crossings(time, switch, half, True)
+    header_off = crossings(time, data["v(hdr_off)"], half, True)
+    header_on = crossings(time, data["v(hdr_off)"], half, False)
+    # the fall must come in a sample of sleep mode, after a hold, with the switch closed
+    if not (len(opened) and opened[0] < fall_at and len(header_off) and header_off[0] < fall_at
+            and len(header_on) and header_on[0] < fall_at and np.interp(fall_at, time, switch) < half):
+        raise ValueError(f"running_d falls at {fall_at:g} s outside a sample after a hold")
+    if np.interp(0.5 * (fall_at + fall_end), time, data["v(running_seen)"]) > half:
+        raise ValueError("running_d is high in the middle of its fall")
+    reopened = opened[opened > fall_at]
+    if not len(reopened) or reopened[0] > fall_at + REOPEN_CLOCKS * CLOCK:
+        raise ValueError(f"the switch does not open within {REOPEN_CLOCKS} clocks of the fall")
+    before = float(np.interp(fall_at - BEFORE, time, pin))
+    after = time >= fall_at
+    return {"pin_move_mv": float(np.max(np.abs(pin[after] - before))) * 1e3,
+            "reopen_us": float(reopened[0] - fall_at) * 1e6}
+
+
 def main(argv=None):
-    return run_bench("modes_post", {"modes": modes}, ["modes"] if argv is None else argv)
+    return run_bench("modes_post", {"modes": modes, "running": running_fall},
+                     sys.argv[1:] if argv is None else argv)
 
 
 if __name__ == "__main__":

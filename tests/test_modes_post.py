@@ -48,7 +48,7 @@ def write_record(folder, event, stop=6e-3, pin_after=None, dip_close=5e-3, wake=
 
 def run(monkeypatch, capsys, folder):
     monkeypatch.setenv("SIGNOFF_DIR", str(folder))
-    status = modes_post.main()
+    status = modes_post.main(["modes"])
     captured = capsys.readouterr()
     return status, parse_figures(captured.out), captured.err
 
@@ -133,3 +133,53 @@ def test_records_that_cannot_be_judged_fail(monkeypatch, capsys, tmp_path):
     text = (tmp_path / "modes.txt").read_text()
     (tmp_path / "modes.txt").write_text(text.replace("v(ready)", "v(readyb)"))
     assert run(monkeypatch, capsys, tmp_path)[0] == 1
+
+
+FALL_AT = 10.79e-3
+
+
+def write_running(folder, closed_at=10.775e-3, reopen_at=10.85e-3, move=0.3e-3, running_low=True):
+    """Sleep mode with one hold, the switch closing for a sample at closed_at, running_d low for two
+    clocks from FALL_AT, and the switch opening again at reopen_at; the pin moves by `move` 20 us
+    after the reopening."""
+    clock = 1 / 32768
+    time = np.unique(np.concatenate([np.linspace(0, 12.3e-3, 12301),
+                                     FALL_AT + np.array([-1e-6, 0, 1e-9])]))
+    opened = np.where((time > 2.6e-3) & ((time < closed_at) | (time > reopen_at)), 1.2, 0.0)
+    header = np.where((time > 2.63e-3) & (time < 10.4e-3), 1.2, 0.0)
+    seen = np.where((time >= FALL_AT) & (time < FALL_AT + 2 * clock) & running_low, 0.0, 1.2)
+    pin = np.where(time > reopen_at + 20e-6, 1.2 + move, 1.2)
+    columns = {"v(vref)": pin, "v(smp_open)": opened, "v(hdr_off)": header, "v(running_seen)": seen}
+    lines = ["time " + " ".join(columns)]
+    lines += [" ".join(f"{value:.12e}" for value in row) for row in zip(time, *columns.values())]
+    (folder / "running.txt").write_text("\n".join(lines) + "\n")
+    values = {"sleep_at": SLEEP_AT, "fall_at": FALL_AT, "fall_end": FALL_AT + 2 * clock, "vddd": 1.2}
+    (folder / "running_params.txt").write_text("".join(f"{name} = {value}\n" for name, value in values.items()))
+
+
+def run_running(monkeypatch, capsys, folder):
+    monkeypatch.setenv("SIGNOFF_DIR", str(folder))
+    status = modes_post.main(["running"])
+    captured = capsys.readouterr()
+    return status, parse_figures(captured.out), captured.err
+
+
+def test_running_fall_moves_the_pin(monkeypatch, capsys, tmp_path):
+    write_running(tmp_path)
+    status, figures, _ = run_running(monkeypatch, capsys, tmp_path)
+    assert status == 0
+    assert figures["pin_move_mv"] == pytest.approx(0.3)
+    assert figures["reopen_us"] == pytest.approx(60, abs=1.5)
+
+
+@pytest.mark.parametrize("change", [
+    {"closed_at": 10.8e-3},
+    {"reopen_at": 11.2e-3},
+    {"running_low": False},
+])
+def test_running_fall_out_of_its_case_fails(monkeypatch, capsys, tmp_path, change):
+    write_running(tmp_path, **change)
+    status, figures, error = run_running(monkeypatch, capsys, tmp_path)
+    assert status == 1
+    assert figures == {}
+    assert error
