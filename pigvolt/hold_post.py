@@ -3,7 +3,7 @@ import sys
 import numpy as np
 
 from pigvolt.measure import window_mean
-from pigvolt.ngspice_data import read_params, read_wrdata
+from pigvolt.ngspice_data import read_record
 from pigvolt.post import VREF_LIMIT, VREF_NOMINAL, run_bench
 
 COLUMNS = ("time", "v(vref)", "v(xsh.vcore)", "v(xsh.vddr)", "v(xsh.xsample.hold)", "v(xsh.hdr_off)")
@@ -20,11 +20,8 @@ CLOCK_SLACK = 0.25
 
 
 def hold(folder):
-    data = read_wrdata(folder / "hold.txt", COLUMNS)
-    params = read_params(folder / "hold_params.txt", EDGES)
+    data, params = read_record(folder, "hold", COLUMNS, EDGES)
     time, pin = data["time"], data["v(vref)"]
-    if np.any(np.diff(time) <= 0):
-        raise ValueError("hold.txt time is not increasing")
     edges = [params[name] for name in EDGES]
     if not (time[0] + CONTINUOUS_WINDOW <= edges[0] and edges[-1] + STEP_WINDOW <= time[-1]
             and all(np.diff(edges) > DROOP_START)):

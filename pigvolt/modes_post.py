@@ -3,7 +3,7 @@ import sys
 import numpy as np
 
 from pigvolt.measure import window_mean
-from pigvolt.ngspice_data import read_params, read_wrdata
+from pigvolt.ngspice_data import read_record
 from pigvolt.post import run_bench
 
 COLUMNS = ("time", "v(vref)", "v(xsh.smp_open)", "v(xsh.hdr_off)", "v(ready)", "v(xsh.running_d)",
@@ -45,11 +45,8 @@ def recovery(time, pin, target, start):
 
 
 def modes(folder):
-    data = read_wrdata(folder / "modes.txt", COLUMNS)
-    params = read_params(folder / "modes_params.txt", PARAMS)
+    data, params = read_record(folder, "modes", COLUMNS, PARAMS)
     time, pin = data["time"], data["v(vref)"]
-    if np.any(np.diff(time) <= 0):
-        raise ValueError("modes.txt time is not increasing")
     sleep_at, event_at, timeout, half = (params["sleep_at"], params["event_at"], params["timeout"],
                                          0.5 * params["vddd"])
     event = int(round(params["event"]))
@@ -108,11 +105,8 @@ REOPEN_CLOCKS = 4
 def running_fall(folder):
     """The pin's largest move from 1 us before running_d falls during a sample to the end of the
     record, which holds the new wake, its sample and the next opening."""
-    data = read_wrdata(folder / "running.txt", RUNNING_COLUMNS)
-    params = read_params(folder / "running_params.txt", RUNNING_PARAMS)
+    data, params = read_record(folder, "running", RUNNING_COLUMNS, RUNNING_PARAMS)
     time, pin = data["time"], data["v(vref)"]
-    if np.any(np.diff(time) <= 0):
-        raise ValueError("running.txt time is not increasing")
     sleep_at, fall_at, fall_end, half = (params["sleep_at"], params["fall_at"], params["fall_end"],
                                          0.5 * params["vddd"])
     if not time[0] < sleep_at < fall_at < fall_end < time[-1]:

@@ -116,3 +116,13 @@ def read_params(path, names=()):
         if name not in values:
             raise NgspiceDataError(f"{path}: no parameter {name!r}")
     return values
+
+
+def read_record(folder, name, columns, params):
+    """A bench's wrdata record NAME.txt and its parameters NAME_params.txt, with time increasing."""
+    folder = Path(folder)
+    data = read_wrdata(folder / f"{name}.txt", columns)
+    values = read_params(folder / f"{name}_params.txt", params)
+    if np.any(np.diff(data["time"]) <= 0):
+        raise NgspiceDataError(f"{folder / name}.txt: time is not increasing")
+    return data, values

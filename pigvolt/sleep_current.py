@@ -527,22 +527,7 @@ def hold_deck(deck):
 
 
 def run_hold(folder, deck):
-    path = folder / "hold.sp"
-    log = folder / "hold.log"
-    path.write_text(hold_deck(deck))
-    try:
-        with log.open("w") as output:
-            done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, stdout=output,
-                                  stderr=subprocess.STDOUT, text=True, timeout=60 * MINUTES)
-    except FileNotFoundError as error:
-        raise BenchError("ngspice is not on the PATH") from error
-    except subprocess.TimeoutExpired as error:
-        raise BenchError(f"the hold deck ran past {MINUTES} minutes") from error
-    failures = [line for line in log.read_text(errors="replace").splitlines()
-                if FAILURE.search(line) and "OSDI(debug)" not in line]
-    if done.returncode != 0 or failures:
-        reason = failures[0] if failures else f"ngspice exited {done.returncode}"
-        raise BenchError(f"hold deck: {reason.strip()}; see {log}")
+    run_deck(folder, "hold", hold_deck(deck))
     return hold_figures(folder / "hold.txt")
 
 

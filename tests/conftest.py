@@ -12,6 +12,14 @@ def parse_figures(text):
     return figures
 
 
+def run_post(main, monkeypatch, capsys, folder, *argv):
+    """Runs a post script's main on `folder` as SIGNOFF_DIR: its status, figures and messages."""
+    monkeypatch.setenv("SIGNOFF_DIR", str(folder))
+    status = main(*argv)
+    captured = capsys.readouterr()
+    return status, parse_figures(captured.out), captured.err
+
+
 def damped_peak(amplitude, tau, frequency):
     """First extreme of amplitude*exp(-t/tau)*sin(2*pi*frequency*t)."""
     omega = 2 * math.pi * frequency

@@ -2,7 +2,7 @@ import numpy as np
 import pytest
 
 from pigvolt import hold_post, sh_stress
-from conftest import parse_figures
+from conftest import run_post
 
 EDGES = {"open1": 1e-3, "close1": 32e-3, "open2": 33e-3, "close2": 64e-3, "open3": 65e-3}
 COLUMNS = hold_post.COLUMNS
@@ -35,10 +35,7 @@ def hold_record(folder, core_dies=True, hold_clocks=1024):
 
 
 def run(monkeypatch, capsys, folder):
-    monkeypatch.setenv("SIGNOFF_DIR", str(folder))
-    status = hold_post.main()
-    captured = capsys.readouterr()
-    return status, parse_figures(captured.out), captured.err
+    return run_post(hold_post.main, monkeypatch, capsys, folder)
 
 
 def test_known_answer(monkeypatch, capsys, tmp_path):

@@ -2,7 +2,7 @@ import numpy as np
 import pytest
 
 from pigvolt import modes_post
-from conftest import parse_figures
+from conftest import run_post
 
 SLEEP_AT = 2.5e-3
 EVENT_AT = 4e-3
@@ -47,10 +47,7 @@ def write_record(folder, event, stop=6e-3, pin_after=None, dip_close=5e-3, wake=
 
 
 def run(monkeypatch, capsys, folder):
-    monkeypatch.setenv("SIGNOFF_DIR", str(folder))
-    status = modes_post.main(["modes"])
-    captured = capsys.readouterr()
-    return status, parse_figures(captured.out), captured.err
+    return run_post(modes_post.main, monkeypatch, capsys, folder, ["modes"])
 
 
 def collapse(delay):
@@ -158,10 +155,7 @@ def write_running(folder, closed_at=10.775e-3, reopen_at=10.85e-3, move=0.3e-3, 
 
 
 def run_running(monkeypatch, capsys, folder):
-    monkeypatch.setenv("SIGNOFF_DIR", str(folder))
-    status = modes_post.main(["running"])
-    captured = capsys.readouterr()
-    return status, parse_figures(captured.out), captured.err
+    return run_post(modes_post.main, monkeypatch, capsys, folder, ["running"])
 
 
 def test_running_fall_moves_the_pin(monkeypatch, capsys, tmp_path):
