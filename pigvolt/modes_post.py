@@ -70,7 +70,7 @@ def modes(folder):
     if event == LOST_LOGIC:
         figures["safe_state"] = int(data["v(xsh.vddr)"][-1] > RAIL_ON * data["v(vdd)"][-1]
                                     and data["v(xsh.smp_g)"][-1] < SWITCH_CLOSED_V)
-    elif event == DIP:
+    if event == DIP:
         closed = crossings(time, data["v(xsh.smp_open)"], half, False)
         closed = closed[closed > event_at]
         if not len(closed):
@@ -82,7 +82,7 @@ def modes(folder):
         if np.interp(time[-1], time, data["v(xsh.smp_open)"]) > half:
             raise ValueError("the switch is still open at the end of the record after sleep fell")
         figures["pin_move_mv"] = float(np.max(np.abs(pin[after] - before))) * 1e3
-    else:
+    elif event == NEVER_STARTS:
         woken = crossings(time, data["v(xsh.hdr_off)"], half, False)
         woken = woken[woken > event_at]
         if not len(woken) or woken[0] + timeout + 4 * timeout / 32 > time[-1]:

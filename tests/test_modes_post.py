@@ -64,6 +64,7 @@ def test_recovery_after_reset_and_lost_logic_supply(monkeypatch, capsys, tmp_pat
     assert figures["recovery_us"] == pytest.approx(150 * (1 - 0.012 / 0.6), abs=1.5)
     assert figures["continuous_v"] == pytest.approx(1.2)
     assert figures.get("safe_state", 1) == 1
+    assert "running_rose" not in figures and "ready_dropped" not in figures
 
 
 def test_lost_logic_supply_without_the_safe_state(monkeypatch, capsys, tmp_path):
