@@ -70,7 +70,7 @@ Counting from 4 to 8 toggles two count bits a clock, the mean of a whole hold. T
 
 The wake window begins after the edge that enters the wake, so the clock in which the count returns from 1023 to 0 is not simulated there. The period counts it with the mean charge of the other waking clocks. The tail run below measures it.
 
-Each window's deck includes $SIGNOFF_HEADER (method=gear, reltol=1e-4, trtol=1), the kit's sg13g2_stdcell.spice and the netlist. The clock and the inputs are PWL sources with 1 ns edges, each edge listed, and the transient runs with a 100 ns print step and a largest step of 2 us. Every node has 1e-17 F to ground (cshunt), without which runs stopped on a time step too small at a clock edge (see the note on the sequencer's time step in doc/failures). Each window and the hold deck is its own ngspice run with one thread, four at a time. Nearly every time point of a window falls within 100 ns of a clock edge, so a clock costs about 19 s on one thread. The wake window starts once the hold deck has finished, and the command takes about 6.5 minutes at the typical corner.
+Each window's deck includes $SIGNOFF_HEADER (method=gear, reltol=1e-4, trtol=1), the kit's sg13g2_stdcell.spice and the netlist. The clock and the inputs are PWL sources with 1 ns edges, each edge listed, and the transient runs with a 100 ns print step and a largest step of 2 us. Every node has 1e-17 F to ground (cshunt), without which runs stopped on a time step too small at a clock edge (see the note on the sequencer's time step in doc/failures). Each window and the hold deck is its own ngspice run with one thread, four at a time. Nearly every time point of a window falls within 100 ns of a clock edge, so a clock costs about 19 s on one thread. The wake window starts once the hold deck has finished, and the command took 7 minutes at the typical corner in the run below.
 
 Figures
 -------

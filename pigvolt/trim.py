@@ -19,6 +19,10 @@ STILL = 1e-3
 SETTLE = 500e-6
 WINDOW = 100e-6
 LOADED = 300e-6
+# Without a load the reference has settled well inside 200 us at every corner, and the shorter
+# run gave VREF within 2 uV of the longer one at -40, 25 and 85 C at the slow and fast corners.
+SETTLE_UNLOADED = 250e-6
+WINDOW_UNLOADED = 50e-6
 SWING = re.compile(r"^swing_(\w+) = (\S+)$")
 FAILURE = re.compile(r"error|timestep too small|aborted|interrupted", re.IGNORECASE)
 
@@ -46,12 +50,13 @@ def deck(code, temperatures, leaves=(), supply="{vdd}", load=0.0, probes=()):
         "cload vref 0 2p",
         ".control",
     ]
+    settle, window = (SETTLE, WINDOW) if load else (SETTLE_UNLOADED, WINDOW_UNLOADED)
     for temperature in temperatures:
         name = f"m{-temperature}" if temperature < 0 else f"p{temperature}"
-        lines += [f"option temp={temperature}", f"tran 1u {SETTLE}"]
+        lines += [f"option temp={temperature}", f"tran 1u {settle:g}"]
         for figure, function, signal in [("vref", "avg", "v(vref)"), ("swing", "pp", "v(vref)"), *probes]:
             lines += [
-                f"meas tran {figure}_{name} {function} {signal} from={SETTLE - WINDOW} to={SETTLE}",
+                f"meas tran {figure}_{name} {function} {signal} from={settle - window:g} to={settle:g}",
                 f'echo "{figure}_{name} = $&{figure}_{name}"',
             ]
         lines.append("destroy all")

@@ -29,4 +29,4 @@ Three changes were tried on that deck at the typical corner. The table gives the
      - -1.064 and -0.844
      - -1.173 and -1.648
 
-Letting the dummy follow the switch removes the closing spike of the dummy but leaves the charge that the switch's channel draws as it forms, about 2 fC, to come from the pin for the nanosecond before the dummy releases its own. The starved inverters slowed the ramps but their first nanoseconds still moved fast through the gate-to-drain overlap of the inverters, and their two ramps did not stay matched. None reached 0.2 mV, so the shifter is as built and the row refresh_step stands in signoff/pending with the figure of the top. A pin that sees less of the switch's charge needs the charge to meet a capacitance near the pin larger than 2 pF, or the two gates driven by one ramp, and either changes the loop or the shifter enough to need the loop and safe-state benches again.
+Letting the dummy follow the switch removes the closing spike of the dummy but leaves the charge that the switch's channel draws as it forms, about 2 fC, to come from the pin for the nanosecond before the dummy releases its own. The starved inverters slowed the ramps, but the dummy's gate still fell by 2 V in its first 5 ns, and the two ramps did not stay matched. None reached 0.2 mV, so the shifter is as built and the row refresh_step stands in signoff/pending with the figure of the top. A pin that sees less of the switch's charge needs the charge to meet a capacitance near the pin larger than 2 pF, or the two gates driven by one ramp, and either changes the loop or the shifter enough to need the loop and safe-state benches again.
