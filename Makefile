@@ -30,15 +30,22 @@ check: test layout-rules klayout-lvs signoff
 test: $(VENV)/installed
 	$(PYTHON) -m pytest -q tests
 
-# The configurations run side by side, so that the long runs of one fill the cores that the last
-# runs of another leave idle. Each log is printed once all have finished.
+# The reference's configuration runs in one lane of four cores, and the others, one after another
+# and the sample-and-hold's long runs first, in a second lane, so that neither waits on the
+# other's last runs. Each log is printed once
+# both lanes have finished.
+LANE_A := signoff/pigvolt.toml
+LANE_B := signoff/pigvolt_sh.toml $(filter-out $(LANE_A) signoff/pigvolt_sh.toml,$(CONFIGS))
+
 signoff: extracted model $(VENV)/installed build/seq/pigvolt_seq.vvp build/seq/pigvolt_seq.spice
 	@echo "open items in signoff/pending:"
 	@cat signoff/pending
 	@mkdir -p build/signoff-logs
-	@pids=""; for config in $(CONFIGS); do \
-	    signoff run $$config > build/signoff-logs/$$(basename $$config .toml).log 2>&1 & pids="$$pids $$!"; \
-	done; status=0; for pid in $$pids; do wait $$pid || status=1; done; \
+	@lane() { status=0; for config in "$$@"; do \
+	    signoff run -j 4 $$config > build/signoff-logs/$$(basename $$config .toml).log 2>&1 || status=1; \
+	done; return $$status; }; \
+	lane $(LANE_A) & a=$$!; lane $(LANE_B) & b=$$!; \
+	status=0; wait $$a || status=1; wait $$b || status=1; \
 	for config in $(CONFIGS); do cat build/signoff-logs/$$(basename $$config .toml).log; done; exit $$status
 
 model: build/model/pigvolt.osdi

@@ -6,6 +6,8 @@ pigvolt sample-and-hold loop gain
 .include spice/pigvolt_startup.spice
 .include spice/pigvolt_trim.spice
 .param closed=1
+.param frozen='closed > 0.5 && cload > 1.5e-12 && cload < 2.5e-12'
+vfrozen frozennode 0 {frozen}
 vsupply vdd 0 dc {vdd} pwl(0 0 10u {vdd})
 rtrim0 vdd trim0 10k
 rtrim1 vdd trim1 10k
@@ -126,12 +128,15 @@ echo "middle = $&point" >> operating_point.txt
 * frozen noise
 * An estimate: the switch opens at an instant, so the hold capacitor keeps the whole noise of its
 * node, which the sample filter has already limited. The supply gets an ac value for the analysis,
-* which without one stopped with "Too many iterations without convergence".
-alter vsupply acmag=1
-noise v(xsample.hold) vsupply dec 10 1 100meg
-let frozen_noise_uv = onoise_total*1e6
-print frozen_noise_uv
-alter vsupply acmag=0
+* which without one stopped with "Too many iterations without convergence". Only the run of its
+* row, the switch closed with 2 pF, takes it.
+if v(frozennode) > 0.5
+  alter vsupply acmag=1
+  noise v(xsample.hold) vsupply dec 10 1 100meg
+  let frozen_noise_uv = onoise_total*1e6
+  print frozen_noise_uv
+  alter vsupply acmag=0
+end
 
 set wr_singlescale
 set wr_vecnames

@@ -14,7 +14,7 @@ pigvolt_sh events during sleep mode
 .param clock=30.517578125u
 .param supply_ramp=1m release=1.2m sleep_at=2.5m event_at=4m
 .param brownout=0.9 low_until='event_at+250*clock'
-.param stop='event==3 || event==6 ? event_at+260*clock : event_at+2m'
+.param stop='event==3 || event==6 ? event_at+260*clock : event_at+1.2m'
 
 vsupply source 0 pwl(0 0 {supply_ramp} {vdd} {event_at} {vdd}
 + {event_at+1u} {event==3 ? 0.3 : event==6 ? brownout : vdd}

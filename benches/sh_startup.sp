@@ -27,7 +27,7 @@ vcrossing crossingnode 0 {crossing}
 * The step is held to a tenth of a short ramp and to 1 us, because at -40 C longer steps stopped
 * the run on a time step in the core while the header still held the rail near 0 V. A fiftieth
 * gave the same settle times within 0.03 us in about three times the run time.
-.tran 1u {ramp+600u} 0 {min(1u, ramp/10)}
+.tran 1u {ramp+400u} 0 {min(1u, ramp/10)}
 .control
 save v(vref) v(xsh.vddr) v(xsh.vcore) v(xsh.xstartup.second) v(crossingnode) @q.xsh.xcore.xq1a.qnpn13g2[ic] @n.xsh.xstartup.xmsv.nsg13_hv_pmos[ids] @n.xsh.xstartup.xmsc.nsg13_hv_pmos[ids]
 run
