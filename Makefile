@@ -30,10 +30,10 @@ check: test layout-rules klayout-lvs signoff
 test: $(VENV)/installed
 	$(PYTHON) -m pytest -q tests
 
-# The reference's configuration runs in one lane of four cores, and the others, one after another
-# and the sample-and-hold's long runs first, in a second lane, so that neither waits on the
-# other's last runs. Each log is printed once
-# both lanes have finished.
+# The reference's configuration runs on eight cores, and beside it the others run one after
+# another on four, the sample-and-hold's long runs first. The machine is loaded half as much again
+# while both lanes run, and the reference's lane takes it alone once the second has finished.
+# Each log is printed once both lanes have finished.
 LANE_A := signoff/pigvolt.toml
 LANE_B := signoff/pigvolt_sh.toml $(filter-out $(LANE_A) signoff/pigvolt_sh.toml,$(CONFIGS))
 
@@ -41,10 +41,10 @@ signoff: extracted model $(VENV)/installed build/seq/pigvolt_seq.vvp build/seq/p
 	@echo "open items in signoff/pending:"
 	@cat signoff/pending
 	@mkdir -p build/signoff-logs
-	@lane() { status=0; for config in "$$@"; do \
-	    signoff run -j 4 $$config > build/signoff-logs/$$(basename $$config .toml).log 2>&1 || status=1; \
+	@lane() { cores=$$1; shift; status=0; for config in "$$@"; do \
+	    signoff run -j $$cores $$config > build/signoff-logs/$$(basename $$config .toml).log 2>&1 || status=1; \
 	done; return $$status; }; \
-	lane $(LANE_A) & a=$$!; lane $(LANE_B) & b=$$!; \
+	lane 8 $(LANE_A) & a=$$!; lane 4 $(LANE_B) & b=$$!; \
 	status=0; wait $$a || status=1; wait $$b || status=1; \
 	for config in $(CONFIGS); do cat build/signoff-logs/$$(basename $$config .toml).log; done; exit $$status
 
