@@ -111,7 +111,7 @@ pigvolt_sh keeps VREF on its pin while the reference sleeps, so that an always-o
 
 The leaves pigvolt_header (a cascoded PMOS pair of about 1.6 kohm), pigvolt_sample (a PMOS switch and a dummy with their wells on the pin, and 10 pF of cap_cmim behind 1.76 Mohm of rhigh) and pigvolt_shift (up-shifters with cascoded outputs and a detector that forces the safe state without vddd, and running_d shifted down by current), the start-up's first and bias ports and the sequencer rtl/pigvolt_seq.sv (25 flip-flops, doc/sequencer.rst) are built, and the top spice/pigvolt_sh.spice joins them. The hold, sleep_current, sh_startup and sh_modes benches simulate that top with the sequencer in d_cosim under Icarus, bridged at vddd levels into the shifters' transistors. sh_loop and sh_stress wire the leaves with the header's and the switch's gates on ideal sources at the shifters' levels, and the shifter's own benches use stand-ins for the header and the switch. signoff/pending lists what is missing.
 
-Every figure below is from `signoff run signoff/pigvolt_sh.toml` on commit c5c6ee0, with the core and the amplifier extracted, except frozen_noise, which came afterwards and is from `signoff sim signoff/pigvolt_sh.toml sh_loop --at cload=2e-12` at each corner on commit 3cd9c85, where the loop rows read as in the full run, and sh_modes_running_fall, from the record of `signoff sim signoff/pigvolt_sh.toml sh_running --corner typical` read by the post script of commit 1466e01. The run ends in SIGNOFF OPEN, and every row that it misses stands in signoff/pending. Rows marked project are the project's own. The sh_modes rows are judged at the typical corner only in this first cut, and so are the four gate-stress rows since that run, to keep CI within 30 minutes.
+Every figure below is from `signoff run signoff/pigvolt_sh.toml` on commit c5c6ee0, with the core and the amplifier extracted, except frozen_noise, which came afterwards and is from `signoff sim signoff/pigvolt_sh.toml sh_loop --at cload=2e-12` at each corner on commit 3cd9c85, where the loop rows read as in the full run, and sh_modes_running_fall, from the record of `signoff sim signoff/pigvolt_sh.toml sh_running --corner typical` read by the post script of commit 1466e01. The run ends in SIGNOFF OPEN, and every row that it misses stands in signoff/pending. Rows marked project are the project's own. The sh_modes rows are judged at the typical corner only in this first cut, and so are the four gate-stress rows since that run, to shorten CI.
 
 | Row | Limit | Typical | Slow | Fast | Unit |
 |---|---|---|---|---|---|
