@@ -2,7 +2,7 @@ import sys
 
 import numpy as np
 
-from pigvolt.measure import window_mean
+from pigvolt.measure import crossings, window_mean
 from pigvolt.ngspice_data import read_record
 from pigvolt.post import VREF_LIMIT, VREF_NOMINAL, run_bench
 
@@ -35,9 +35,8 @@ def hold(folder):
 
     # the sequencer must have counted every clock of each hold, since it runs beside the solver
     header = data["v(xsh.hdr_off)"]
-    above = header >= 0.5 * np.max(header)
-    rises = time[np.flatnonzero(above[1:] & ~above[:-1]) + 1]
-    falls = time[np.flatnonzero(~above[1:] & above[:-1]) + 1]
+    rises = crossings(time, header, 0.5 * np.max(header), True)
+    falls = crossings(time, header, 0.5 * np.max(header), False)
     if len(rises) < 2 or len(falls) < 2 or not rises[0] < falls[0] < rises[1] < falls[1]:
         raise ValueError("hdr_off does not rise and fall twice in the record")
     for begin, end in zip(rises[:2], falls[:2]):

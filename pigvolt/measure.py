@@ -415,3 +415,10 @@ def trim_code(vref_centre, law, target=1.2):
             f"{predictions.min():g} to {predictions.max():g} V"
         )
     return int(np.argmin(np.abs(predictions - target)))
+
+
+def crossings(time, signal, level, rising):
+    """Times of the first sample past each crossing of `level`, upwards or downwards."""
+    above = np.asarray(signal) >= level
+    found = np.flatnonzero(above[1:] & ~above[:-1]) if rising else np.flatnonzero(~above[1:] & above[:-1])
+    return np.asarray(time)[found + 1]

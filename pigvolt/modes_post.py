@@ -2,7 +2,7 @@ import sys
 
 import numpy as np
 
-from pigvolt.measure import window_mean
+from pigvolt.measure import crossings, window_mean
 from pigvolt.ngspice_data import read_record
 from pigvolt.post import run_bench
 
@@ -20,12 +20,6 @@ SWITCH_CLOSED_V = 0.5
 DIP = 3
 RELEASE = 4
 NEVER_STARTS = 6
-
-
-def crossings(time, signal, level, rising):
-    above = signal >= level
-    found = np.flatnonzero(above[1:] & ~above[:-1]) if rising else np.flatnonzero(~above[1:] & above[:-1])
-    return time[found + 1]
 
 
 def recovery(time, pin, target, start):

@@ -11,6 +11,7 @@ from pathlib import Path
 import numpy as np
 
 from pigvolt.hold import average_current, charge_per_clock, scaled_average
+from pigvolt.measure import crossings
 from pigvolt.ngspice_data import read_wrdata
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -465,13 +466,6 @@ class HoldRecord:
     periods: int
 
 
-def crossings(time, signal, rising):
-    """Times at which `signal` crosses half of its largest value, upwards or downwards."""
-    above = signal >= 0.5 * np.max(signal)
-    found = np.flatnonzero(above[1:] & ~above[:-1]) if rising else np.flatnonzero(~above[1:] & above[:-1])
-    return time[found + 1]
-
-
 def hold_figures(path):
     """Mean supply currents over the whole periods of the hold bench's record, and the mean time
     from the header turning on to running_d rising.
@@ -482,12 +476,13 @@ def hold_figures(path):
     """
     data = read_wrdata(path, HOLD_COLUMNS)
     time = data["time"]
-    offs = crossings(time, data["v(xsh.hdr_off)"], True)
-    ons = crossings(time, data["v(xsh.hdr_off)"], False)
+    header, running = data["v(xsh.hdr_off)"], data["v(xsh.running_d)"]
+    offs = crossings(time, header, 0.5 * np.max(header), True)
+    ons = crossings(time, header, 0.5 * np.max(header), False)
     if len(offs) < 2:
         raise BenchError(f"{path}: fewer than two rises of hdr_off, so no whole period")
     start, end = offs[0], offs[-1]
-    runs = crossings(time, data["v(xsh.running_d)"], True)
+    runs = crossings(time, running, 0.5 * np.max(running), True)
     delays = []
     for on in ons[(ons > start) & (ons < end)]:
         later = runs[runs > on]
