@@ -82,7 +82,7 @@ Operating conditions
      - 1.2
      - --
      - Mohm
-   * - Supply ramp from 0 V
+   * - Supply ramp from 0 V, with ramps between the two described in `Start-up and re-arm`_
      - 1 us
      - 10 ms
      -
@@ -95,7 +95,7 @@ Electrical characteristics
 Normal operation
 ~~~~~~~~~~~~~~~~
 
-The corners are typical (tt, 3.3 V, 27 C), slow (ss, 2.2 V, -40 C, with the worst-case resistor, capacitor and HBT models) and fast (ff, 3.6 V, 85 C, with the best-case models). Where a row sets its own temperature, load or ramp, the figure is the worst of those runs at each corner. Minimum and maximum are taken over the three corners, and a dash marks a figure that is held at one corner alone.
+The corners are typical (tt, 3.3 V, 27 C), slow (ss, 2.2 V, -40 C, with the worst-case resistor, capacitor and HBT models) and fast (ff, 3.6 V, 85 C, with the best-case models). Where a row sets its own temperature, load or ramp, the figure is the worst of those runs at each corner. A row that names no load was run with 2 pF on vref. Minimum and maximum are taken over the three corners, and a dash marks a figure that is held at one corner alone.
 
 Every figure in the tables below comes from one run, ``signoff run signoff/pigvolt.toml`` on commit a47ce82, unless the row says otherwise. In that run the core and the amplifier are simulated from their extracted layouts (capacitance only) and the trim and start-up leaves from their schematics, which the source column marks as extraction.
 
@@ -139,7 +139,7 @@ Every figure in the tables below comes from one run, ``signoff run signoff/pigvo
      - uA
      - extraction
    * - Supply current
-     - corner supply and temperature, code 15, pins included
+     - corner process and supply, 27 C, code 15, pins included
      - 1.19
      - 1.49
      - 1.99
@@ -323,14 +323,14 @@ The reference starts from a supply ramp of 1 us to 10 ms with no further action.
      - nA
      - extraction
    * - Overshoot of VREF at power-up
-     - over its settled value, to the corner supply
+     - over its settled value, to the corner supply, 2 pF on vref
      - 0.11
      - 0.14
      - 0.14
      - %
      - extraction
    * - Overshoot of VREF at power-up to 3.6 V
-     - 1 us ramp, code 31
+     - 1 us ramp, code 31, 2 pF on vref
      - 4.9
      - 5.2
      - 5.6
@@ -351,7 +351,11 @@ The reference starts from a supply ramp of 1 us to 10 ms with no further action.
      - V
      - extraction
 
-The overshoot at 3.6 V with a 1 us ramp comes from the output stage while the supply rises. The ramp feed supplies out1 with the Miller capacitor's charging current, and the ramp sink drains the same current from vref, which keeps it within the project's 10% row (doc/failures/output_stage_hold.rst and doc/failures/miller_ramp_overshoot.rst). The power-up below is drawn from the startup bench at the typical corner.
+The overshoot at 3.6 V with a 1 us ramp comes from the output stage while the supply rises. The ramp feed supplies out1 with the Miller capacitor's charging current, and the ramp sink drains the same current from vref, which keeps it within the project's 10% row with 2 pF on vref (doc/failures/output_stage_hold.rst and doc/failures/miller_ramp_overshoot.rst). With no capacitance on vref, VREF overshoots by more than 10% after a 1 us ramp.
+
+The start-up time and overshoot rows hold for the 1 us and 10 ms ramps. While the supply rises with the core already running, VREF stands above its settled value by an amount that grows with the rate of rise. With a ramp near 1 ms VREF is within 1% only once the supply stops rising, later than 200 us after the 2.2 V crossing, and with a ramp near 100 us it overshoots by more than 10%.
+
+The power-up below is drawn from the startup bench at the typical corner.
 
 .. image:: pigvolt_startup.png
 
@@ -504,7 +508,7 @@ Verilog-A model
 
   VREF = e(V) (VREF0 + tc1 dT + tc2 dT^2 + (r(N) - 1) P (1 + ptc dT) + s (V - Vnom))
 
-where dT is T less 27 C, r(N) is the R2 ratio of the trim law and P = VREF0 - k vbe is the part of VREF that scales with R2 at 27 C. The enable e(V) is a cubic step from zero at the threshold less one width to one at the threshold plus one width. VREF follows this target through a first-order lag of time constant tau and reaches the pin through the output resistance rout. The supply draws the fitted current whenever the model is enabled. The trim pins read as one above half the supply.
+where dT is T less 27 C, r(N) is the R2 ratio of the trim law and P = VREF0 - k vbe is the part of VREF that scales with R2 at 27 C. The enable e(V) is a cubic step from zero at the threshold less one width to one at the threshold plus one width. VREF follows this target through a first-order lag of time constant tau and reaches the pin through the output resistance rout. The supply draws the current fitted at 27 C whenever the model is enabled, and this current does not follow temperature. The trim pins read as one above half the supply.
 
 The model bench fits every parameter at each corner from runs of the extracted core at code 15: a sweep from -40 to 85 C for VREF0, tc1 and tc2, the drop across R2 over the same sweep for vbe and ptc, a second supply for s, a 1.2 Mohm load for rout, a 1 ms power-up for the threshold and width, and a 1 us power-up for tau, both power-ups at the corner's own temperature. It then compares the compiled model with the circuit at the trimmed code and codes 0 and 31 from -40 to 85 C at the corner supply, and at the same codes at -40, 27 and 85 C at 2.9 V, which no fit uses.
 
@@ -566,7 +570,7 @@ The model bench fits every parameter at each corner from runs of the extracted c
      - 17.44
      - 2.78
      - us
-   * - current, supply current
+   * - current, supply current at 27 C
      - 1.493
      - 1.193
      - 1.991

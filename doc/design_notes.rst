@@ -68,7 +68,7 @@ On a fast supply ramp out1 must follow vdd, and the Miller capacitor's charging 
 
 The vref leg and the held stage together source about 0.4 uA at the typical corner, which a load of 1.2 Mohm absorbs with the core still off. While the switches are closed, a pre-charge comparator therefore compares vref with a target of five bias currents through 0.55 of rb above the low rail, 0.85 to 0.93 V, and pulls out1 towards vss through a mirror of gain seven from a tail of 96 bias currents while vref is below it. The held stage copies a quarter of that pull into vref. The pull ends on vss, so the stage carries the load when the switches open. The mirror reaches out1 through a cascode gated by the hold diode's source, which keeps its gate-drain voltage within 3.3 V while out1 follows a fast ramp and ends the pull at the same instant as the hold, and the mirror's input is drained by 5 Mohm (doc/failures/dc_load_start.rst).
 
-The table gives the largest overshoot of each run kind, from the full ``signoff run signoff/pigvolt.toml`` on commit a47ce82 with the core and the amplifier extracted.
+The table gives the largest overshoot of each run kind, from the full ``signoff run signoff/pigvolt.toml`` on commit a47ce82 with the core and the amplifier extracted and 2 pF on vref.
 
 .. list-table::
    :header-rows: 1

@@ -57,11 +57,11 @@ The datasheet (doc/datasheet.rst) gives the electrical characteristics, the trim
 | model_agreement, Verilog-A model against the circuit | at most 2 | 0.35 | 0.65 | 0.42 | mV |
 | model_tc_box (project), of the model at the trimmed code | at most 60 | 8.2 | 2.2 | 11.4 | ppm/C |
 | model_startup_time (project), of the model, 1 us ramp | at most 200 | 24.1 | 80.0 | 12.5 | us |
-| overshoot_startup (project), as startup_time | at most 10 | 0.14 | 0.12 | 0.11 | % |
-| overshoot_load (project), as startup_load_time | at most 10 | 0.14 | 0.12 | 0.11 | % |
-| overshoot_rearm (project), as rearm_time | at most 10 | 1.7 | 5.4 | 0.58 | % |
-| overshoot_dead (project), -40 and 85 C | at most 10 | 0.0004 | 0.0005 | 0.0010 | % |
-| overshoot_stress (project), 3.6 V, codes 0 and 31, both ramps | at most 10 | 5.2 | 5.6 | 4.9 | % |
+| overshoot_startup (project), as startup_time, 2 pF on vref | at most 10 | 0.14 | 0.12 | 0.11 | % |
+| overshoot_load (project), as startup_load_time, 1.2 Mohm and 2 pF on vref | at most 10 | 0.14 | 0.12 | 0.11 | % |
+| overshoot_rearm (project), as rearm_time, 2 pF on vref | at most 10 | 1.7 | 5.4 | 0.58 | % |
+| overshoot_dead (project), -40 and 85 C, 2 pF on vref | at most 10 | 0.0004 | 0.0005 | 0.0010 | % |
+| overshoot_stress (project), 3.6 V, codes 0 and 31, both ramps, 2 pF on vref | at most 10 | 5.2 | 5.6 | 4.9 | % |
 | startup_reclosures and dead_reclosures (project) | 0 | 0 | 0 | 0 | |
 | rearm_firings (project) | exactly 1 | 1 | 1 | 1 | |
 | dead_start_time (project), worst of -40 and 85 C | at most 200 | 29.8 | 42.2 | 19.3 | us |
@@ -73,7 +73,7 @@ The datasheet (doc/datasheet.rst) gives the electrical characteristics, the trim
 | comparator_margin (project), copy over sink | at least 6 | 38.7 | 42.7 | 36.6 | |
 | second_return (project), from VREF held at 2.4 V | at most 400 | 50.8 | 62.5 | 34.4 | us |
 
-Every row is met, and the run ends in SIGNOFF PASS. `signoff run signoff/pigvolt_amp.toml` on commit eba91f0, whose netlists and benches are those of a47ce82, passes DRC, LVS and the amplifier's phase_margin with the extracted amplifier closed around the schematic core, 63.96 degrees at the fast corner with 5 pF, the worst of its nine runs, and `signoff run signoff/pigvolt_core.toml` on the same commit passes as before. `signoff/pending` lists only items of the sample-and-hold top, which is a first cut (below). The crossing corners are recorded in doc/crossings.rst. A 300-sample mismatch run outside CI (`make mismatch300`, doc/mismatch.rst) on commit 0176ffe trimmed 299 samples within 1.1957 to 1.2050 V and under 43.8 ppm/C, and the run of one sample stopped on a time step. It was not repeated after the start-up and compensation changes, which leave the DC operating point alone, because it takes about three and a half hours.
+Every row is met, and the run ends in SIGNOFF PASS. Supply ramps between 1 us and 10 ms are not rows, and with a ramp near 1 ms VREF stays outside 1% for longer than 200 us after the 2.2 V crossing (datasheet, Start-up and re-arm). `signoff run signoff/pigvolt_amp.toml` on commit eba91f0, whose netlists and benches are those of a47ce82, passes DRC, LVS and the amplifier's phase_margin with the extracted amplifier closed around the schematic core, 63.96 degrees at the fast corner with 5 pF, the worst of its nine runs, and `signoff run signoff/pigvolt_core.toml` on the same commit passes as before. `signoff/pending` lists only items of the sample-and-hold top, which is a first cut (below). The crossing corners are recorded in doc/crossings.rst. A 300-sample mismatch run outside CI (`make mismatch300`, doc/mismatch.rst) on commit 0176ffe trimmed 299 samples within 1.1957 to 1.2050 V and under 43.8 ppm/C, and the run of one sample stopped on a time step. It was not repeated after the start-up and compensation changes, which leave the DC operating point alone, because it takes about three and a half hours.
 
 ## Ports
 
